@@ -1,13 +1,21 @@
 IVERILOG = iverilog -g2012
 VVP = vvp -n
 PYTHON = python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_CELLS = $(basename $(notdir $(wildcard layout/haifuse_*.py)))
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl reset-test logic-bench test read block-benches check signoff clean
+.PHONY: all rtl layout reset-test logic-bench test read block-benches check signoff clean
 
 all: rtl
 
 rtl: build/haifuse_seq.vvp
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 build/haifuse_seq.vvp: rtl/haifuse_seq.sv
 	@mkdir -p build
