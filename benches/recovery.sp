@@ -7,7 +7,7 @@ haifuse loop recovery threshold search
 .include $ROOT/benches/fixture_twobit.inc
 
 .control
-save v(dout) v(vdd) v(xdut.x) v(xdut.g) v(xdut.xlatch.xd) v(xdut.xlatch.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
+save v(dout) v(vdd) v(xdut.x) v(xdut.g) v(xdut.xlatch.xd) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
 
 * reference as the loop holds it
 op
@@ -47,7 +47,7 @@ while index lt 2
   let rb = probe[index] * rref
   alter rfuse1 = $&rb
   tran 0.2n 300n
-  meas tran strobe when v(xdut.xlatch.reset)=$&half fall=1 td=275n
+  meas tran strobe when v(xdut.reset)=$&half fall=1 td=275n
   meas tran xs find v(xdut.x) at=strobe
   meas tran ds find v(xdut.xlatch.xd) at=strobe
   let difference = xs - ds
@@ -105,7 +105,7 @@ while case lt 4
     alter rfuse1 = $&rb
     tran 0.2n 300n
     meas tran level find v(dout) at=298n
-    meas tran strobe when v(xdut.xlatch.reset)=$&half fall=1 td=275n
+    meas tran strobe when v(xdut.reset)=$&half fall=1 td=275n
     meas tran xs find v(xdut.x) at=strobe
     meas tran ds find v(xdut.xlatch.xd) at=strobe
     meas tran gstart find v(xdut.g) at=200n

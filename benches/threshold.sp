@@ -9,7 +9,7 @@ haifuse threshold search
 .option method=trap
 
 .control
-save v(dout) v(vdd) v(xdut.x) v(xdut.xlatch.xd) v(xdut.xlatch.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
+save v(dout) v(vdd) v(xdut.x) v(xdut.xlatch.xd) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
 
 * reference as the loop holds it
 op
@@ -37,7 +37,7 @@ while index lt 2
   let rb = probe[index] * rref
   alter rfuse1 = $&rb
   tran 0.2n 300n
-  meas tran strobe when v(xdut.xlatch.reset)=$&half fall=1 td=275n
+  meas tran strobe when v(xdut.reset)=$&half fall=1 td=275n
   meas tran xs find v(xdut.x) at=strobe
   meas tran ds find v(xdut.xlatch.xd) at=strobe
   meas tran xfine find v(xdut.x) at=224n

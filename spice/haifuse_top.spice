@@ -26,8 +26,10 @@ xcol14 s sns fuse14 sel14 vdd vss haifuse_select
 xcol15 s sns fuse15 sel15 vdd vss haifuse_select
 
 * memory and decision
-xsense vdd vss x vbf phc phf hold haifuse_sense
-xlatch vdd vss x vbf hold lat en dout haifuse_latch
+xsensectl vdd vss phc phf hold coarse coarse_b fine fine_b haifuse_sense_ctl
+xsense vdd vss x vbf coarse coarse_b fine fine_b haifuse_sense
+xlatchctl vdd vss en lat hold out_b eni en_b hold_on hold_off reset dout haifuse_latch_ctl
+xlatch vdd vss x vbf eni en_b hold_on hold_off reset out_b haifuse_latch
 
 * wire loads
 * estimates for the routed core: the column bus S and sense line SNS run past all 17
