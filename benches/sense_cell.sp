@@ -1,133 +1,100 @@
-sense cell and latch, column replaced by a stepped current
+sense cell residual at the reference current
+* The read path with the reference selected in every phase, so the memory stores the
+* reference current and then compares it with the same current. The memory current is
+* measured through vmem between the sense cell and X. Run 0 adds a small current step in
+* each phase for the memory time constants; run 1 is the bit as the sequencer runs it.
+.param bounce_vdd=0 bounce_vss=0 bounce_half=100n bounce_delay=0
+.param rf0=2k rf1=2k rf2=2k rf3=2k rf4=2k rf5=2k rf6=2k rf7=2k
+.param rf8=2k rf9=2k rf10=2k rf11=2k rf12=2k rf13=2k rf14=2k rf15=2k
+.param step=0
+.include $ROOT/benches/fixture_supply.inc
+.include $ROOT/benches/fixture_column.inc
+.include $ROOT/benches/fixture_phases.inc
+vselref selrefin 0 {vdd}
+rselref selrefin selref 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
 
-.param ifuse=100u dstep=0 tsw=105n
+* read path as in haifuse_top, with vmem in the memory's drain
+xbias vdd vss vref sns en g vbf reftop rrtn haifuse_bias
+xclamp x g s vss haifuse_clamp
+xref s sns reftop selref vdd vss haifuse_select
+xcol0 s sns fuse0 sel0 vdd vss haifuse_select
+xcol1 s sns fuse1 sel1 vdd vss haifuse_select
+xcol2 s sns fuse2 sel2 vdd vss haifuse_select
+xcol3 s sns fuse3 sel3 vdd vss haifuse_select
+xcol4 s sns fuse4 sel4 vdd vss haifuse_select
+xcol5 s sns fuse5 sel5 vdd vss haifuse_select
+xcol6 s sns fuse6 sel6 vdd vss haifuse_select
+xcol7 s sns fuse7 sel7 vdd vss haifuse_select
+xcol8 s sns fuse8 sel8 vdd vss haifuse_select
+xcol9 s sns fuse9 sel9 vdd vss haifuse_select
+xcol10 s sns fuse10 sel10 vdd vss haifuse_select
+xcol11 s sns fuse11 sel11 vdd vss haifuse_select
+xcol12 s sns fuse12 sel12 vdd vss haifuse_select
+xcol13 s sns fuse13 sel13 vdd vss haifuse_select
+xcol14 s sns fuse14 sel14 vdd vss haifuse_select
+xcol15 s sns fuse15 sel15 vdd vss haifuse_select
+xsensectl vdd vss phc phf hold coarse coarse_b fine fine_b haifuse_sense_ctl
+xsense vdd vss xm vbf coarse coarse_b fine fine_b haifuse_sense
+vmem xm x 0
+xlatchctl vdd vss en lat hold out_b eni en_b hold_on hold_off reset dout haifuse_latch_ctl
+xlatch vdd vss x vbf eni en_b hold_on hold_off reset out_b haifuse_latch
+cwire_s s vss 60f
+cwire_sns sns vss 40f
+cwire_x x vss 15f
+cwire_g g vss 10f
+cwire_vbf vbf vss 10f
 
-vdd vdd 0 {vdd}
-
-* fine bias, a copy of the VBF diode
-XMB vbf vbf vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
-ib vbf 0 10u
-XCB vbf vdd cap_cmim w=26u l=26u
-
-* phases from the sequencer, slot 0 at 5 ns
-ven en_s 0 pwl(0 0 1n 0 1.5n {vdd})
-vphc phc_s 0 pwl(0 0 5n 0 5.5n {vdd} 55n {vdd} 55.5n 0)
-vphf phf_s 0 pwl(0 0 55n 0 55.5n {vdd} 80n {vdd} 80.5n 0)
-vlat lat_s 0 pwl(0 {vdd} 80n {vdd} 80.5n 0 130n 0 130.5n {vdd})
-ren en_s en 1k
-rphc phc_s phc 1k
-rphf phf_s phf 1k
-rlat lat_s lat 1k
-
-* device under test
-XS vdd 0 xm vbf phc phf hold haifuse_sense
-vx xm x 0
-XL vdd 0 x vbf hold lat en dout haifuse_latch
-cdout dout 0 10f
-
-* column: shared clamp drain, reference current then the fuse after a break
-XMK x g s 0 sg13_lv_nmos w=40u l=0.5u ng=8
-vg g 0 0.7
-cs s 0 100f
-isink s 0 pwl(0 100u 25n 100u 25.5n {100u+dstep} 60n {100u+dstep} 60.5n {100u+2*dstep}
-+ {tsw} {100u+2*dstep} {tsw+0.3n} 0 {tsw+1n} 0 {tsw+2n} {ifuse})
+* memory time constants
+* 1% of the reference current steps in at 20 ns in the coarse phase and at 60 ns in the fine phase
+istep x vss pwl(0 0 20n 0 20.5n {step} 60n {step} 60.5n {2*step})
 
 .control
-save x dout hold xs.gf xs.gc xl.xd xl.h xl.hd xl.reset vx#branch vdd
+save vmem#branch i(vrrtn) v(vdd) v(x) v(xsense.gc) v(xsense.gf) v(hold) v(dout)
+save v(reftop) v(rrtn)
 
-* memory time constants from small steps in each phase
-alterparam dstep = 2u
+op
+let iref = i(vrrtn)
+let rref = (v(reftop) - v(rrtn)) / iref
+let istep = iref / 100
+echo "rref_ohm = $&rref"
+set istepvalue = "$&istep"
+
+* time constants from the gate steps, by area over the step
+alterparam step = $istepvalue
 reset
 tran 20p 80n
-meas tran vsup find v(vdd) at=1n
-set half = $&vsup
-let half = vsup/2
-set half = $&half
-meas tran xc0 find v(x) at=25n
-meas tran xc1 find v(x) at=54n
-let xc63 = xc0 + 0.632*(xc1 - xc0)
-meas tran tc when v(x)=xc63 td=25n
-let tau_coarse_ns = (tc - 25.25e-9)*1e9
-meas tran xf0 find v(x) at=60n
-meas tran xf1 find v(x) at=79n
-let xf63 = xf0 + 0.632*(xf1 - xf0)
-meas tran tf when v(x)=xf63 td=60n
-let tau_fine_ns = (tf - 60.25e-9)*1e9
+meas tran gc0 avg v(xsense.gc) from=19n to=20n
+meas tran gc1 avg v(xsense.gc) from=48n to=49n
+meas tran gcarea integ v(xsense.gc) from=20.25n to=49n
+meas tran gf0 avg v(xsense.gf) from=59n to=60n
+meas tran gf1 avg v(xsense.gf) from=73.5n to=74.5n
+meas tran gfarea integ v(xsense.gf) from=60.25n to=74.5n
+let tau_coarse_ns = ((gc1 * 28.75e-9 - gcarea) / (gc1 - gc0)) * 1e9
+let tau_fine_ns = ((gf1 * 14.25e-9 - gfarea) / (gf1 - gf0)) * 1e9
 echo "tau_coarse_ns = $&tau_coarse_ns"
 echo "tau_fine_ns = $&tau_fine_ns"
 
-* one bit at each fuse, keeping the latch input at the strobe
-alterparam dstep = 0
-foreach ratio 0.95 1.05 0.5 3
-  let ifuse_now = 100e-6/$ratio
-  alterparam ifuse = $&ifuse_now
-  reset
-  tran 20p 160n
-  meas tran d find v(dout) at=155n
-  let bit = d gt $half
-  echo "dout_at_$ratio = $&bit"
-  meas tran ts when v(xl.reset)=$half fall=1 td=130n
-  meas tran xs find v(x) at=ts
-  meas tran ds find v(xl.xd) at=ts
-  let dv = (xs - ds)*1e3
-  set dv_$ratio = $&dv
-  set ts_$ratio = $&ts
-  if $ratio = 0.95
-    meas tran xc find v(x) at=54n
-    meas tran xf find v(x) at=79n
-    meas tran xh find v(x) at=104n
-    meas tran xk find v(x) at=129n
-    meas tran im find i(vx) at=104n
-    meas tran hh find v(xl.h) at=104n
-    meas tran hd find v(xl.hd) at=104n
-    meas tran th when v(hold)=$half rise=1 td=80n
-    let t1 = th + 5n
-    meas tran g0 find v(xs.gf) at=th
-    meas tran g1 find v(xs.gf) at=$&t1
-    let x_coarse = xc
-    let x_fine = xf
-    let x_hold = xh
-    let x_compare = xk
-    let h_minus_hd_mv = (hh - hd)*1e3
-    let residual_pct = (im - 100e-6)/100e-6*100
-    let gf_step_mv = (g1 - g0)*1e3
-    let hold_delay_ns = (th - 80.25e-9)*1e9
-    let strobe_delay_ns = (ts - 130.25e-9)*1e9
-    echo "x_coarse = $&x_coarse"
-    echo "x_fine = $&x_fine"
-    echo "x_hold = $&x_hold"
-    echo "x_compare = $&x_compare"
-    echo "h_minus_hd_mv = $&h_minus_hd_mv"
-    echo "residual_pct = $&residual_pct"
-    echo "gf_step_mv = $&gf_step_mv"
-    echo "hold_delay_ns = $&hold_delay_ns"
-    echo "strobe_delay_ns = $&strobe_delay_ns"
-  end
-end
-echo "input_at_0.95_mv = $dv_0.95"
-echo "input_at_1.05_mv = $dv_1.05"
-
-* trip current, secant on the latch input at the strobe
-let i0 = 100e-6/0.95
-let i1 = 100e-6/1.05
-let v0 = $dv_0.95*1e-3
-let v1 = $dv_1.05*1e-3
-let itrip = i1 - v1*(i1 - i0)/(v1 - v0)
-set itrip = $&itrip
-set i1 = $&i1
-set v1 = $&v1
-alterparam ifuse = $itrip
+* residual of the bit as the sequencer runs it
+alterparam step = 0
 reset
-tran 20p 160n
-meas tran ts when v(xl.reset)=$half fall=1 td=130n
-meas tran xs find v(x) at=ts
-meas tran ds find v(xl.xd) at=ts
-let v2 = xs - ds
-let i2 = $itrip
-let itrip = i2 - v2*(i2 - $i1)/(v2 - $v1)
-let trip_pct = (itrip - 100e-6)/100e-6*100
-let trip_rref = 100e-6/itrip
-echo "trip_pct = $&trip_pct"
-echo "trip_rref = $&trip_rref"
+tran 20p 150n
+meas tran istored avg vmem#branch from=73.5n to=74.5n
+meas tran iheld avg vmem#branch from=119n to=120n
+meas tran xfine avg v(x) from=73.5n to=74.5n
+meas tran xcompare avg v(x) from=119n to=120n
+meas tran hold_at when v(hold)=0.5*v(vdd) rise=1 td=75n
+let settled = hold_at + 5n
+meas tran gf_before find v(xsense.gf) at=hold_at
+meas tran gf_after find v(xsense.gf) at=settled
+let residual_pct = (iheld - istored) / istored * 100
+let gf_step_mv = (gf_after - gf_before) * 1e3
+let istored_ua = istored * 1e6
+echo "istored_ua = $&istored_ua"
+echo "residual_pct = $&residual_pct"
+echo "x_fine_v = $&xfine"
+echo "x_compare_v = $&xcompare"
+echo "gf_step_mv = $&gf_step_mv"
 .endc
 .end

@@ -2,11 +2,13 @@
 .subckt haifuse_latch VDD VSS X VBF ENI EN_B HOLD_ON HOLD_OFF RESET OUT_B
 
 * hold switches
-* under 10 kOhm over X from 0.43 to 0.97 V; the pmos well sits on the hold level against body effect
+* The pmos is only a little wider than the nmos, so the charge that the switch leaves on X
+* when it opens at LAT nearly cancels from 0.43 to 0.97 V. X loses that charge through the
+* clamp and memories within the strobe delay and the dummy keeps it, so any excess is an offset.
 XHXN X HOLD_ON h VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XHXP X HOLD_OFF h h sg13_lv_pmos w=4u l=0.13u ng=1
+XHXP X HOLD_OFF h h sg13_lv_pmos w=2.4u l=0.13u ng=1
 XHDN xd HOLD_ON hd VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XHDP xd HOLD_OFF hd hd sg13_lv_pmos w=4u l=0.13u ng=1
+XHDP xd HOLD_OFF hd hd sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * hold levels, copies of the VBF diode
 XPR rep VBF VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1       $ copy of the fine memory, 10 uA
@@ -26,8 +28,8 @@ XCD hd VDD cap_cmim w=18u l=18u                          $ as for h
 
 * dummy loads matching X
 XYC xd VDD xd VDD sg13_lv_pmos w=30u l=0.5u ng=10       $ memory drains, both ends on xd so it cannot leak
-XYS xd VDD xd xd sg13_lv_pmos w=7u l=0.13u ng=2          $ memory switch wells
-XYN xd VSS xd VSS sg13_lv_nmos w=3u l=0.13u ng=1         $ memory switch nmos
+XYS xd VDD xd xd sg13_lv_pmos w=12u l=0.13u ng=2         $ memory switch wells
+XYN xd VSS xd VSS sg13_lv_nmos w=20u l=0.13u ng=4        $ memory switch nmos and the route of X between blocks
 XYK xd VSS xd VSS sg13_lv_nmos w=20u l=0.5u ng=8         $ shared clamp drain
 
 * comparator
