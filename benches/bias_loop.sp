@@ -1,165 +1,83 @@
 bias loop gain, tian probe between aout and the clamp gate
+.param bounce_vdd=0 bounce_vss=0 bounce_half=100n bounce_delay=0
+.param rf0=2k rf1=2k rf2=2k rf3=2k rf4=2k rf5=2k rf6=2k rf7=2k
+.param rf8=2k rf9=2k rf10=2k rf11=2k rf12=2k rf13=2k rf14=2k rf15=2k
+.include $ROOT/benches/fixture_supply.inc
+.include $ROOT/benches/fixture_column.inc
 
-* supply and inputs
-vdd vdd 0 {vdd}
-vddb vdd vddb 0
-vvref vrefd 0 0.2
-rvref vrefd vref 10k
-ven end 0 {vdd}
+* inputs through the sequencer's source resistance, coarse phase with the reference selected
+ven end vss {vdd}
 ren end en 1k
-vselref selrefd 0 {vdd}
+vphc phcd vss {vdd}
+rphc phcd phc 1k
+rphf phf vss 1k
+rlat lat vss 1k
+vselref selrefd vss {vdd}
 rselref selrefd selref 1k
-vsel0 sel0d 0 0
+vsel0 sel0d vss 0
 rsel0 sel0d sel0 1k
-vsel1 sel1d 0 0
-rsel1 sel1d sel1 1k
-vsel2 sel2d 0 0
-rsel2 sel2d sel2 1k
-vsel3 sel3d 0 0
-rsel3 sel3d sel3 1k
-vsel4 sel4d 0 0
-rsel4 sel4d sel4 1k
-vsel5 sel5d 0 0
-rsel5 sel5d sel5 1k
-vsel6 sel6d 0 0
-rsel6 sel6d sel6 1k
-vsel7 sel7d 0 0
-rsel7 sel7d sel7 1k
-vsel8 sel8d 0 0
-rsel8 sel8d sel8 1k
-vsel9 sel9d 0 0
-rsel9 sel9d sel9 1k
-vsel10 sel10d 0 0
-rsel10 sel10d sel10 1k
-vsel11 sel11d 0 0
-rsel11 sel11d sel11 1k
-vsel12 sel12d 0 0
-rsel12 sel12d sel12 1k
-vsel13 sel13d 0 0
-rsel13 sel13d sel13 1k
-vsel14 sel14d 0 0
-rsel14 sel14d sel14 1k
-vsel15 sel15d 0 0
-rsel15 sel15d sel15 1k
+rsel1 sel1 vss 1k
+rsel2 sel2 vss 1k
+rsel3 sel3 vss 1k
+rsel4 sel4 vss 1k
+rsel5 sel5 vss 1k
+rsel6 sel6 vss 1k
+rsel7 sel7 vss 1k
+rsel8 sel8 vss 1k
+rsel9 sel9 vss 1k
+rsel10 sel10 vss 1k
+rsel11 sel11 vss 1k
+rsel12 sel12 vss 1k
+rsel13 sel13 vss 1k
+rsel14 sel14 vss 1k
+rsel15 sel15 vss 1k
+cdout dout vss 10f
 
-* loop under test
-* vi and ii break the loop between aout and g
-xbias vddb 0 vref sns en aout vbf reftop rrtn haifuse_bias
+* read path as in haifuse_top, with vi and ii breaking the loop between aout and g
+xbias vdd vss vref sns en aout vbf reftop rrtn s haifuse_bias
 vi g aout dc 0 ac 0
-ii 0 g dc 0 ac 0
-xclamp x g s 0 haifuse_clamp
-
-* coarse memory stand-in, diode-connected at about vdd - 0.55 V and 100 uA
-xmx x x vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6
-
-* reference and columns
-xref s sns reftop selref vdd 0 haifuse_select
-xcol0 s sns f0 sel0 vdd 0 haifuse_select
-xcol1 s sns f1 sel1 vdd 0 haifuse_select
-xcol2 s sns f2 sel2 vdd 0 haifuse_select
-xcol3 s sns f3 sel3 vdd 0 haifuse_select
-xcol4 s sns f4 sel4 vdd 0 haifuse_select
-xcol5 s sns f5 sel5 vdd 0 haifuse_select
-xcol6 s sns f6 sel6 vdd 0 haifuse_select
-xcol7 s sns f7 sel7 vdd 0 haifuse_select
-xcol8 s sns f8 sel8 vdd 0 haifuse_select
-xcol9 s sns f9 sel9 vdd 0 haifuse_select
-xcol10 s sns f10 sel10 vdd 0 haifuse_select
-xcol11 s sns f11 sel11 vdd 0 haifuse_select
-xcol12 s sns f12 sel12 vdd 0 haifuse_select
-xcol13 s sns f13 sel13 vdd 0 haifuse_select
-xcol14 s sns f14 sel14 vdd 0 haifuse_select
-xcol15 s sns f15 sel15 vdd 0 haifuse_select
-
-* fuses with column wire
-c0a f0 0 50f
-rw0 f0 f0w 5
-c0b f0w 0 50f
-rfuse0 f0w rtn 2k
-c1a f1 0 50f
-rw1 f1 f1w 5
-c1b f1w 0 50f
-rfuse1 f1w rtn 2k
-c2a f2 0 50f
-rw2 f2 f2w 5
-c2b f2w 0 50f
-rfuse2 f2w rtn 2k
-c3a f3 0 50f
-rw3 f3 f3w 5
-c3b f3w 0 50f
-rfuse3 f3w rtn 2k
-c4a f4 0 50f
-rw4 f4 f4w 5
-c4b f4w 0 50f
-rfuse4 f4w rtn 2k
-c5a f5 0 50f
-rw5 f5 f5w 5
-c5b f5w 0 50f
-rfuse5 f5w rtn 2k
-c6a f6 0 50f
-rw6 f6 f6w 5
-c6b f6w 0 50f
-rfuse6 f6w rtn 2k
-c7a f7 0 50f
-rw7 f7 f7w 5
-c7b f7w 0 50f
-rfuse7 f7w rtn 2k
-c8a f8 0 50f
-rw8 f8 f8w 5
-c8b f8w 0 50f
-rfuse8 f8w rtn 2k
-c9a f9 0 50f
-rw9 f9 f9w 5
-c9b f9w 0 50f
-rfuse9 f9w rtn 2k
-c10a f10 0 50f
-rw10 f10 f10w 5
-c10b f10w 0 50f
-rfuse10 f10w rtn 2k
-c11a f11 0 50f
-rw11 f11 f11w 5
-c11b f11w 0 50f
-rfuse11 f11w rtn 2k
-c12a f12 0 50f
-rw12 f12 f12w 5
-c12b f12w 0 50f
-rfuse12 f12w rtn 2k
-c13a f13 0 50f
-rw13 f13 f13w 5
-c13b f13w 0 50f
-rfuse13 f13w rtn 2k
-c14a f14 0 50f
-rw14 f14 f14w 5
-c14b f14w 0 50f
-rfuse14 f14w rtn 2k
-c15a f15 0 50f
-rw15 f15 f15w 5
-c15b f15w 0 50f
-rfuse15 f15w rtn 2k
-
-* fuse return
-vrtn rrtn rtn 0
-rrtn rtn 0 2
-crtn rtn 0 1p
-
-* wire loads as in the top level
-cs s 0 60f
-csns sns 0 40f
-cx x 0 15f
-cg g 0 10f
-cvbf vbf 0 10f
+ii vss g dc 0 ac 0
+xclamp x g s vss haifuse_clamp
+xref s sns reftop selref vdd vss haifuse_select
+xcol0 s sns fuse0 sel0 vdd vss haifuse_select
+xcol1 s sns fuse1 sel1 vdd vss haifuse_select
+xcol2 s sns fuse2 sel2 vdd vss haifuse_select
+xcol3 s sns fuse3 sel3 vdd vss haifuse_select
+xcol4 s sns fuse4 sel4 vdd vss haifuse_select
+xcol5 s sns fuse5 sel5 vdd vss haifuse_select
+xcol6 s sns fuse6 sel6 vdd vss haifuse_select
+xcol7 s sns fuse7 sel7 vdd vss haifuse_select
+xcol8 s sns fuse8 sel8 vdd vss haifuse_select
+xcol9 s sns fuse9 sel9 vdd vss haifuse_select
+xcol10 s sns fuse10 sel10 vdd vss haifuse_select
+xcol11 s sns fuse11 sel11 vdd vss haifuse_select
+xcol12 s sns fuse12 sel12 vdd vss haifuse_select
+xcol13 s sns fuse13 sel13 vdd vss haifuse_select
+xcol14 s sns fuse14 sel14 vdd vss haifuse_select
+xcol15 s sns fuse15 sel15 vdd vss haifuse_select
+xsensectl vdd vss phc phf hold coarse coarse_b fine fine_b haifuse_sense_ctl
+xsense vdd vss x vbf coarse coarse_b fine fine_b haifuse_sense
+xlatchctl vdd vss en lat hold out_b eni en_b hold_on hold_off reset dout haifuse_latch_ctl
+xlatch vdd vss x vbf eni en_b hold_on hold_off reset out_b haifuse_latch
+cwire_s s vss 60f
+cwire_sns sns vss 40f
+cwire_x x vss 15f
+cwire_g g vss 10f
+cwire_vbf vbf vss 10f
 
 .control
-save v(aout) v(g) v(s) v(vdd) v(reftop) v(rrtn) i(vi) i(vrtn) i(vddb)
+save v(aout) v(g) v(s) v(vdd) v(reftop) v(rrtn) v(x) i(vi) i(vrrtn) i(vidd)
 
 * reference at the operating point
 op
-let rref = (v(reftop) - v(rrtn)) / i(vrtn)
-let idd = i(vddb) * 1e6
+let rref = (v(reftop) - v(rrtn)) / i(vrrtn)
+let idd = i(vidd) * 1e6
 let vgs = v(g) - v(s)
+let xop = v(x)
 echo "rref_ohm = $&rref"
-echo "idd_bias_ua = $&idd"
+echo "idd_ua = $&idd"
 echo "clamp_vgs = $&vgs"
+echo "x_coarse_v = $&xop"
 
 * the same loop with the reference, then fuse 0 at 0.5 and 3 times the measured rref
 set rrefv = $&rref

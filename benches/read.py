@@ -27,7 +27,7 @@ QUIET = {"bounce_vdd": 0.0, "bounce_vss": 0.0, "bounce_half": 100e-9, "bounce_de
 RREF_DECK = """haifuse reference resistor
 .include {header}
 .include {netlist}
-xbias vdd 0 vref sns en aout vbf reftop 0 haifuse_bias
+xbias vdd 0 vref sns en aout vbf reftop 0 0 haifuse_bias
 vdd vdd 0 {{vdd}}
 ven en 0 0
 vref vref 0 0.2

@@ -1,5 +1,5 @@
 * haifuse_bias
-.subckt haifuse_bias VDD VSS VREF SNS EN AOUT VBF REFTOP RRTN
+.subckt haifuse_bias VDD VSS VREF SNS EN AOUT VBF REFTOP RRTN SINK
 
 * enable buffer
 XM1 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small load on EN
@@ -57,6 +57,11 @@ XC2 VREF VSS cap_cmim w=36.5u l=36.5u $ 2 pF, 20 ns with the 10 kohm source
 XM28 VBF VBF VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 $ copy of the fine memory transistor
 XM29 VBF vbn VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ four units, 10 uA
 XC3 VBF VDD cap_cmim w=25.8u l=25.8u $ 1 pF, keeps vbf on vdd through bounce
+
+* column bus sink
+* two units on the column bus, so that the clamp still conducts with an open fuse and the
+* loop stays in regulation for the next bit; both halves of a bit carry it
+XM30 SINK vbn VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 
 * reference resistor
 XR3 REFTOP RRTN VSS rppd w=2u l=15.205u $ 2.000 kohm at tt and 27 C, contacts included

@@ -3,7 +3,7 @@
 + SELREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 PHC PHF LAT DOUT
 
 * bias loop
-xbias vdd vss vref sns en g vbf reftop rrtn haifuse_bias
+xbias vdd vss vref sns en g vbf reftop rrtn s haifuse_bias
 xclamp x g s vss haifuse_clamp
 
 * reference and columns
