@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_CELLS = $(basename $(notdir $(wildcard layout/haifuse_*.py)))
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout reset-test logic-bench test read block-benches check signoff clean
+.PHONY: all rtl layout reset-test logic-bench test read block-benches crossings bounce-sweep check signoff clean
 
 all: rtl
 
@@ -46,12 +46,34 @@ block-benches: rtl
 	signoff sim benches/blocks.toml sense_cell --corner tt
 	signoff sim benches/blocks.toml seq_smoke --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: rtl reset-test test signoff
+# outside CI: marginal bits under the square aggressor, its delay stepped by 2 ns
+bounce-sweep: rtl layout
+	@mkdir -p build/sweeps
+	@for corner in tt slow fast; do \
+	  echo "signoff sim benches/sweeps.toml bounce_sweep --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt 2>&1"; \
+	done | xargs -P 3 -I{} sh -c '{}'
+	@cat build/sweeps/*.txt | grep -v '^Not a sign-off'
+	@grep -h misread build/sweeps/*/spec/bounce_sweep/*/bounce_sweep*.log || true
+
+# outside CI: each block's shortest bench at the crossings of the ranges, and the read at two
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for corner in ss_cold_high ss_hot_low ff_cold_high ff_hot_low tt_wcs tt_bcs ss_cold_low_bcs_droop ff_hot_high_wcs_droop; do \
+	  for bench in startup bias_loop column sense_cell latch; do \
+	    echo "signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1"; \
+	  done; \
+	done > build/crossings/jobs
+	@echo "signoff sim benches/crossings.toml read --corner ss_hot_low --out build/crossings/read.ss_hot_low > build/crossings/read.ss_hot_low.txt 2>&1" >> build/crossings/jobs
+	@echo "signoff sim benches/crossings.toml read --corner ff_cold_high --out build/crossings/read.ff_cold_high > build/crossings/read.ff_cold_high.txt 2>&1" >> build/crossings/jobs
+	xargs -P 8 -I{} sh -c '{}' < build/crossings/jobs
+	@cat build/crossings/*.txt | grep -v '^Not a sign-off'
+
+check: rtl layout reset-test test signoff
 
 clean:
 	rm -rf build

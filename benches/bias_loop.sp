@@ -79,10 +79,11 @@ echo "idd_ua = $&idd"
 echo "clamp_vgs = $&vgs"
 echo "x_coarse_v = $&xop"
 
-* the same loop with the reference, then fuse 0 at 0.5 and 3 times the measured rref
+* the same loop with the reference, then fuse 0 at 0.5 and 3 times the measured rref and open
+* (5e5 times, so the column sink alone loads the clamp)
 set rrefv = $&rref
 set vddv = $&v(vdd)
-foreach ratio 1 0.5 3
+foreach ratio 1 0.5 3 5e5
   if $ratio ne 1
     alter vselref = 0
     alter vsel0 = $vddv
@@ -107,8 +108,13 @@ foreach ratio 1 0.5 3
   meas ac phase find tph at = ugf
   let pm = 180 + phase
   let ugf_mhz = ugf / 1e6
-  echo "phase_margin_deg = $&pm"
-  echo "ugf_mhz = $&ugf_mhz"
+  if $ratio lt 10
+    echo "phase_margin_deg = $&pm"
+    echo "ugf_mhz = $&ugf_mhz"
+  else
+    echo "open_phase_margin_deg = $&pm"
+    echo "open_ugf_mhz = $&ugf_mhz"
+  end
 end
 .endc
 .end

@@ -3,14 +3,19 @@
 .param seq_vth={vdd/2}
 .param seq_reset_at=60n
 .param seq_start_at=87.5n
+.param seq_rerun_at=1
 
 * clock, reset and start
 * The clock rises through vdd/2 at 50 ns and then every 50 ns. A read starts on
 * the first rising edge after seq_start_at, so keep seq_start_at between edges.
-vseq_clk CLK 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 24.5n 50n)
-vseq_rst RST_N 0 pwl(0 0 {seq_reset_at} 0 {seq_reset_at+0.5n} {vdd})
+* seq_rerun_at resets the sequencer for 30 ns in the middle of that read and
+* starts it again 50 ns later.
+vseq_clk CLK 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 24.49n 50n)
+vseq_rst RST_N 0 pwl(0 0 {seq_reset_at} 0 {seq_reset_at+0.5n} {vdd} {seq_rerun_at} {vdd}
++ {seq_rerun_at+0.5n} 0 {seq_rerun_at+30n} 0 {seq_rerun_at+30.5n} {vdd})
 vseq_start START 0 pwl(0 0 {seq_start_at} 0 {seq_start_at+0.5n} {vdd} {seq_start_at+50n} {vdd}
-+ {seq_start_at+50.5n} 0)
++ {seq_start_at+50.5n} 0 {seq_rerun_at+50n} 0 {seq_rerun_at+50.5n} {vdd} {seq_rerun_at+100n} {vdd}
++ {seq_rerun_at+100.5n} 0)
 
 * inputs
 * in_low equals in_high, because a band between them gives X and each

@@ -7,22 +7,27 @@ the first measures Rref at this corner and sample, the second reads fuses scaled
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import readout  # noqa: E402
+import spice_run  # noqa: E402
 
 PERIOD = 50e-9
 START_EDGE = 100e-9      # rising edge that samples start, from fixture_sequencer.inc
 FIRST_BIT = START_EDGE + 12 * PERIOD
 BIT = 150e-9
-STOP = 3.2e-6
+STOP = 3.4e-6
 
 # aggressor: 100 mV p-p on VDD and 50 mV p-p on VSS at the die; edges 16.01 ns apart
 # land on every 2 ns of the bit for each polarity within the 16 bits
 BOUNCE = {"bounce_vdd": 0.1, "bounce_vss": 0.05, "bounce_half": 16.01e-9, "bounce_delay": 3.3e-9}
 QUIET = {"bounce_vdd": 0.0, "bounce_vss": 0.0, "bounce_half": 100e-9, "bounce_delay": 0.0}
+
+# restart: reset in bit 3 of the first read, start again on the rising edge at 1.3 us
+RERUN_AT = 1.2125e-6
+RERUN_EDGE = 1.3e-6
+RERUN_STOP = 4.4e-6
 
 RREF_DECK = """haifuse reference resistor
 .include {header}
@@ -44,7 +49,7 @@ echo "rref_ohm = $&rref"
 READ_CONTROL = """
 .control
 save v(done) v(vdd) v(vss) {saves} i(vidd)
-tran 0.1n {stop}
+tran 0.5n {stop}
 meas tran done_at when v(done)=0.5 rise=1
 meas tran idd avg i(vidd) from={start} to=$&done_at
 {measures}
@@ -67,17 +72,7 @@ echo "vdd_end = $&vdd_end"
 """
 
 
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
-        raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
-    return result.stdout
-
-
-def read_deck(root, header, netlist, rref, aggressor):
+def read_deck(root, header, netlist, rref, aggressor, rerun_at=None):
     lines = ["haifuse 16-bit read", f".include {header}", f".include {netlist}"]
     lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in aggressor.items()))
     lines.append(".param " + " ".join(f"rf{k}={ratio * rref:.6g}"
@@ -87,10 +82,14 @@ def read_deck(root, header, netlist, rref, aggressor):
         text = (root / "benches" / fixture).read_text()
         lines.append(text.replace("$ROOT", str(root)))
     lines.append("cdoutwire dout vss 10f")
+    if rerun_at is not None:
+        # after the fixture, whose own default would otherwise win
+        lines.append(f".param seq_rerun_at={rerun_at:.6g}")
     saves = " ".join(f"v(q{k})" for k in range(16))
     measures = "\n".join(f"let q{k}_v = v(q{k})[length(v(q{k})) - 1]\necho \"q{k}_v = $&q{k}_v\""
                          for k in range(16))
-    lines.append(READ_CONTROL.format(saves=saves, stop=STOP, start=START_EDGE,
+    lines.append(READ_CONTROL.format(saves=saves, stop=STOP if rerun_at is None else RERUN_STOP,
+                                     start=START_EDGE,
                                      first=FIRST_BIT, measures=measures))
     return "\n".join(lines)
 
@@ -104,6 +103,8 @@ def critical_instants(slot):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bounce", action="store_true")
+    parser.add_argument("--restart", action="store_true",
+                        help="reset the sequencer in the middle of the read and start it again")
     options = parser.parse_args()
 
     root = pathlib.Path.cwd()
@@ -111,11 +112,13 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    text = run_ngspice(RREF_DECK.format(header=header, netlist=netlist), folder, "rref")
+    text, _ = spice_run.run(RREF_DECK.format(header=header, netlist=netlist), folder, "rref")
     rref = readout.parse_figures(text, ["rref_ohm"])["rref_ohm"]
 
     aggressor = BOUNCE if options.bounce else QUIET
-    text = run_ngspice(read_deck(root, header, netlist, rref, aggressor), folder, "read")
+    rerun_at = RERUN_AT if options.restart else None
+    text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, rerun_at),
+                                  folder, "read")
     names = ["done_ns", "idd_ua", "vdd_bounce_mv", "vss_bounce_mv", "vdd_end"]
     names += [f"q{k}_v" for k in range(16)]
     figures = readout.parse_figures(text, names)
@@ -125,6 +128,7 @@ def main():
     word = "".join(str(bit) for bit in reversed(bits))
 
     print(f"rref_ohm = {rref:.2f}")
+    print(f"retries = {0 if retried is None else 1}")
     print(f"word = {int(word, 2)}")
     print(f"bit_errors = {errors}")
     if options.bounce:
@@ -134,6 +138,8 @@ def main():
         for slot, name in ((3, "phf_open"), (4, "switch"), (5, "lat")):
             closest = readout.closest_edge(edges, critical_instants(slot))
             print(f"edge_to_{name}_ns = {closest * 1e9:.2f}")
+    elif options.restart:
+        print(f"cycles = {readout.cycles(figures['done_ns'] * 1e-9, RERUN_EDGE, PERIOD)}")
     else:
         print(f"cycles = {readout.cycles(figures['done_ns'] * 1e-9, START_EDGE, PERIOD)}")
         print(f"idd_mean_ua = {figures['idd_ua']:.1f}")

@@ -5,8 +5,50 @@ haifuse loop recovery threshold search
 * 0.5 Rref rails the loop as well (X collapses in bit A), so the first case is not a settled
 * baseline.
 .include $ROOT/benches/fixture_twobit.inc
-.csparam cases=4
-.option method=trap
+
+.control
+let cases = 4
+let bracket = 0.0005
+let rref_at = 0
+compose search_column values 1 1 1 1
+compose slot0 values 150e-9 150e-9 150e-9 150e-9
+compose other_fuse values 0.5 1e6 1e-6 3
+.endc
 
 .include $ROOT/benches/trip_search.inc
+
+.control
+* a case without a bracket prints no shift, so the row fails
+if found[0]
+  let value = trip[0]
+  echo "trip_pct_after_half = $&value"
+end
+if found[1]
+  let value = trip[1]
+  echo "trip_pct_after_open = $&value"
+end
+if found[2]
+  let value = trip[2]
+  echo "trip_pct_after_short = $&value"
+end
+if found[3]
+  let value = trip[3]
+  echo "trip_pct_after_3x = $&value"
+end
+if found[0] and found[1] and found[2] and found[3]
+  * the largest shift that the brackets allow, their mid-points' distance plus one width
+  let recovery_shift_pct = 0
+  let index = 1
+  while index lt cases
+    let shift = abs(trip[index] - trip[0]) + bracket * 100
+    if shift gt recovery_shift_pct
+      let recovery_shift_pct = shift
+    end
+    let index = index + 1
+  end
+  echo "recovery_shift_pct = $&recovery_shift_pct"
+else
+  echo "recovery shift not given, a search found no DOUT bracket"
+end
+.endc
 .end

@@ -10,13 +10,14 @@ sense cell residual at the reference current
 .include $ROOT/benches/fixture_supply.inc
 .include $ROOT/benches/fixture_column.inc
 .include $ROOT/benches/fixture_phases.inc
+.include $ROOT/benches/fixture_cells.inc
 vselref selrefin 0 {vdd}
 rselref selrefin selref 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 
 * read path as in haifuse_top, with vmem in the memory's drain
-xbias vdd vss vref sns en g vbf reftop rrtn haifuse_bias
+xbias vdd vss vref sns en g vbf reftop rrtn s haifuse_bias
 xclamp x g s vss haifuse_clamp
 xref s sns reftop selref vdd vss haifuse_select
 xcol0 s sns fuse0 sel0 vdd vss haifuse_select

@@ -5,11 +5,12 @@ bias start-up from every node at 0 V
 .include $ROOT/benches/fixture_dut.inc
 
 * supply and bandgap up in 10 ns through the package, then en at 20 ns with a 0.5 ns edge
-vboard vddboard 0 pwl(0 0 10n {vdd})
+vboard vddboard 0 pwl(0 0 10n {vdd - droop_vdd})
 vidd vddboard vddpkg 0
 rpkgvdd vddpkg vdd 0.5
 cdievdd vdd vss 200p
-rpkgvss vss 0 0.5
+vdroopvss vssdroop 0 {droop_vss}
+rpkgvss vss vssdroop 0.5
 vbandgap vrefsource vss pwl(0 0 10n 0.2)
 rvref vrefsource vref 10k
 

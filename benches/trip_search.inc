@@ -1,16 +1,33 @@
-* trip-point search on the two-bit fixture
-* Bit B reads column 1, whose fuse is searched, after bit A on column 0. The deck sets cases
-* with .csparam: case 0 has bit A at 0.5 Rref, cases 1 to 3 an open fuse, a shorted fuse and
-* 3 Rref. A secant on the latch input (X against its dummy at the strobe) gives a first
-* estimate, and the trip point is where DOUT changes, bisected to a bracket of 0.1% of Rref.
+* trip-point search
+* The deck sets, in a .control block ahead of this file: cases, and for each case the
+* searched column (search_column, 0 or 1), the slot-0 time of the searched bit (slot0) and
+* the other column's fuse in units of Rref (other_fuse). rref_at is 0 to take Rref from the
+* operating point with the reference selected, or a time in a first transient at which the
+* reference is selected and settled, and bracket is the width in units of Rref to which the
+* trip point is bisected. A secant on the latch input (X against its dummy at the strobe) in
+* case 0 gives a first estimate, and the trip point is where DOUT changes. The same two runs
+* give the balance of X against its dummy just before LAT, while the hold still holds them
+* (estimate_held). The deck prints from trip and found.
+
+.option method=trap
 
 .control
 save v(dout) v(vdd) v(xdut.x) v(xdut.xlatch.xd) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
 
 * reference as the loop holds it
-op
-let rref = (v(xdut.reftop) - v(rrtn)) / i(vrrtn)
-let supply = v(vdd)
+if rref_at eq 0
+  op
+  let rref = (v(xdut.reftop) - v(rrtn)) / i(vrrtn)
+  let supply = v(vdd)
+else
+  let tstop = rref_at + 1n
+  tran 0.5n $&tstop
+  meas tran reftop_at find v(xdut.reftop) at=$&rref_at
+  meas tran rrtn_at find v(rrtn) at=$&rref_at
+  meas tran iref_at find i(vrrtn) at=$&rref_at
+  let rref = (reftop_at - rrtn_at) / iref_at
+  let supply = v(vdd)[0]
+end
 set rrefvalue = "$&rref"
 set half = "$&supply"
 echo "rref_ohm = $&rref"
@@ -20,68 +37,92 @@ setplot const
 destroy all
 let rref = $rrefvalue
 let half = $half / 2
-let fuse_a = vector(4)
-let fuse_a[0] = 0.5 * rref
-let fuse_a[1] = 1e9
-let fuse_a[2] = 1e-3
-let fuse_a[3] = 3 * rref
-let trip = vector(4) * 0
-let found = vector(4) * 0
+* one entry more than cases, because ngspice takes a one-entry vector for a scalar
+let trip = vector(cases + 1) * 0
+let found = vector(cases + 1) * 0
 let transients = 0
 
-* secant on the latch input, after 0.5 Rref
-let ra = fuse_a[0]
-alter rfuse0 = $&ra
+* secant on the latch input in case 0
+let start = slot0[0]
+let other = other_fuse[0] * rref
+if search_column[0] eq 0
+  set searched = rfuse0
+  alter rfuse1 = $&other
+else
+  set searched = rfuse1
+  alter rfuse0 = $&other
+end
+let tstop = start + 150n
+let tstrobe = start + 125n
+let tfine = start + 74n
+let tcompare = start + 124n
 let probe = vector(2)
 let probe[0] = 0.98
 let probe[1] = 1.02
 let signal = vector(2)
+let held = vector(2)
 let index = 0
 while index lt 2
-  let rb = probe[index] * rref
-  alter rfuse1 = $&rb
-  tran 0.5n 300n
+  let rsearched = probe[index] * rref
+  alter $searched = $&rsearched
+  tran 0.5n $&tstop
   let transients = transients + 1
-  meas tran strobe when v(xdut.reset)=$&half fall=1 td=275n
+  meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
   meas tran xs find v(xdut.x) at=strobe
   meas tran ds find v(xdut.xlatch.xd) at=strobe
-  meas tran xfine find v(xdut.x) at=224n
-  meas tran xcompare find v(xdut.x) at=274n
+  meas tran xfine find v(xdut.x) at=$&tfine
+  meas tran xcompare find v(xdut.x) at=$&tcompare
+  meas tran dcompare find v(xdut.xlatch.xd) at=$&tcompare
   let difference = xs - ds
   set signalvalue = "$&difference"
+  let difference = xcompare - dcompare
+  set holdvalue = "$&difference"
   set xfinevalue = "$&xfine"
   set xcomparevalue = "$&xcompare"
   setplot const
   destroy all
   let signal[index] = $signalvalue
+  let held[index] = $holdvalue
   let index = index + 1
 end
 let estimate = probe[1] - signal[1] * (probe[1] - probe[0]) / (signal[1] - signal[0])
+let estimate_held = probe[1] - held[1] * (probe[1] - probe[0]) / (held[1] - held[0])
 if estimate lt 0.9
   let estimate = 0.9
 end
 if estimate gt 1.1
   let estimate = 1.1
 end
+let x_fine = $xfinevalue
+let x_compare = $xcomparevalue
 
 * DOUT search per case
-* case 0 starts 0.05% either side of the estimate and the others at case 0's bracket, which
-* they keep unless DOUT differs at one of its ends; a bracket that does not hold is widened
-* by doubling steps, then halved down to 0.1%
+* case 0 starts half a bracket either side of the estimate and the others at case 0's
+* bracket, which they keep unless DOUT differs at one of its ends; a bracket that does not
+* hold is widened by doubling steps, then halved down to the bracket width
 let case = 0
 while case lt cases
-  let ra = fuse_a[case]
-  alter rfuse0 = $&ra
+  let start = slot0[case]
+  let other = other_fuse[case] * rref
+  if search_column[case] eq 0
+    set searched = rfuse0
+    alter rfuse1 = $&other
+  else
+    set searched = rfuse1
+    alter rfuse0 = $&other
+  end
+  let tstop = start + 150n
+  let tcapture = start + 148n
   if case eq 0
-    let low = estimate - 0.0005
-    let high = estimate + 0.0005
+    let low = estimate - bracket / 2
+    let high = estimate + bracket / 2
   else
     let low = first_low
     let high = first_high
   end
   let low_ok = 0
   let high_ok = 0
-  let widen = 0.001
+  let widen = bracket
   let runs = 0
   let searching = 1
   while runs lt 12
@@ -101,11 +142,11 @@ while case lt cases
         let which = 2
       end
     end
-    let rb = ratio * rref
-    alter rfuse1 = $&rb
-    tran 0.5n 300n
+    let rsearched = ratio * rref
+    alter $searched = $&rsearched
+    tran 0.5n $&tstop
     let transients = transients + 1
-    meas tran level find v(dout) at=298n
+    meas tran level find v(dout) at=$&tcapture
     set levelvalue = "$&level"
     setplot const
     destroy all
@@ -137,9 +178,9 @@ while case lt cases
         let low = ratio
       end
     end
-    let searching = (low_ok eq 0) or (high_ok eq 0) or (high - low gt 0.00101)
+    let searching = (low_ok eq 0) or (high_ok eq 0) or (high - low gt 1.01 * bracket)
   end
-  if low_ok and high_ok and (high - low lt 0.00102)
+  if low_ok and high_ok and (high - low lt 1.02 * bracket)
     let found[case] = 1
     let trip[case] = ((low + high) / 2 - 1) * 100
   end
@@ -148,47 +189,6 @@ while case lt cases
     let first_high = high
   end
   let case = case + 1
-end
-
-* results
-* a trip point not bracketed by DOUT prints no figure, so its row fails
-let value = trip[0]
-if found[0]
-  let secant_pct = (estimate - 1) * 100
-  echo "error_pct = $&value"
-  echo "secant_pct = $&secant_pct"
-  echo "x_fine_v = $xfinevalue"
-  echo "x_compare_v = $xcomparevalue"
-else
-  echo "no DOUT bracket after 0.5 Rref"
-end
-if cases eq 4
-  let value = trip[1]
-  if found[1]
-    echo "trip_pct_after_open = $&value"
-  end
-  let value = trip[2]
-  if found[2]
-    echo "trip_pct_after_short = $&value"
-  end
-  let value = trip[3]
-  if found[3]
-    echo "trip_pct_after_3x = $&value"
-  end
-  if found[0] and found[1] and found[2] and found[3]
-    let largest = 0
-    let index = 1
-    while index lt 4
-      let step = abs(trip[index] - trip[0])
-      if step gt largest
-        let largest = step
-      end
-      let index = index + 1
-    end
-    echo "recovery_shift_pct = $&largest"
-  else
-    echo "recovery shift not given, a search found no DOUT bracket"
-  end
 end
 echo "transients = $&transients"
 .endc

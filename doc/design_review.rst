@@ -66,7 +66,8 @@ First review
        1.2 mV between PHF and LAT.
      - minor
      - The sequencer waits 12 cycles before bit 0, so DONE comes by cycle 62.
-     - ``read`` (cycles); a threshold search of bit 0 from EN low at slow (later work).
+     - ``read`` (cycles); ``bit0`` at slow (row ``bit0_from_enable``), which searches bit 0 from
+       EN low and bit 1 after a settled 3 Rref bit in the same run.
    * - DR8
      - Current errors were added as resistance errors although a clamp at fixed gate
        voltage converts them by 1.2 to 1.4.
@@ -91,7 +92,8 @@ First review
        1.005 V, and the memory switches have little overdrive at X of 0.43 V and -40 C.
      - minor
      - Stack restated with 55 mV left; memory switches conduct over the whole X range.
-     - Crossings outside CI (later work).
+     - ``make crossings`` (``benches/crossings.toml``), including ss, -40 C, 1.08 V with bcs
+       passives and the droop applied; results in ``doc/crossings.rst``.
    * - DR12
      - The latch had no EN, so its hold drew current in power-down.
      - minor
@@ -104,7 +106,8 @@ First review
      - The loop must recover within the next bit's coarse phase, and the threshold bench
        precedes the searched bit with a 0.5 Rref bit.
      - ``threshold`` at every corner; ``read`` holds a 0.95 Rref bit after a 3 Rref bit
-       and a 1.05 Rref bit after a 0.5 Rref bit; open and shorted fuses (later work).
+       and a 1.05 Rref bit after a 0.5 Rref bit; ``recovery`` searches a bit after an open, a
+       shorted and a 3 Rref fuse at every corner.
    * - DR14
      - The op-amp forced 0.2 V across a replica and set Rref's voltage open-loop, which
        departs from the bias cell that the specification describes.
@@ -151,14 +154,151 @@ simulated by the reviewer, so each was first run on the design as built.
      - The bounce sweep spends most edge positions on bits that cannot fail, so an edge
        that misreads a 0.95 Rref fuse can land on a 3 Rref bit and go unseen.
      - minor
-     - Partly done. The bounce bench reports the closest edge to PHF opening, switch-over
-       and LAT over the 0.95 and 1.05 Rref bits only. A sweep of each polarity in 2 ns
-       steps on marginal fuses alone is still to be built.
-     - ``bounce``; the rest is listed in ``signoff/pending``.
+     - ``bounce_sweep`` reads a 0.95 and a 1.05 Rref bit after a 0.5 Rref bit under the read
+       bench's square aggressor with its delay stepped by 2 ns over one period, so edges of
+       each polarity fall every 2 ns around PHF opening, the switch-over and LAT. It gates as
+       the project's row ``bounce_marginal`` at every corner.
+     - ``bounce_sweep`` at every corner.
    * - SR4
      - Recovery from an open or shorted fuse is required, but no bench contains one, and
        a slewing op-amp can need 60 ns against the 50 ns coarse phase at slow.
      - serious
      - The recovery bench searches the trip point of a bit after an open, a shorted and a
-       3 Rref fuse and compares it with the one after 0.5 Rref.
-     - ``recovery`` at every corner (the project's own row).
+       3 Rref fuse and compares it with the one after 0.5 Rref, to a bracket of 0.05% of Rref,
+       and prints the largest shift that the brackets allow. A sink on the column bus keeps the
+       clamp conducting with an open fuse.
+     - ``recovery`` at every corner (the project's row ``threshold_recovery``).
+
+Review of the drawn-core and model plans
+----------------------------------------
+
+A reviewer who had the specification, the plan, the three locked rows of the drawn cells and
+the work plans for the drawn core and the model checked the rows and budgets for faults. The
+plan and the locked rows were changed before any work was filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - A latch row timed to DOUT prints nothing for a correct 0, and loading X with the sense
+       cell adds the memory's residual to the test current.
+     - serious
+     - Timed on the two regenerating outputs (oa and ob, labelled in the layout) until they
+       are apart by half the supply, at +-0.25 uA about the latch's own balance point found in
+       the same run, with DOUT checked at capture.
+     - ``latch`` in ``signoff/haifuse_latch.toml`` (row ``latch_decision``).
+   * - DR16
+     - A model whose nominal threshold holds only the S2I residual misses the column wire,
+       the hold's release, the loop's settling and the leakage.
+     - serious
+     - One model term for each line of the systematic budget, each from a block run at the
+       corner. The split that the model will follow is in ``doc/threshold_split.rst``.
+     - ``model_agreement`` (with the model, listed in ``signoff/pending``).
+   * - DR17
+     - An edge just before PHF opens is stored by the fine memory and was not in the bounce
+       budget.
+     - serious
+     - Bounce budgeted by window (1.0% before PHF opens, 0.5% from the fine sample to LAT).
+     - The bounce transfer run and ``misread_probability``, with the model (listed as
+       ``bounce_threshold_sweep``); ``bounce_sweep`` at every corner places edges every 2 ns
+       around PHF opening.
+   * - DR18
+     - A 2 ns grid can read half of an exponential error's peak, and two edges of one bit add.
+     - serious
+     - Each window's worst point refined to 0.1 ns, and the two windows summed.
+     - With the model (listed as ``bounce_threshold_sweep``).
+   * - DR19
+     - The plan's own headroom case (ss, -40 C, 1.08 V, bcs passives) and the highest X (ff,
+       125 C, 1.32 V, wcs passives) were simulated nowhere.
+     - serious
+     - Both crossings added, with the die-side droop as a DC offset (VDD 50 mV down, VSS
+       25 mV up).
+     - ``make crossings``; ``doc/crossings.rst``.
+   * - DR20
+     - The sense row allowed +-0.6% on a fixed 100 uA.
+     - minor
+     - +-0.4% at the current that the corner's Rref draws.
+     - ``sense_cell`` in ``signoff/haifuse_sense.toml`` (row ``sense_residual``), which runs
+       the real loop with the reference selected in every phase.
+   * - DR21
+     - A settle time of 25 ns leaves 0.1% at LAT that no budget line carried.
+     - minor
+     - A settling line of 0.1% in the budget.
+     - ``column`` in ``signoff/haifuse_column.toml`` (row ``column_settling``); the bench
+       holds LAT low, so the latch's later decision is not counted as settling.
+   * - DR22
+     - Bit 0 held only within +-2.5% would pass a 0.6% or 2% start-up shift.
+     - minor
+     - Bit 0 within 0.3% of bit 1 in the same run at slow.
+     - ``bit0`` at slow (row ``bit0_from_enable``).
+
+Review of the partition and the column sink
+-------------------------------------------
+
+The split of the control logic into schematic leaf cells, the column-bus sink, the resized
+hold switches and the new benches were reviewed by one reviewer who had only the
+specification, the plan and a description of the change. The reviewer worked the cases by
+hand and ran no simulation. Each case was then run where a bench could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - After LAT, X settles through the memories' and the clamp's output conductance while
+       its dummy holds only charge, so a supply edge in the latch's window is not
+       common-mode. Estimated 1.7 to 4.4% of Rref for an edge 1 ns after LAT.
+     - serious
+     - Confirmed in part: with the sweep of ``bounce_sweep`` the drawn read path misread
+       1.05 Rref bits at slow and fast, and the waveforms showed X drifting during the
+       latch's 8 ns regeneration at slow after a VDD edge. The strobe delay was shortened
+       from 3 ns to 1.5 ns, which ends the float sooner and removed every misread of the
+       sweep. A conductance on the dummy matched to X's was not built.
+     - ``bounce_sweep`` and ``bounce`` at every corner; the trip-point shift per edge comes
+       with the model (``bounce_threshold_sweep``).
+   * - CR2
+     - A sink mirrored from the bias line turns edges coupled into vbn into column current,
+       about 0.14% per mV.
+     - serious
+     - The sink is an rppd resistor from the column bus to VSS.
+     - ``bounce_sweep``; ``threshold`` at every corner.
+   * - CR3
+     - With an open fuse and 5 uA in the clamp, the follower pole drops and the loop's phase
+       margin falls to about 40 degrees.
+     - minor
+     - Confirmed: 43 degrees at tt with 5 uA. The sink now draws 10 uA, which gives 54 to 55
+       degrees with an open fuse, and the reference and 0.5 to 3 Rref keep 69 degrees or more.
+     - ``bias_loop`` prints ``open_phase_margin_deg`` beside the row's cases.
+   * - CR4
+     - Extraction adds more wiring to X than to its dummy, so the dummy matches X only on the
+       schematic (134 fF against 123 fF).
+     - minor
+     - Not changed. A 10 mV supply step 1 ns after LAT moved X against its dummy by 0.11 mV
+       on the extracted latch against 0.22 mV on the schematic. Signoff's extraction also puts
+       the metal of a net onto the junction of a source-drain shorted device, which inflates
+       the dummy's junction area (noted in ``doc/failures.rst``).
+     - ``bounce_sweep``; with the model's bounce transfer.
+   * - CR5
+     - Bit errors of 0.95 and 1.05 Rref bits only see shifts over about 4.5%, so the sweep
+       row cannot see the 1.5% budget.
+     - minor
+     - Kept as a coarse guard. The shift per edge position is the model's bounce transfer run.
+     - ``bounce_threshold_sweep`` (listed in ``signoff/pending``).
+   * - CR6
+     - Bit 1 followed a 0.5 Rref bit, whose recovery raises the slow trip by 0.2%, and a
+       0.1% grid hides steps.
+     - minor
+     - Bit 1 now follows a 3 Rref bit, both searches bracket to 0.05%, and the row's figure
+       is the largest shift that the brackets allow.
+     - ``bit0`` at slow; ``recovery`` at every corner.

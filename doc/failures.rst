@@ -47,36 +47,90 @@ left as it is, and the threshold run at fast measures what remains.
 Read transient stopped after DONE
 ---------------------------------
 
-The first read bench ran to 3.4 us and ngspice stopped with "timestep too small" at
-3.22475 us, about 120 ns after the sequencer dropped EN, naming the branch of the VREF
-source. The word had already been captured, but ngspice then exits with an error, so the
-bench gave no figures. The stop falls exactly on a falling edge of the bench clock, and a
-pull-down on the op-amp's floating tail in power-down, which settled VREF, did not move it.
-Short decks that replay the last bit and the power-down edge with PWL sources run cleanly
-at every corner. The stop looks numerical, in the co-simulated bench, but its cause is not
-found. The read now ends at 3.2 us, 100 ns after DONE, and the case stays on the pending
-list.
+The read bench stopped with "timestep too small" at 3.22475 us, 120 ns after the sequencer
+dropped EN, with a time step of 1.25e-22 s, one or two ulp of the simulation time. The same
+instant failed with EN held high, with trapezoidal integration, with a shunt on every node and
+with a larger minimum breakpoint spacing, and a read that was reset in the middle stopped there
+too, so neither power-down nor the circuit was the cause. 3.22475 us is the start of the 64th
+falling edge of the bench clock, whose rise time plus pulse width was exactly half its period,
+and there the pulse source and the event scheduling of the bridges placed two breakpoints one
+ulp apart. The clock's pulse width is now 24.49 ns instead of 24.5 ns, and the read now runs to
+3.4 us, 300 ns after DONE. A read that is reset in bit 3 and started again runs to 4.4 us and
+reads the right word (the ``restart`` bench).
 
-Threshold sample stopped at a phase edge
-----------------------------------------
+Time step collapsed at a phase edge
+-----------------------------------
 
-In the first whole sign-off run, one of the 90 threshold samples (fast, seed 21) stopped
-every transient at 200.2 ns, where PHF closes, with "timestep too small" at VDD, and the
-sign-off voids a run with any ngspice error. The same deck with trapezoidal integration,
-with a tighter truncation-error factor (trtol of 1) or with a looser relative tolerance ran
-through and read the same DOUT levels. A looser relative tolerance for every bench (2e-4)
-moved the trap rather than removing it: four threshold samples and the read at slow then
-stopped. The tolerance stays at 1e-4, and the threshold deck integrates with the
-trapezoidal method, which ran all 30 samples at each corner. At fast, gear with trtol of 1
-and the trapezoidal method gave mean plus and minus 3 sigma within 0.03% of each other.
+In the first whole sign-off run one threshold sample of 90 (fast, seed 21) stopped at the PHF
+edge with "timestep too small" under gear. The threshold deck then integrated by the
+trapezoidal rule. In this work the same kind of stop came back with either method, at the PHF
+edge (gear, 1 fast and 5 slow samples of 30), at bit A's strobe (trapezoidal, recovery at slow)
+and 75 ns into bit 0 (trapezoidal, first-bit search at slow), each time with a step of a few
+ulp at node vdd. Any change of the step sequence moved or removed it: a different stop time by
+one ulp, a tighter or looser tolerance, a node shunt or a smaller maximum step each cured one
+case and left others. The searches and the read now run as command benches
+(``benches/search.py``, ``benches/read.py``): a run whose time step collapses is run once more
+in a new ngspice process with the other integration method, both logs are kept, and the bench
+prints ``retries``. A run that collapses with both methods fails. Every configuration also sets
+rshunt of 1e12 Ohm, which carries at most 1.3 pA.
 
 Late loop recovery at slow
 --------------------------
 
-At slow, after an open fuse the clamp gate sits near 15 mV when the reference is selected
-again, and the op-amp slews it back at about 25 mV/ns. SNS then overshoots and is still
-1.1 mV (0.5%) high when the coarse phase ends, so the next bit's trip point moves down by
-about 0.36% of Rref, one 0.4% step of the DOUT search. A shorted fuse moves it the other
-way by about 0.1%. At tt and fast the loop is back within 1 mV by 180 ns and the trip
-point does not move. The fix belongs to the corner work on the op-amp (slew rate and
-output clamping) and is not made yet.
+At slow, after an open fuse the clamp gate sat near 15 mV when the reference was selected
+again, and the op-amp slewed it back too late for the next coarse sample, so the next bit's
+trip point moved by about 0.36% of Rref. The cause is that nothing draws current from the
+column bus with an open fuse: the clamp charges S and the fuse pin above VREF and cuts off.
+The bias cell now sinks 5 uA (two units of its mirror) from S in every phase. Both halves of a
+bit carry it, so it cancels like the off-select leakage, and the loop stays in regulation on
+an open fuse. With 2.5 uA the bus discharged too slowly to bring the gate back within bit A,
+and 10 uA gave no further gain at the cost of headroom. The trip point after an open fuse now
+equals that after a 3 Rref fuse at every corner.
+
+A 0.5 Rref or shorted fuse still rails the clamp gate to VDD, because the memory cannot supply
+the current that the loop asks for. The op-amp leaves that state in about 30 ns and then
+settles with a tail of about 13 ns, so at slow SNS is 0.9 mV low at the end of the next coarse
+phase and 0.15 mV low at the end of the fine phase. The trip point after such a bit is 0.2% of
+Rref higher at slow than after an open or 3 Rref fuse and unchanged at tt and fast. That is
+within the recovery row, and the threshold bench, whose searched bit follows a 0.5 Rref bit,
+carries it. A ceiling on the clamp gate is the next step if the margin is needed.
+
+Offset from the release of the latch's hold
+-------------------------------------------
+
+The threshold's mean was +0.51% of Rref at tt, +0.87% at slow and +0.31% at fast, with the
+5 Ohm column wire contributing -0.25% and the S2I residual -0.03% to +0.3%. The largest term
+was the release of the latch's hold at LAT. Its transmission gate (2 um nmos, 4 um pmos) left
+about +1.3 fC on each side when it opened, which lifted the dummy node by 11.6 mV at tt. X lost
+that charge within the 3 ns strobe delay through the clamp's and the memories' output
+conductance (about 86 uS), while the dummy kept it, so X read 5 to 9 mV low against its dummy,
++0.35% to +0.6% of Rref. The hold pmos is now 2.4 um, which balances the channel and overlap
+charge of the two devices over the X range, so the step on the dummy is 0.5 mV at tt, -0.45 mV
+at slow and 1.6 mV at fast. X also carried 25 fF more than its dummy (115 fF against 91 fF),
+mostly the estimated route between blocks, and the dummy's memory-switch and clamp copies were
+widened to match it within 1%, so supply edges stay common-mode.
+
+Power-down current at fast
+--------------------------
+
+At fast and 125 C the read path draws 3.06 uA with EN low, against the 2 uA stretch row. Split
+by block (separate supplies in a copy of the top level): bias cell 0.90 uA, sense cell
+0.65 uA, latch 0.54 uA, 16 column selects 0.48 uA, phase control 0.32 uA, latch control
+0.14 uA, reference select 0.03 uA. The sense cell's share is the off current of the 60 um of
+memory pmos, which flows through the clamp, and the bias cell's is the op-amp's 56 um output
+pmos and 24 um tail at zero gate drive. One attempt was made: a pull-up on the coarse memory
+gate in power-down and a 0.5 um long latch header. It gave 3.01 uA, because the memories leak
+at zero gate drive as well, and was taken out. A header in series with the memories would cost
+the headroom that slow needs, so the stretch row stays unmet.
+
+Memory time constants read on X
+--------------------------------
+
+The first sense-cell bench took the memories' time constants from X after a 2 uA step. X
+jumps through the switch resistance before the gate moves, so the bench read 0.07 ns for the
+coarse memory and 12.4 ns for the fine one at slow. It now takes them from the gate voltages,
+as the area over the step: 2.1 to 2.2 ns for the coarse memory and 2.1 ns (fast) to 4.4 ns
+(slow) for the fine one. The fine memory is slower than the plan's 3.5 ns at slow because its
+switch has little overdrive at -40 C with X at 0.53 V. In the 25 ns fine phase it still
+settles to 0.3% of the coarse error, under 0.01% of Rref, so it was left as it is.
+

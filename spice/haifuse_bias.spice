@@ -59,9 +59,10 @@ XM29 VBF vbn VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ four units, 10 uA
 XC3 VBF VDD cap_cmim w=25.8u l=25.8u $ 1 pF, keeps vbf on vdd through bounce
 
 * column bus sink
-* two units on the column bus, so that the clamp still conducts with an open fuse and the
-* loop stays in regulation for the next bit; both halves of a bit carry it
-XM30 SINK vbn VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+* 5 uA from the column bus, so that the clamp still conducts with an open fuse and the loop
+* stays in regulation for the next bit; both halves of a bit carry it. A resistor, because a
+* mirror on vbn would turn edges coupled into the bias line into column current.
+XR4 SINK VSS VSS rppd w=0.5u l=38u
 
 * reference resistor
 XR3 REFTOP RRTN VSS rppd w=2u l=15.205u $ 2.000 kohm at tt and 27 C, contacts included

@@ -41,8 +41,8 @@ XGH hold lat_b ENI HOLD_OFF VDD VSS haifuse_latch_ctl_nand3
 XDH HOLD_OFF HOLD_ON VDD VSS haifuse_latch_ctl_drv
 
 * strobe delay
-XRS lat_b ls VSS rppd w=0.5u l=40u                       $ 20 kOhm
-XCS ls VSS cap_cmim w=10u l=10u                          $ 150 fF, so about 3 ns of integration
+XRS lat_b ls VSS rppd w=0.5u l=20u                       $ 10 kOhm
+XCS ls VSS cap_cmim w=10u l=10u                          $ 150 fF, so about 1.5 ns of integration
 XIS1 ls ls_b VDD VSS haifuse_latch_ctl_inv
 XGS ls_b ENI RESET VDD VSS haifuse_latch_ctl_nand2
 

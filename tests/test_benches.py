@@ -1,0 +1,43 @@
+import pathlib
+
+import pytest
+
+from benches import search, spice_run
+
+
+def test_other_method_switches_the_last_choice():
+    deck = "t\n.option method=gear reltol=1e-4\nr1 a 0 1\n.end\n"
+    switched, method = spice_run.other_method(deck)
+    assert method == "trap"
+    assert switched.splitlines()[-2:] == [".option method=trap", ".end"]
+    again, method = spice_run.other_method(switched)
+    assert method == "gear"
+
+
+def test_other_method_without_an_option_is_gear():
+    switched, method = spice_run.other_method("t\nr1 a 0 1\n.end\n")
+    assert method == "gear"
+    assert ".option method=gear" in switched
+
+
+def test_other_method_needs_an_end():
+    with pytest.raises(ValueError):
+        spice_run.other_method("t\nr1 a 0 1\n")
+
+
+def test_inline_resolves_nested_includes(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.inc").write_text("r2 b 0 {rf}\n")
+    (tmp_path / "benches" / "outer.inc").write_text(".include $ROOT/benches/inner.inc\nr1 a b 1\n")
+    text = search.inline("x\n.include $ROOT/benches/outer.inc\n* $ROOT here", tmp_path)
+    assert text.splitlines() == ["x", "r2 b 0 {rf}", "", "r1 a b 1", "", f"* {tmp_path} here"]
+
+
+def test_inline_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        search.inline(".include $ROOT/benches/none.inc", tmp_path)
+
+
+def test_build_puts_header_after_title():
+    deck = search.build("title line\nr1 a 0 1\n.end", pathlib.Path("/x"), "h.spice", "n.spice")
+    assert deck.splitlines()[:3] == ["title line", ".include h.spice", ".include n.spice"]
