@@ -71,8 +71,9 @@ one ulp, a tighter or looser tolerance, a node shunt or a smaller maximum step e
 case and left others. The searches and the read now run as command benches
 (``benches/search.py``, ``benches/read.py``): a run whose time step collapses is run once more
 in a new ngspice process with the other integration method, both logs are kept, and the bench
-prints ``retries``. A run that collapses with both methods fails. Every configuration also sets
-rshunt of 1e12 Ohm, which carries at most 1.3 pA.
+prints ``retries``. A run that collapses with both methods fails. A shunt of 1e12 Ohm on every
+node was tried as well and taken out again, because with it the latch bench's operating point
+failed at slow by every stepping method.
 
 Late loop recovery at slow
 --------------------------
