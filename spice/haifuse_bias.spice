@@ -25,6 +25,7 @@ XM10 vbpa vbpa VDD VDD sg13_lv_pmos w=5u l=1u ng=1 $ sets the op-amp at 100 uA
 XM11 st enb VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 $ weak pull-up, about 0.5 uA
 XM12 st vbn VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ beats the pull-up once the bias runs
 XM13 vbp st VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ start-up kick
+XM31 vbpa st VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls vbpa off vdd against its decoupling
 XM14 st enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds st low in power-down
 
 * power-down
@@ -49,6 +50,13 @@ XM27 AOUT vbpa VDD VDD sg13_lv_pmos w=56u l=1u ng=14 $ 70 uA, saturated to vdd -
 * compensation
 XR2 n1 cz VSS rppd w=0.5u l=4u $ nulling resistor, moves the zero into the left half plane
 XC1 cz AOUT cap_cmim w=17.3u l=17.3u $ 0.45 pF for 45 MHz loop gain crossover
+
+* bias decoupling
+* the output device's gate-drain capacitance let a VDD edge drag vbpa, and the diode took
+* about 5 ns to bring it back, which the loop passed on to the column current; the same for
+* vbn against VSS. Each bias gate is now held on its own rail.
+XC4 vbpa VDD cap_cmim w=36u l=36u $ 2.6 pF, against the Miller load of the output device
+XC5 vbn VSS cap_cmim w=25.8u l=25.8u $ 1.3 pF
 
 * reference decoupling
 XC2 VREF VSS cap_cmim w=36.5u l=36.5u $ 2 pF, 20 ns with the 10 kohm source
