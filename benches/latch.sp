@@ -39,12 +39,12 @@ set supplyvalue = "$&supply"
 setplot const
 destroy all
 let half = $supplyvalue / 2
-let low = -2e-6
-let high = 2e-6
+let low = -6e-6
+let high = 6e-6
 let runs = 0
 
 * balance point, by bisection on DOUT at capture
-while runs lt 10
+while runs lt 12
   let runs = runs + 1
   let trial = (low + high) / 2
   alterparam error = $&trial
@@ -61,6 +61,8 @@ while runs lt 10
   end
 end
 let balance = (low + high) / 2
+* a balance at an end of the search is no balance; it prints no figure below
+let inside = (low gt -5.9e-6) and (high lt 5.9e-6)
 
 * decision at 0.25 uA above and below the balance point
 let decision = vector(2)
@@ -99,7 +101,10 @@ let balance_ua = balance * 1e6
 let above_ns = decision[0]
 let below_ns = decision[1]
 echo "balance_ua = $&balance_ua"
-if found[0] and found[1]
+if inside eq 0
+  echo "no balance within the search"
+end
+if found[0] and found[1] and inside
   if reads[0] and (reads[1] eq 0)
     let decision_ns = above_ns
     if below_ns gt above_ns

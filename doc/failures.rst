@@ -82,10 +82,12 @@ At slow, after an open fuse the clamp gate sat near 15 mV when the reference was
 again, and the op-amp slewed it back too late for the next coarse sample, so the next bit's
 trip point moved by about 0.36% of Rref. The cause is that nothing draws current from the
 column bus with an open fuse: the clamp charges S and the fuse pin above VREF and cuts off.
-The bias cell now sinks 5 uA (two units of its mirror) from S in every phase. Both halves of a
-bit carry it, so it cancels like the off-select leakage, and the loop stays in regulation on
-an open fuse. With 2.5 uA the bus discharged too slowly to bring the gate back within bit A,
-and 10 uA gave no further gain at the cost of headroom. The trip point after an open fuse now
+The bias cell now sinks about 10 uA from S in every phase, through an rppd resistor, so that
+edges coupled into the bias lines do not become column current. Both halves of a bit carry
+it, so it cancels like the off-select leakage, and the loop stays in regulation on an open
+fuse. With 2.5 uA the bus discharged too slowly to bring the gate back within bit A; 5 uA
+recovered in time but left the loop with about 43 degrees of phase margin on an open fuse at
+tt, and 10 uA gives 54 degrees. The trip point after an open fuse now
 equals that after a 3 Rref fuse at every corner.
 
 A 0.5 Rref or shorted fuse still rails the clamp gate to VDD, because the memory cannot supply
@@ -135,3 +137,32 @@ as the area over the step: 2.1 to 2.2 ns for the coarse memory and 2.1 ns (fast)
 switch has little overdrive at -40 C with X at 0.53 V. In the 25 ns fine phase it still
 settles to 0.3% of the coarse error, under 0.01% of Rref, so it was left as it is.
 
+
+Supply edges stored through the op-amp's bias lines
+---------------------------------------------------
+
+The read bench under bounce misread one bit at fast in a sign-off run of the drawn read path.
+A trip-point search with a single edge of both supplies (VDD 100 mV, VSS 50 mV, through the
+package) before PHF opens of the searched bit's reference half (fast, drawn cells extracted)
+moved the trip point by 2.3 to 2.6% of Rref for an edge 5 ns before PHF opens, 4.5% at 2 ns and
+5.6 to 5.9% at 1 ns. The waveforms (schematic, fast, 1.0 Rref) showed the reference current
+1.6 uA low 5 ns after a VDD edge, with a tail of about 5 ns: the op-amp's ``vbpa`` diode, whose
+gate line carries the Miller capacitance of the 56 um output device, lagged VDD by 6 to 9 mV,
+and ``vbn`` lagged VSS, so the output stage's and the tail's currents stepped and the loop had
+to pull the clamp gate back. ``vbpa`` now has 2.6 pF to VDD and ``vbn`` 1.3 pF to VSS, and a
+start-up pull on ``vbpa`` keeps the start-up at 90 to 139 ns (schematic bias cell). With the
+decoupling alone, the recovery row failed at fast in the next sign-off run (0.75% of Rref after
+a shorted fuse, drawn cells extracted): the railed output kicked the decoupled ``vbpa`` and
+its 6 uA diode brought it back with a time constant of about 25 ns. A search of the trip point
+after a 0.5 Rref and a shorted fuse at fast (extracted) gave a shift of 0.25% before the
+decoupling, 0.70% with 2.6 pF, 0.65% with 1.3 pF, and 0.05% with 2.6 pF and the diode and its
+feed doubled to 12 uA, which is what was built. The same
+searches then gave +1.0 and -1.6% at 5 ns, +3.0 and -3.1% at 2 ns and +5.0 and -5.0% at 1 ns,
+and the read bench under bounce read the right word at fast.
+
+An edge in the last 2 ns before PHF opens is still stored at several percent of Rref: at that
+instant X is still following VDD through the fine memory's diode, which carries X's
+capacitance to VSS (the clamp drain, the switches and the route), and the loop has not yet
+returned the column current. Both settle in about 2 ns, so a bound of 1% for that window needs
+a faster memory and loop, or less of X's capacitance on VSS. The trip-point shift per edge is
+the model's bounce transfer run, which is not built yet.
