@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_CELLS = $(basename $(notdir $(wildcard layout/haifuse_*.py)))
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout reset-test logic-bench test read block-benches crossings bounce-sweep check signoff clean
+.PHONY: all rtl layout reset-test logic-bench test read block-benches crossings bounce-sweep threshold-split check signoff clean
 
 all: rtl
 
@@ -60,7 +60,16 @@ bounce-sweep: rtl layout
 	@cat build/sweeps/*.txt | grep -v '^Not a sign-off'
 	@grep -h misread build/sweeps/*/spec/bounce_sweep/*/bounce_sweep*.log || true
 
-# outside CI: each block's shortest bench at the crossings of the ranges, and the read at two
+# outside CI: the threshold bench on the nominal sample at each corner (doc/threshold_split.rst)
+threshold-split: rtl layout
+	@mkdir -p build/split
+	@for corner in tt slow fast; do \
+	  echo "signoff sim benches/sweeps.toml threshold_nominal --corner $$corner --out build/split/$$corner > build/split/$$corner.txt 2>&1"; \
+	done | xargs -P 3 -I{} sh -c '{}'
+	@cat build/split/*.txt | grep -v '^Not a sign-off'
+
+# outside CI: each block's shortest bench at the crossings of the ranges, the read at three and
+# the threshold at the headroom crossing
 crossings: rtl layout
 	@mkdir -p build/crossings
 	@for corner in ss_cold_high ss_hot_low ff_cold_high ff_hot_low tt_wcs tt_bcs ss_cold_low_bcs_droop ff_hot_high_wcs_droop; do \
@@ -70,6 +79,8 @@ crossings: rtl layout
 	done > build/crossings/jobs
 	@echo "signoff sim benches/crossings.toml read --corner ss_hot_low --out build/crossings/read.ss_hot_low > build/crossings/read.ss_hot_low.txt 2>&1" >> build/crossings/jobs
 	@echo "signoff sim benches/crossings.toml read --corner ff_cold_high --out build/crossings/read.ff_cold_high > build/crossings/read.ff_cold_high.txt 2>&1" >> build/crossings/jobs
+	@echo "signoff sim benches/crossings.toml read --corner ss_cold_low_bcs_droop --out build/crossings/read.ss_cold_low_bcs_droop > build/crossings/read.ss_cold_low_bcs_droop.txt 2>&1" >> build/crossings/jobs
+	@echo "signoff sim benches/crossings.toml threshold --corner ss_cold_low_bcs_droop --out build/crossings/threshold.ss_cold_low_bcs_droop > build/crossings/threshold.ss_cold_low_bcs_droop.txt 2>&1" >> build/crossings/jobs
 	xargs -P 8 -I{} sh -c '{}' < build/crossings/jobs
 	@cat build/crossings/*.txt | grep -v '^Not a sign-off'
 

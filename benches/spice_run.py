@@ -1,5 +1,6 @@
 """ngspice runs of the command benches, with one retry on a collapsed time step."""
 
+import pathlib
 import re
 import subprocess
 
@@ -7,13 +8,30 @@ COLLAPSE = "Timestep too small"
 METHOD = re.compile(r"^\.option\b.*\bmethod\s*=\s*(\w+)", re.I | re.M)
 
 
-def other_method(deck):
-    """The deck with its integration method changed, gear to trap or trap to gear.
+def current_method(deck, folder=None):
+    """The integration method that ngspice would use for deck.
 
-    The last .option line that names a method decides; with none, ngspice integrates by trap.
+    The last .option line that names a method decides, in the order ngspice reads them,
+    with the files of .include lines read in place (relative paths from folder). With none,
+    ngspice integrates by trap. An include that cannot be read raises.
     """
-    methods = METHOD.findall(deck)
-    current = methods[-1].lower() if methods else "trap"
+    methods = []
+    for line in deck.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = pathlib.Path(words[1].strip('"'))
+            if not path.is_absolute() and folder is not None:
+                path = pathlib.Path(folder) / path
+            methods.append(current_method(path.read_text(), folder))
+        else:
+            methods.extend(match.lower() for match in METHOD.findall(line))
+    named = [method for method in methods if method is not None]
+    return named[-1] if named else None
+
+
+def other_method(deck, folder=None):
+    """The deck with its integration method changed, gear to trap or trap to gear."""
+    current = current_method(deck, folder) or "trap"
     switched = "trap" if current == "gear" else "gear"
     lines = deck.rstrip("\n").split("\n")
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
@@ -33,7 +51,7 @@ def run(deck, folder, name):
     text, code = _once(deck, folder, name)
     method = None
     if COLLAPSE in text:
-        retry, method = other_method(deck)
+        retry, method = other_method(deck, folder)
         name = f"{name}_{method}"
         text, code = _once(retry, folder, name)
         if COLLAPSE in text:

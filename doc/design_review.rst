@@ -156,9 +156,10 @@ simulated by the reviewer, so each was first run on the design as built.
      - minor
      - ``bounce_sweep`` reads a 0.95 and a 1.05 Rref bit after a 0.5 Rref bit under the read
        bench's square aggressor with its delay stepped by 2 ns over one period, so edges of
-       each polarity fall every 2 ns around PHF opening, the switch-over and LAT. It gates as
-       the project's row ``bounce_marginal`` at every corner.
-     - ``bounce_sweep`` at every corner.
+       each polarity fall every 2 ns around PHF opening, the switch-over and LAT. It took
+       about 40 minutes a corner on one core, so it is a make target outside CI
+       (``make bounce-sweep``), and its results, misses too, are recorded in the README.
+     - ``make bounce-sweep`` at every corner.
    * - SR4
      - Recovery from an open or shorted fuse is required, but no bench contains one, and
        a slewing op-amp can need 60 ns against the 50 ns coarse phase at slow.
@@ -206,8 +207,8 @@ plan and the locked rows were changed before any work was filed.
      - serious
      - Bounce budgeted by window (1.0% before PHF opens, 0.5% from the fine sample to LAT).
      - The bounce transfer run and ``misread_probability``, with the model (listed as
-       ``bounce_threshold_sweep``); ``bounce_sweep`` at every corner places edges every 2 ns
-       around PHF opening.
+       ``bounce_threshold_sweep``); ``make bounce-sweep`` places edges every 2 ns around PHF
+       opening.
    * - DR18
      - A 2 ns grid can read half of an exponential error's peak, and two edges of one bit add.
      - serious
@@ -260,19 +261,27 @@ hand and ran no simulation. Each case was then run where a bench could show it.
        its dummy holds only charge, so a supply edge in the latch's window is not
        common-mode. Estimated 1.7 to 4.4% of Rref for an edge 1 ns after LAT.
      - serious
-     - Confirmed in part: with the sweep of ``bounce_sweep`` the drawn read path misread
-       1.05 Rref bits at slow and fast, and the waveforms showed X drifting during the
-       latch's 8 ns regeneration at slow after a VDD edge. The strobe delay was shortened
-       from 3 ns to 1.5 ns, which ends the float sooner and removed every misread of the
-       sweep. A conductance on the dummy matched to X's was not built.
-     - ``bounce_sweep`` and ``bounce`` at every corner; the trip-point shift per edge comes
-       with the model (``bounce_threshold_sweep``).
+     - Confirmed in part. The sweep of ``bounce_sweep`` misread 4 of 32 marginal bits at
+       slow and 2 at fast on the drawn read path, and the read bench one bit at slow. At slow
+       the waveforms showed X drifting during the latch's 8 ns regeneration after a VDD
+       edge; the strobe delay was shortened from 3 ns to 1.5 ns, which ends the float
+       sooner, and the slow misreads of the read bench went away. At fast the misreads came
+       from edges 0.6 ns before PHF opens, not in the latch's window: the op-amp's bias lines
+       lagged the supplies for about 5 ns after an edge and the fine memory stored the
+       column current's error. Both bias lines are now decoupled to their rails, which
+       halved the stored shift for an edge 5 ns before PHF opens, and the read bench under
+       bounce reads the right word at fast (``doc/failures.rst``). An edge in the last 2 ns
+       before PHF opens still moves the trip point by 3 to 5% of Rref at fast. On this design
+       ``make bounce-sweep`` misread none of its 32 marginal bits at any corner. A
+       conductance on the dummy matched to X's was not built.
+     - ``bounce`` at every corner; ``make bounce-sweep`` (results in the README); the
+       trip-point shift per edge comes with the model (``bounce_threshold_sweep``).
    * - CR2
      - A sink mirrored from the bias line turns edges coupled into vbn into column current,
        about 0.14% per mV.
      - serious
      - The sink is an rppd resistor from the column bus to VSS.
-     - ``bounce_sweep``; ``threshold`` at every corner.
+     - ``bounce`` and ``threshold`` at every corner.
    * - CR3
      - With an open fuse and 5 uA in the clamp, the follower pole drops and the loop's phase
        margin falls to about 40 degrees.
@@ -288,7 +297,7 @@ hand and ran no simulation. Each case was then run where a bench could show it.
        on the extracted latch against 0.22 mV on the schematic. Signoff's extraction also puts
        the metal of a net onto the junction of a source-drain shorted device, which inflates
        the dummy's junction area (noted in ``doc/failures.rst``).
-     - ``bounce_sweep``; with the model's bounce transfer.
+     - ``make bounce-sweep``; with the model's bounce transfer.
    * - CR5
      - Bit errors of 0.95 and 1.05 Rref bits only see shifts over about 4.5%, so the sweep
        row cannot see the 1.5% budget.

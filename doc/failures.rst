@@ -71,7 +71,10 @@ one ulp, a tighter or looser tolerance, a node shunt or a smaller maximum step e
 case and left others. The searches and the read now run as command benches
 (``benches/search.py``, ``benches/read.py``): a run whose time step collapses is run once more
 in a new ngspice process with the other integration method, both logs are kept, and the bench
-prints ``retries``. A run that collapses with both methods fails. A shunt of 1e12 Ohm on every
+prints ``retries``. A run that collapses with both methods fails. At first the retry read
+the method only from the deck's own lines, so a deck that took gear from the sign-off header
+(the read bench and the bounce sweep) was run again with gear; the bounce sweep at tt then
+failed at the same instant twice. The retry now reads the included header as ngspice does. A shunt of 1e12 Ohm on every
 node was tried as well and taken out again, because with it the latch bench's operating point
 failed at slow by every stepping method.
 
@@ -124,7 +127,10 @@ memory pmos, which flows through the clamp, and the bias cell's is the op-amp's 
 pmos and 24 um tail at zero gate drive. One attempt was made: a pull-up on the coarse memory
 gate in power-down and a 0.5 um long latch header. It gave 3.01 uA, because the memories leak
 at zero gate drive as well, and was taken out. A header in series with the memories would cost
-the headroom that slow needs, so the stretch row stays unmet.
+the headroom that slow needs, so the stretch row stays unmet. The sign-off run of the design
+with the drawn cells measured 4.03 uA at fast; the rise from 3.06 uA came with later changes
+(the column-bus sink, the wider dummy devices on the latch's dummy input, the decoupled and
+doubled op-amp bias, and the extracted layouts), which no run has split by block.
 
 Memory time constants read on X
 --------------------------------
@@ -156,7 +162,9 @@ a shorted fuse, drawn cells extracted): the railed output kicked the decoupled `
 its 6 uA diode brought it back with a time constant of about 25 ns. A search of the trip point
 after a 0.5 Rref and a shorted fuse at fast (extracted) gave a shift of 0.25% before the
 decoupling, 0.70% with 2.6 pF, 0.65% with 1.3 pF, and 0.05% with 2.6 pF and the diode and its
-feed doubled to 12 uA, which is what was built. The same
+feed doubled to 12 uA, which is what was built. With it, the single-edge searches at fast
+gave trip points of +3.5% and -3.3% for edges 2 ns before PHF opens and -1.45% for a VDD
+rise 5 ns before (quiet: -0.30%). The same
 searches then gave +1.0 and -1.6% at 5 ns, +3.0 and -3.1% at 2 ns and +5.0 and -5.0% at 1 ns,
 and the read bench under bounce read the right word at fast.
 

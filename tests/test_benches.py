@@ -20,6 +20,22 @@ def test_other_method_without_an_option_is_gear():
     assert ".option method=gear" in switched
 
 
+def test_other_method_reads_the_included_header(tmp_path):
+    (tmp_path / "header.spice").write_text(".option seed=1 method=gear reltol=1e-4\n")
+    deck = f"t\n.include {tmp_path / 'header.spice'}\nr1 a 0 1\n.end\n"
+    switched, method = spice_run.other_method(deck)
+    assert method == "trap"
+    # a method named in the deck after the include wins over the header's
+    later = "t\n.include header.spice\n.option method=trap\nr1 a 0 1\n.end\n"
+    switched, method = spice_run.other_method(later, tmp_path)
+    assert method == "gear"
+
+
+def test_other_method_missing_include_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice_run.other_method("t\n.include nothere.spice\n.end\n", tmp_path)
+
+
 def test_other_method_needs_an_end():
     with pytest.raises(ValueError):
         spice_run.other_method("t\nr1 a 0 1\n")

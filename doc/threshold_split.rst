@@ -1,0 +1,108 @@
+Split of the threshold's mean
+=============================
+
+The threshold error is the trip resistance against the measured Rref, in % of Rref. Its mean
+over the mismatch run is systematic: it would be the same in every part. This page splits
+the nominal sample's trip point into its terms, one line for each cause, so that each can be
+traced to a block bench. The model of threshold error follows the same lines.
+
+How each line is measured
+-------------------------
+
+The threshold bench (``benches/threshold.sp`` through ``benches/search.py``) searches the
+trip point of bit B after a 0.5 Rref bit, and on the way prints three figures:
+
+- ``held_pct``: where X balances against the latch's dummy input just before LAT, while the
+  hold still holds both. It carries every term that sets the memory current against the fuse
+  current: the column wire, the S2I residual, the loop's settling, leakage and the hold level.
+- ``secant_pct``: the same balance at the strobe, after the hold has let go, so it adds the
+  release and kickback of the hold switches.
+- ``error_pct``: where DOUT changes, so it adds the latch's own offset and the DOUT bracket of
+  0.1% of Rref (its mid-point is printed).
+
+The lines inside the held balance come from the block benches and from arithmetic:
+
+- Column wire: the 5 Ohm of fuse-column wire between the fuse pin, where the select senses,
+  and the fuse body is outside the loop, so the trip point moves by -5 Ohm / Rref.
+- S2I residual: ``sense_cell`` in ``signoff/haifuse_sense.toml`` measures the error of the held
+  current against the stored one at the corner's reference current. A memory that holds r%
+  more than it stored trips at r% less resistance, so the line is minus the residual.
+- Rest: the held balance less the two lines above. It holds the hold level against X's
+  fine-phase voltage (the memories' output conductance turns that step into current), the
+  loop's settling at LAT and the change of leakage between the two halves of a bit. The
+  column bench (``signoff/haifuse_column.toml``) puts the loop's settling at LAT at 1.7 uV
+  (tt), 19 uV (slow) and 2.9 uV (fast) on SNS, under 0.01% of VREF, and the off-select leakage is the same in both halves,
+  so the rest is mostly the hold level.
+
+Split of the nominal sample
+---------------------------
+
+The figures come from ``make threshold-split`` (the threshold bench on the nominal sample),
+the residual from ``signoff run signoff/haifuse_sense.toml``, SNS at LAT from
+``signoff run signoff/haifuse_column.toml`` and Rref from the same runs,
+all with the drawn clamp, select, sense cell and latch extracted and the bias cell and the
+control cells as schematics, on the design of this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line (% of Rref)
+     - tt
+     - slow
+     - fast
+   * - Rref at the corner (Ohm)
+     - 1999.9
+     - 2177.8
+     - 1836.4
+   * - Column wire, -5 Ohm / Rref
+     - -0.25
+     - -0.23
+     - -0.27
+   * - S2I residual, minus ``sense_cell.residual_pct``
+     - -0.01
+     - +0.27
+     - -0.24
+   * - Rest: hold level against X, loop settling, leakage
+     - +0.06
+     - +0.43
+     - -0.04
+   * - Held balance, ``held_pct``
+     - -0.20
+     - +0.47
+     - -0.55
+   * - Release and kickback of the hold, ``secant_pct`` less ``held_pct``
+     - +0.07
+     - -0.04
+     - +0.10
+   * - Latch offset and bracket, ``error_pct`` less ``secant_pct``
+     - +0.30
+     - 0.00
+     - +0.10
+   * - Trip point, ``error_pct``
+     - +0.17
+     - +0.44
+     - -0.35
+   * - X in the fine phase and in the compare phase (V)
+     - 0.677, 0.688
+     - 0.525, 0.562
+     - 0.835, 0.835
+
+The mean of the mismatch run (30 samples a corner) is in the README's table; it differs from
+the nominal sample by the spread's own sampling error.
+
+The term that was removed
+-------------------------
+
+In the landed design before this split, the release of the hold was the largest term,
++0.35 to +0.6% of Rref. Its transmission gate (2 um nmos, 4 um pmos) left about 1.3 fC on each
+side when it opened at LAT; X lost that charge through the memories and the clamp within the
+strobe delay and the dummy kept it (``doc/failures.rst``, "Offset from the release of the
+latch's hold"). The pmos is now 2.4 um, which balances the two devices' charge over the X
+range, and the line is now -0.04 to +0.10%.
+
+At slow the largest line is now the rest, +0.43%, and X is 37 mV higher in the compare phase
+than in the fine phase. The hold level is a copy of the fine memory at the VBF current, not
+the voltage that X had when PHF opened, so any difference between the two reaches the
+memories' output conductance. The same line is about +1.9% at the headroom crossing
+(``doc/crossings.rst``). A hold level that follows X's own fine-phase voltage is the next
+step; it is not built, and this run did not split the rest further.

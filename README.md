@@ -22,46 +22,71 @@ haifuse is the 16-bit eFuse read path of an IHP SG13G2 automotive sensor-interfa
 
 The op-amp forces VREF (0.2 V) across whichever resistor is selected, sensing it through a sense switch that carries no current, so the on-resistance of the force switch and the clamp's Vgs sit inside the loop. The latch holds the memory drain at its fine-phase voltage through the compare, so both memories see the same drain bias in both halves of a bit.
 
+## Drawn and schematic cells
+
+The clamp, one column select, the sense cell and the latch are drawn, each by a short KLayout script in `layout/` that places the kit's PCells and draws the wires between them (`make layout`, into `build/gds/`). Each passes signoff's DRC and LVS, and every row of `signoff/haifuse.toml` simulates their extracted netlists (parasitic capacitance). The sense cell's coarse and fine memories are interdigitated with dummy ends and their capacitors side by side; the latch's input pair and its two hold-level copies are common-centroid, with X and its dummy routed alike; the clamp and the select switches have dummy ends. Pictures: `doc/layout_haifuse_*.png` (made by `layout/png.py`).
+
+The bias cell and the control logic of the sense cell and the latch stay schematic. The control logic is two leaf cells of its own, `haifuse_sense_ctl` (phase drivers and their non-overlap) and `haifuse_latch_ctl` (enable, hold, strobe and output), with estimated wire loads of 3 fF on each of their outputs; the drawn blocks take their switch drives from them as ports. The estimated loads of the wires between blocks (column bus S 60 fF, SNS 40 fF, X 15 fF, clamp gate 10 fF, VBF 10 fF) stay in `spice/haifuse_top.spice`.
+
 ## Results
 
-All figures are from the schematic (transistor netlists of `spice/` with estimated wire loads). No block is drawn yet, so nothing here is from an extracted layout. The corner columns come from the whole sign-off run, `signoff run signoff/haifuse.toml`; a single figure at tt can be repeated with `signoff sim signoff/haifuse.toml BENCH --corner tt`. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives).
+The figures below come from `signoff run signoff/haifuse.toml` (and the three block configurations) on the design of this commit, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
-| figure | bench | tt | slow | fast | limit |
-|---|---|---|---|---|---|
-| bit errors of the 16-bit pattern | read | 0 | 0 | 0 | 0 |
-| bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce | bounce | 0 | 0 | 0 | 0 |
-| cycles from start to done | read | 60 | 60 | 60 | 64 |
-| mean VDD current from start to done | read | 315.1 uA | 216.9 uA | 475.2 uA | 700 uA at tt |
-| threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | -0.29 to +1.31% | +0.23 to +1.51% | -0.72 to +1.34% | ±2.5% (stretch ±1.5%) |
-| threshold error, nominal sample | threshold | +0.36% | | | |
-| bias loop phase margin, worst of reference, 0.5 and 3 Rref | bias_loop | 74.0 deg | 76.5 deg | 72.3 deg | 55 deg |
-| start-up, EN to SNS within 1% | startup | 70.3 ns | 69.0 ns | 48.6 ns | 500 ns |
-| trip-point shift after an open, shorted or 3 Rref fuse | recovery | 0 | 0.4% (missed) | 0 | 0.3% |
-| power-down current (stretch) | powerdown | | | 3.06 uA | 2 uA at fast |
+| figure | bench | source | tt | slow | fast | limit |
+|---|---|---|---|---|---|---|
+| bit errors of the 16-bit pattern | read | extracted | 0 | 0 | 0 | 0 |
+| bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce | bounce | extracted | 0 | 0 | 0 | 0 |
+| cycles from start to done | read | extracted | 60 | 60 | 60 | 64 |
+| mean VDD current from start to done | read | extracted | 334.9 uA | 232.0 uA | 497.5 uA | 700 uA at tt |
+| threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.77 to +0.59% | -0.10 to +1.29% | -1.25 to +0.71% | ±2.5% (stretch ±1.5%) |
+| threshold error, nominal sample | `make threshold-split` | extracted | +0.17% | +0.44% | -0.35% | |
+| bias loop phase margin, worst of reference, 0.5 and 3 Rref | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
+| bias loop phase margin with an open fuse (no row) | bias_loop | extracted | 54.3 deg | 60.1 deg | 53.8 deg | |
+| start-up, EN to SNS within 1% | startup | extracted | 66.9 ns | 64.9 ns | 94.6 ns | 500 ns |
+| trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.10% | 0.15% | 0.10% | 0.3% |
+| bit 0 from EN low against bit 1 | bit0 | extracted | | 0.30% | | 0.3% at slow |
+| bit errors of a read reset in bit 3 and started again | restart | extracted | 0 | | | 0 at tt |
+| power-down current (stretch) | powerdown | extracted | | | 4.03 uA | 2 uA at fast |
+| S2I residual of the drawn sense cell | sense_cell (haifuse_sense) | extracted | +0.01% | -0.27% | +0.24% | ±0.4% |
+| latch decision time | latch (haifuse_latch) | extracted | 3.58 ns | 6.55 ns | 2.34 ns | 12.5 ns |
+| column settling after the switch-over | column (haifuse_column) | extracted | 9.5 ns | 15.3 ns | 9.3 ns | 25 ns |
 
-The stretch bound of ±1.5% on the threshold error is missed at slow by 0.01%. The recovery figure is quantised to the 0.4% DOUT bracket of its search. The bounce run at tt measured 100.2 mV and 53.9 mV of bounce at the die, with the closest aggressor edges 1.2 ns from PHF opening, 0.6 ns from the switch-over and 0.8 ns from LAT on the 0.95 and 1.05 Rref bits.
+The threshold's mean is -0.09% at tt, +0.59% at slow and -0.27% at fast; its split into terms is in `doc/threshold_split.rst`. The bounce run measured 100.3 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits.
 
 The sequencer's Icarus testbench (`make reset-test`) reports no unknown output after reset and no slot-order failure. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone.
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off run. The whole run takes about 16 minutes on 8 cores.
+### Runs outside CI
+
+| run | what it does | result on this commit (extracted drawn cells) |
+|---|---|---|
+| `make bounce-sweep` | a 0.95 and a 1.05 Rref bit after a 0.5 Rref bit under the read bench's square aggressor, its delay stepped by 2 ns over one period, so edges of each polarity fall every 2 ns around PHF opening, the switch-over and LAT (32 reads a corner) | 0 misreads of 32 at tt, slow and fast (100.1 to 101.0 mV and 53.7 to 53.8 mV of bounce at the die; at tt one ngspice run collapsed its time step and was run again with the other method) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
+| `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
+
+The bounce sweep is not a CI row: it took about 40 minutes a corner on one core in this run. The trip-point shift per edge position, which the plan budgets by window, comes with the model and is listed as pending.
+
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone passes `.ci/run` in @CITIME@ on 8 cores.
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges the specification's rows), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 and Python 3 with pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges the specification's rows; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Icarus Verilog 13 and Python 3 with pytest.
 
 | command | what it does |
 |---|---|
-| `make read` | compiles the sequencer and reads the 16-bit pattern at tt with the transistors and the sequencer in d_cosim, then prints the word |
-| `make check` | the sequencer's reset testbench, the Python tests and `signoff run` on each configuration in `signoff/` (this is what CI runs) |
+| `make check` | the layouts, the sequencer's reset testbench, the Python tests and `signoff run` on each configuration in `signoff/` (this is the test command that CI runs) |
+| `make layout` | draws the four cells into `build/gds/` |
+| `make read` | reads the 16-bit pattern at tt with the transistors and the sequencer in d_cosim, then prints the word |
 | `signoff sim signoff/haifuse.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `make bounce-sweep`, `make crossings`, `make threshold-split` | the runs outside CI above |
 
 ## Files
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit a block: `haifuse_bias`, `haifuse_clamp`, `haifuse_select`, `haifuse_sense`, `haifuse_latch`, and `haifuse_top`, which joins them |
+| `spice/` | one subcircuit a block: `haifuse_bias`, `haifuse_clamp`, `haifuse_select`, `haifuse_sense`, `haifuse_sense_ctl`, `haifuse_latch`, `haifuse_latch_ctl`, and `haifuse_top`, which joins them |
+| `layout/` | the drawing scripts of the clamp, the select, the sense cell and the latch, and `png.py`, which makes the pictures in `doc/` |
 | `rtl/haifuse_seq.sv` | the sequencer |
-| `benches/` | ngspice decks and fixtures (supply and package, fuse column, VREF source, sequencer in d_cosim), and the read bench script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks and fixtures (supply and package, fuse column, VREF source, sequencer in d_cosim), the shared trip-point search, the command benches `read.py` and `search.py`, and the configurations of the runs outside CI |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | Python tests of the bench measurements, the sequencer's testbench and the planted faults |
-| `doc/` | design review, design failures |
+| `doc/` | design review, design failures, threshold split, crossings, layout pictures |
