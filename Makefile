@@ -51,22 +51,24 @@ signoff: rtl layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# $(call sign-off-corners,BENCH,DIR): BENCH of benches/sweeps.toml at tt, slow and fast at once,
+# each into DIR/CORNER and DIR/CORNER.txt, then the three results
+define sign-off-corners
+@mkdir -p $(2)
+@for corner in tt slow fast; do \
+  echo "signoff sim benches/sweeps.toml $(1) --corner $$corner --out $(2)/$$corner > $(2)/$$corner.txt 2>&1"; \
+done | xargs -P 3 -I{} sh -c '{}'
+@cat $(2)/*.txt | grep -v '^Not a sign-off'
+endef
+
 # outside CI: marginal bits under the square aggressor, its delay stepped by 2 ns
 bounce-sweep: rtl layout
-	@mkdir -p build/sweeps
-	@for corner in tt slow fast; do \
-	  echo "signoff sim benches/sweeps.toml bounce_sweep --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt 2>&1"; \
-	done | xargs -P 3 -I{} sh -c '{}'
-	@cat build/sweeps/*.txt | grep -v '^Not a sign-off'
+	$(call sign-off-corners,bounce_sweep,build/sweeps)
 	@grep -h misread build/sweeps/*/spec/bounce_sweep/*/bounce_sweep*.log || true
 
 # outside CI: the threshold bench on the nominal sample at each corner (doc/threshold_split.rst)
 threshold-split: rtl layout
-	@mkdir -p build/split
-	@for corner in tt slow fast; do \
-	  echo "signoff sim benches/sweeps.toml threshold_nominal --corner $$corner --out build/split/$$corner > build/split/$$corner.txt 2>&1"; \
-	done | xargs -P 3 -I{} sh -c '{}'
-	@cat build/split/*.txt | grep -v '^Not a sign-off'
+	$(call sign-off-corners,threshold_nominal,build/split)
 
 # outside CI: each block's shortest bench at the crossings of the ranges, the read at three and
 # the threshold at the headroom crossing

@@ -39,8 +39,9 @@ set supplyvalue = "$&supply"
 setplot const
 destroy all
 let half = $supplyvalue / 2
-let low = -6e-6
-let high = 6e-6
+let span = 6e-6
+let low = -span
+let high = span
 let runs = 0
 
 * balance point, by bisection on DOUT at capture
@@ -62,7 +63,7 @@ while runs lt 12
 end
 let balance = (low + high) / 2
 * a balance at an end of the search is no balance; it prints no figure below
-let inside = (low gt -5.9e-6) and (high lt 5.9e-6)
+let inside = (low gt 0.1e-6 - span) and (high lt span - 0.1e-6)
 
 * decision at 0.25 uA above and below the balance point
 let decision = vector(2)

@@ -17,7 +17,7 @@ XM8 vbp vbp VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ 2.5 uA
 * op-amp bias
 * a plain diode of its own, because edges on the tail and output couple into vbpa and the
 * beta multiplier's own loop would take far longer than a diode to recover from them
-XM9 vbpa vbn VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ four units, 12 uA with its higher vds, so vbpa recovers with its decoupling in about 10 ns
+XM9 vbpa vbn VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ four units, 12 uA with its higher vds, so the decoupled vbpa recovers from a railed output within the next bit
 XM10 vbpa vbpa VDD VDD sg13_lv_pmos w=10u l=1u ng=2 $ sets the op-amp at 100 uA
 
 * start-up
