@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_CELLS = $(basename $(notdir $(wildcard layout/haifuse_*.py)))
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout reset-test logic-bench test read block-benches crossings bounce-sweep threshold-split check signoff clean
+.PHONY: all rtl layout reset-test logic-bench test read block-benches crossings bounce-sweep bounce-transfer threshold-split flow datasheet check signoff clean
 
 all: rtl
 
@@ -25,18 +25,31 @@ build/haifuse_seq_reset_tb.vvp: rtl/haifuse_seq.sv tests/rtl/haifuse_seq_reset_t
 	@mkdir -p build
 	$(IVERILOG) -s haifuse_seq_reset_tb -o $@ $^
 
+build/haifuse_seq_tb.vvp: rtl/haifuse_seq.sv rtl/haifuse_read_model.sv tests/rtl/haifuse_seq_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -Wall -s haifuse_seq_tb -o $@ $^
+
 reset-test: build/haifuse_seq_reset_tb.vvp
 	$(VVP) $< | tee build/haifuse_seq_reset_tb.log
 	@grep -q '^reset_unknowns = 0$$' build/haifuse_seq_reset_tb.log
 	@grep -q '^slot_failures = 0$$' build/haifuse_seq_reset_tb.log
 
-# sign-off bench: prints reset_unknowns and slot_failures
-logic-bench: build/haifuse_seq_reset_tb.vvp
-	@$(VVP) $< > build/logic_bench.log
-	@grep -E '^(reset_unknowns|slot_failures) = ' build/logic_bench.log
+# sign-off bench: failures from the self-checking testbench, reset_unknowns from the reset test,
+# whose slot checks reset-test gates. The reset test stops with exit code 1 when its own checks
+# fail, so only that code is let through, and a time-out, a crash or a missing figure fails the target.
+logic-bench: build/haifuse_seq_tb.vvp build/haifuse_seq_reset_tb.vvp
+	@timeout 300 $(VVP) build/haifuse_seq_tb.vvp > build/logic_bench.log
+	@timeout 300 $(VVP) build/haifuse_seq_reset_tb.vvp > build/logic_bench_reset.log || test $$? -eq 1
+	@grep -E '^failures = [0-9]+$$' build/logic_bench.log
+	@grep -E '^reset_unknowns = [0-9]+$$' build/logic_bench_reset.log
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# sign-off bench: the sequencer through the stock OpenROAD flow, prints route violations,
+# slow and fast slacks and power
+flow:
+	@$(PYTHON) flow/run_flow.py
 
 read: rtl
 	signoff sim signoff/haifuse.toml read --corner tt
@@ -66,6 +79,19 @@ bounce-sweep: rtl layout
 	$(call sign-off-corners,bounce_sweep,build/sweeps)
 	@grep -h misread build/sweeps/*/spec/bounce_sweep/*/bounce_sweep*.log || true
 
+# outside CI: trip-point shift under single supply edges at every corner, into build/bounce and
+# the worst grid positions into model/bounce_worst.toml, which the model refines around
+bounce-transfer: rtl layout
+	@rm -rf build/bounce && mkdir -p build/bounce/parts
+	@for job in lat.tt lat.slow phf.tt phf.slow lat.fast phf.fast; do \
+	  for polarity in fall rise; do \
+	    bench=bounce_$${job%.*}_$$polarity; corner=$${job#*.}; \
+	    echo "signoff sim benches/sweeps.toml $$bench --corner $$corner --out build/bounce/$$bench.$$corner > build/bounce/$$bench.$$corner.txt 2>&1"; \
+	  done; \
+	done | xargs -P 8 -I{} sh -c '{}'
+	@cat build/bounce/*.txt | grep -v '^Not a sign-off'
+	$(PYTHON) benches/bounce_transfer.py collect --parts build/bounce/parts --out build/bounce --table model/bounce_worst.toml
+
 # outside CI: the threshold bench on the nominal sample at each corner (doc/threshold_split.rst)
 threshold-split: rtl layout
 	$(call sign-off-corners,threshold_nominal,build/split)
@@ -85,6 +111,12 @@ crossings: rtl layout
 	@echo "signoff sim benches/crossings.toml threshold --corner ss_cold_low_bcs_droop --out build/crossings/threshold.ss_cold_low_bcs_droop > build/crossings/threshold.ss_cold_low_bcs_droop.txt 2>&1" >> build/crossings/jobs
 	xargs -P 8 -I{} sh -c '{}' < build/crossings/jobs
 	@cat build/crossings/*.txt | grep -v '^Not a sign-off'
+
+# outside CI: the plots of doc/datasheet.rst into doc/plots, from the sign-off run in SIGNOFF_RUN,
+# the bounce run's build/bounce/CORNER.csv and two short runs at tt; needs matplotlib for $(PYTHON_EXE)
+SIGNOFF_RUN ?= build/signoff/haifuse
+datasheet: layout
+	$(PYTHON_EXE) doc/datasheet_plots.py --run $(SIGNOFF_RUN)
 
 check: rtl layout reset-test test signoff
 

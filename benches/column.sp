@@ -50,6 +50,7 @@ let deviation = abs(v(xdut.sns) - final)
 meas tran tleave when deviation=0.2m cross=last from=$&tswitch to=150n
 meas tran dip max deviation from=$&tswitch to=150n
 meas tran atlat find deviation at=125n
+meas tran snslat find v(xdut.sns) at=125n
 
 * a measure that found no event prints no settling time, so the row fails
 if (tswitch gt 0) and (final gt 0) and (tleave gt 0) and (dip ge 0)
@@ -59,6 +60,8 @@ if (tswitch gt 0) and (final gt 0) and (tleave gt 0) and (dip ge 0)
   echo "sns_final_v = $&final"
   echo "sns_dip_mv = $&dip_mv"
   echo "sns_at_lat_uv = $&at_lat_uv"
+  let at_lat_signed_uv = (snslat - final) * 1e6
+  echo "sns_at_lat_signed_uv = $&at_lat_signed_uv"
   echo "settle_ns = $&settle_ns"
 else
   echo "column settling: a measure found no event"

@@ -16,36 +16,7 @@ rselref selrefin selref 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 
-* read path as in haifuse_top, with vmem in the memory's drain
-xbias vdd vss vref sns en g vbf reftop rrtn s haifuse_bias
-xclamp x g s vss haifuse_clamp
-xref s sns reftop selref vdd vss haifuse_select
-xcol0 s sns fuse0 sel0 vdd vss haifuse_select
-xcol1 s sns fuse1 sel1 vdd vss haifuse_select
-xcol2 s sns fuse2 sel2 vdd vss haifuse_select
-xcol3 s sns fuse3 sel3 vdd vss haifuse_select
-xcol4 s sns fuse4 sel4 vdd vss haifuse_select
-xcol5 s sns fuse5 sel5 vdd vss haifuse_select
-xcol6 s sns fuse6 sel6 vdd vss haifuse_select
-xcol7 s sns fuse7 sel7 vdd vss haifuse_select
-xcol8 s sns fuse8 sel8 vdd vss haifuse_select
-xcol9 s sns fuse9 sel9 vdd vss haifuse_select
-xcol10 s sns fuse10 sel10 vdd vss haifuse_select
-xcol11 s sns fuse11 sel11 vdd vss haifuse_select
-xcol12 s sns fuse12 sel12 vdd vss haifuse_select
-xcol13 s sns fuse13 sel13 vdd vss haifuse_select
-xcol14 s sns fuse14 sel14 vdd vss haifuse_select
-xcol15 s sns fuse15 sel15 vdd vss haifuse_select
-xsensectl vdd vss phc phf hold coarse coarse_b fine fine_b haifuse_sense_ctl
-xsense vdd vss xm vbf coarse coarse_b fine fine_b haifuse_sense
-vmem xm x 0
-xlatchctl vdd vss en lat hold out_b eni en_b hold_on hold_off reset dout haifuse_latch_ctl
-xlatch vdd vss x vbf eni en_b hold_on hold_off reset out_b haifuse_latch
-cwire_s s vss 60f
-cwire_sns sns vss 40f
-cwire_x x vss 15f
-cwire_g g vss 10f
-cwire_vbf vbf vss 10f
+.include $ROOT/benches/fixture_sense_path.inc
 
 * memory time constants
 * 1% of the reference current steps in at 20 ns in the coarse phase and at 60 ns in the fine phase

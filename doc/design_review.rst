@@ -146,10 +146,15 @@ simulated by the reviewer, so each was first run on the design as built.
        (about 1.7 uA with 40 fF on X against VSS and a 3.5 ns memory), which the bounce
        budget leaves out.
      - serious
-     - Not built yet. The rule for the bounce threshold run: the nominal trip point with
-       edges of both polarities swept through the 15 ns before PHF opens and before LAT,
-       and the term carried in the model.
-     - Later work, listed in ``signoff/pending``.
+     - The bounce transfer run measures the nominal trip point under single edges of both
+       polarities, every 2 ns over the 15 ns before PHF opens and over the 50 ns from PHF
+       opening to LAT, with the worst point of each window refined to 0.1 ns, and the model
+       carries the sum of both windows.
+       The run found the case worse than the estimate (see the design failures, "Trip point
+       under single supply edges"). X now has 0.6 pF to VDD, and the latch's dummy input the
+       same.
+     - ``make bounce-transfer`` at every corner (``doc/bounce_transfer.rst``); the model's
+       refinement at every corner (``misread_probability``).
    * - SR3
      - The bounce sweep spends most edge positions on bits that cannot fail, so an edge
        that misreads a 0.95 Rref fuse can land on a 3 Rref bit and go unseen.
@@ -199,21 +204,25 @@ plan and the locked rows were changed before any work was filed.
        the hold's release, the loop's settling and the leakage.
      - serious
      - One model term for each line of the systematic budget, each from a block run at the
-       corner. The split that the model will follow is in ``doc/threshold_split.rst``.
-     - ``model_agreement`` (with the model, listed in ``signoff/pending``).
+       corner, following the split in ``doc/threshold_split.rst``.
+     - ``model_agreement`` at every corner: the model bench sums six terms from its own block
+       runs and compares them with the threshold bench's search (``doc/model.rst``).
    * - DR17
      - An edge just before PHF opens is stored by the fine memory and was not in the bounce
        budget.
      - serious
      - Bounce budgeted by window (1.0% before PHF opens, 0.5% from the fine sample to LAT).
-     - The bounce transfer run and ``misread_probability``, with the model (listed as
-       ``bounce_threshold_sweep``); ``make bounce-sweep`` places edges every 2 ns around PHF
-       opening.
+       The run measures both windows against those budgets; neither is met (see the design
+       failures, "Trip point under single supply edges").
+     - ``make bounce-transfer`` at every corner and the model bench's refinement around its
+       worst grid points (``misread_probability``); ``doc/bounce_transfer.rst``.
    * - DR18
      - A 2 ns grid can read half of an exponential error's peak, and two edges of one bit add.
      - serious
      - Each window's worst point refined to 0.1 ns, and the two windows summed.
-     - With the model (listed as ``bounce_threshold_sweep``).
+     - The model bench at every corner: a golden section search over +-2 ns around each
+       window's worst grid point down to 0.1 ns, DOUT searched at the position found, and the
+       worst magnitudes of the two windows summed (``doc/model.rst``).
    * - DR19
      - The plan's own headroom case (ss, -40 C, 1.08 V, bcs passives) and the highest X (ff,
        125 C, 1.32 V, wcs passives) were simulated nowhere.

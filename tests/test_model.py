@@ -1,0 +1,220 @@
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import bounce_transfer  # noqa: E402
+import haifuse_model as model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# probability
+
+def test_tail_at_six_sigma():
+    # 0.5 erfc(6 / sqrt 2) = 9.866e-10
+    assert model.log10_tail(6.0) == pytest.approx(math.log10(9.8659e-10), abs=1e-4)
+
+
+def test_tail_is_continuous_where_the_series_takes_over():
+    exact = math.log10(0.5 * math.erfc(30.0 / math.sqrt(2)))
+    assert model.log10_tail(30.0) == pytest.approx(exact, abs=1e-4)
+    assert model.log10_tail(29.99) == pytest.approx(exact + 0.01 * 30 / math.log(10), abs=2e-3)
+    assert -400 < model.log10_tail(40.0) < exact
+
+
+def test_misread_from_margin_over_noise():
+    # 2.5% margin less 1% of bounce over 0.25% of noise is 6 sigma
+    assert model.misread_log10(1.0, 0.25) == pytest.approx(math.log10(9.8659e-10), abs=1e-4)
+
+
+def test_misread_with_bounce_beyond_the_margin_is_likely():
+    assert model.misread_log10(3.5, 0.25) > -0.5
+
+
+def test_misread_needs_noise():
+    with pytest.raises(ValueError):
+        model.misread_log10(1.0, 0.0)
+
+
+def test_quadrature_of_three_terms():
+    assert model.quadrature(3.0, 4.0, 12.0) == pytest.approx(13.0)
+
+
+# nominal terms
+
+def test_wire_term():
+    assert model.column_wire_pct(2000.0) == pytest.approx(-0.25)
+
+
+def test_signs_of_the_current_terms():
+    assert model.s2i_pct(0.3) == pytest.approx(-0.3)
+    assert model.reset_kick_pct(0.1, 0.3) == pytest.approx(-0.2)
+    assert model.latch_pct(0.5, 100.0) == pytest.approx(0.5)
+    assert model.settling_pct(20.0) == pytest.approx(0.01)
+    assert model.leakage_pct(80.0, 75.0, 100.0) == pytest.approx(0.005)
+
+
+def test_nominal_is_the_sum():
+    assert model.nominal_pct({"a": 0.25, "b": -0.1, "c": 0.05}) == pytest.approx(0.2)
+
+
+def test_latch_offset_from_sizes():
+    # input pair 2.2 mV, each hold level 1.33 mV, the two levels' difference 1.87 mV
+    assert model.latch_offset_mv() == pytest.approx(2.890, abs=0.002)
+
+
+def test_spread():
+    assert model.spread([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.29099, abs=1e-5)
+    with pytest.raises(ValueError):
+        model.spread([1.0])
+
+
+# noise
+
+def test_band_rms_of_a_flat_density():
+    frequencies = [1e6 * 10 ** (k / 20) for k in range(81)]
+    rms = model.band_rms(frequencies, [1e-8] * 81, 1e6, 1e10)
+    assert rms == pytest.approx(1e-8 * math.sqrt(1e10 - 1e6), rel=1e-6)
+
+
+def test_band_rms_needs_points_in_the_band():
+    with pytest.raises(ValueError):
+        model.band_rms([1e6, 2e6], [1.0, 1.0], 1e9, 1e10)
+
+
+def test_compare_noise_is_density_over_impedance():
+    frequencies = [1e6 * 10 ** (k / 20) for k in range(81)]
+    current = model.integrated_current_ua(frequencies, [2e-8] * 81, [1e3] * 81)
+    band = [f for f in frequencies if f <= 1 / (2 * model.LATCH_INTEGRATION_S)]
+    assert current == pytest.approx(2e-11 * math.sqrt(band[-1] - 1e6) * 1e6, rel=1e-6)
+
+
+def test_read_table():
+    frequencies, values = model.read_table(CASES / "table_good.txt")
+    assert frequencies == [1e6, 1e7]
+    assert values == [1e-8, 1e-8]
+
+
+@pytest.mark.parametrize("name", ["table_garbled.txt", "table_empty.txt", "table_absent.txt"])
+def test_read_table_fails_on_bad_files(name):
+    with pytest.raises((ValueError, FileNotFoundError)):
+        model.read_table(CASES / name)
+
+
+# bounce
+
+def test_bounce_sums_the_worst_of_each_window_in_either_order():
+    assert model.bounce_pct({"phf": [1.0, -3.0], "lat": [0.5, -0.2]}) == pytest.approx(3.5)
+    assert model.bounce_pct({"lat": [-0.2, 0.5], "phf": [-3.0, 1.0]}) == pytest.approx(3.5)
+
+
+def test_bounce_needs_every_window():
+    with pytest.raises(ValueError):
+        model.bounce_pct({"phf": [1.0], "lat": []})
+
+
+def test_shifts_from_an_edge_search():
+    quiet, rows = bounce_transfer.shifts((CASES / "edge_output.txt").read_text(), "phf", "fall")
+    assert quiet == pytest.approx(-0.375871)
+    assert rows[0] == ("phf", "fall", 1.0, pytest.approx(4.947361), pytest.approx(4.847361))
+    assert bounce_transfer.worst(rows)[2] == 1.0
+    assert bounce_transfer.worst(list(reversed(rows)))[2] == 1.0
+
+
+def test_shifts_of_the_wrong_window_fail():
+    with pytest.raises(ValueError):
+        bounce_transfer.shifts((CASES / "edge_output.txt").read_text(), "lat", "fall")
+    with pytest.raises(ValueError):
+        bounce_transfer.shifts((CASES / "edge_output.txt").read_text(), "phf", "rise")
+
+
+@pytest.mark.parametrize("name", ["edge_output_unbracketed.txt", "edge_output_no_quiet.txt",
+                                  "edge_output_garbled.txt"])
+def test_bad_edge_searches_fail(name):
+    with pytest.raises(ValueError):
+        bounce_transfer.shifts((CASES / name).read_text(), "phf", "fall")
+
+
+def test_preamble_keeps_negative_signs_apart():
+    text = bounce_transfer.preamble([("phf", "rise", 1.0), ("phf", "rise", 3.0)], False, (0.1, 1.0, 0.2))
+    assert "compose edge_sign values (-1) (-1) (-1)" in text
+    assert "compose edge_before values 1e-09 3e-09 3e-09" in text
+    assert "let known = 1" in text
+
+
+def test_edges_need_the_quiet_run():
+    with pytest.raises(ValueError):
+        bounce_transfer.preamble([("phf", "rise", 1.0)], False)
+    assert "let known = 0" in bounce_transfer.preamble([], False)
+
+
+def test_quiet_run():
+    text = "quiet_slope = 0.35\nquiet_estimate = 0.998\nquiet_pct = -0.16\n"
+    assert bounce_transfer.quiet_run(text) == (0.35, 0.998, -0.16)
+    with pytest.raises(ValueError):
+        bounce_transfer.quiet_run("quiet_slope = 0.35\nquiet_pct = -0.16\n")
+    with pytest.raises(ValueError):
+        bounce_transfer.quiet_run("quiet_slope = 0\nquiet_estimate = 1\nquiet_pct = 0\n")
+
+
+def test_span_stays_in_the_window():
+    assert bounce_transfer.span(1.0, "phf") == [0.0, 3.0]
+    assert bounce_transfer.span(15.0, "phf") == [13.0, 15.0]
+    assert bounce_transfer.span(7.0, "phf") == [5.0, 9.0]
+    assert bounce_transfer.span(15.0, "lat") == [13.0, 17.0]
+    assert bounce_transfer.span(49.0, "lat") == [47.0, 50.0]
+
+
+def test_grid_steps_2_ns_over_15_ns_then_4_ns():
+    assert bounce_transfer.grid("phf") == [1.0, 3.0, 5.0, 7.0, 9.0, 11.0, 13.0, 15.0]
+    lat = bounce_transfer.grid("lat")
+    assert lat[:8] == bounce_transfer.grid("phf")
+    assert lat[8:] == [19.0, 23.0, 27.0, 31.0, 35.0, 39.0, 43.0, 47.0]
+
+
+def test_golden_takes_two_ends_of_one_window():
+    with pytest.raises(ValueError):
+        bounce_transfer.preamble([("phf", "rise", 1.0), ("lat", "rise", 3.0)], True)
+
+
+def test_collect_picks_the_worst_grid_point(tmp_path):
+    table = bounce_transfer.collect(CASES / "parts", tmp_path)
+    assert "phf_fall = 1.0" in table
+    assert "phf_rise = 3.0" in table
+    assert "lat_fall = 1.0" in table
+    lines = (tmp_path / "tt.csv").read_text().split("\n")
+    assert lines[0] == "window,polarity,edge_ns,shift_pct"
+    assert "lat,rise,1.000,-1.9000" in lines
+    assert len([line for line in lines if line.startswith("lat,rise,1.000")]) == 1
+
+
+def test_collect_fails_without_parts(tmp_path):
+    with pytest.raises(ValueError):
+        bounce_transfer.collect(tmp_path, tmp_path)
+
+
+def test_worst_points_need_every_window(tmp_path):
+    with pytest.raises(ValueError):
+        model.worst_points("tt", CASES / "worst_missing.toml")
+    with pytest.raises(ValueError):
+        model.worst_points("slow", CASES / "worst_missing.toml")
+
+
+# headers
+
+def test_mismatch_header():
+    text = model.mismatch_header((CASES / "header_tt.spice").read_text(), 14)
+    assert "cornerMOSlv.lib mos_tt_mismatch" in text
+    assert "cornerRES.lib res_typ_mismatch" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=14 method=gear" in text
+
+
+def test_mismatch_header_needs_kit_sections():
+    with pytest.raises(ValueError):
+        model.mismatch_header(".option seed=1\n.temp 27\n", 3)
