@@ -13,9 +13,12 @@ rtl: build/haifuse_seq.vvp
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
+# the kit's PCell library writes and deletes a module of its own in the temporary folder
+# while it loads, so each script gets a folder of its own: two builds at once (the planted
+# layout faults) otherwise delete each other's file
 build/gds/%.gds: layout/%.py
-	@mkdir -p build/gds
-	$(PYTHON_EXE) $< $@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) $< $@
 
 build/haifuse_seq.vvp: rtl/haifuse_seq.sv
 	@mkdir -p build
@@ -83,6 +86,7 @@ bounce-sweep: rtl layout
 # the worst grid positions into model/bounce_worst.toml, which the model refines around
 bounce-transfer: rtl layout
 	@rm -rf build/bounce && mkdir -p build/bounce/parts
+	@{ git rev-parse --short HEAD; git diff --quiet HEAD -- spice layout benches || echo changed; } > build/bounce/commit
 	@for job in lat.tt lat.slow phf.tt phf.slow lat.fast phf.fast; do \
 	  for polarity in fall rise; do \
 	    bench=bounce_$${job%.*}_$$polarity; corner=$${job#*.}; \

@@ -447,39 +447,43 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - sign-off run of commit 1193fb8
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
-     - model run pending
-     - model run pending
-     - model run pending
+     - 0.00
+     - 0.00
+     - 0.00
      - log10
      - at most -9
-     - model run pending
+     - model bench at each corner, tree of this change
      - model
    * - Noise referred to the latch input
-     - model run pending
-     - model run pending
-     - model run pending
+     - 0.22
+     - 0.28
+     - 0.28
      - % of Rref rms
      -
-     - model run pending
+     - model bench at each corner, tree of this change
      - model
-   * - Bounce transfer, trip-point shift for one supply edge
-     - model run pending
-     - model run pending
-     - model run pending
+   * - Bounce transfer, worst shift for one supply edge before PHF opens plus one before LAT
+     - 5.38
+     - 6.88
+     - 6.92
      - % of Rref
      -
-     - model run pending
+     - model bench at each corner, tree of this change
      - model
    * - Model against transistors on threshold error, nominal sample
-     - model run pending
-     - model run pending
-     - model run pending
+     - 0.11
+     - 0.26
+     - 0.28
      - % of Rref
      - at most 0.5
-     - model run pending
+     - model bench at each corner, tree of this change
      - model
 
-The power-down current misses its stretch bound of 2 uA at the fast corner. The bounce rows
+The rows from the sign-off run of commit 1193fb8 hold for this design, whose circuits and
+layouts are those of that commit. The misread probability misses its limit at every corner:
+one supply edge just before PHF opens moves the trip point by 3.0 to 5.6% of Rref, more than
+the 2.5% that a part at the edge of its threshold range keeps (the bounce transfer and design
+failures pages). The power-down current misses its stretch bound of 2 uA at the fast corner. The bounce rows
 were run with 100.2 to 100.4 mV of VDD bounce and 53.9 to 54.1 mV of VSS bounce at the die.
 
 .. image:: plots/threshold_error.png
@@ -487,8 +491,10 @@ were run with 100.2 to 100.4 mV of VDD bounce and 53.9 to 54.1 mV of VSS bounce 
 .. image:: plots/loop_gain.png
 
 The trip-point shift for a single supply edge, against the edge's position before PHF opens
-and before LAT rises, comes from the bounce run of the extracted core at each corner that
-it covers.
+and before LAT rises, comes from the bounce transfer run of the extracted core at each
+corner. That run was made on a design with 0.6 pF from X to VDD (commit cc4bf8e), which was
+taken out again; on this design the model measures about twice its shift before PHF opens at
+tt and fast.
 
 .. image:: plots/bounce_shift.png
 

@@ -177,6 +177,18 @@ def tree_commit(folder):
     return commit + " with changes" if changed.returncode else commit
 
 
+def recorded_commit(folder):
+    """The tree that a run outside CI was made on, as make bounce-transfer records it in
+    FOLDER/commit: the short hash, and 'changed' where spice/, layout/ or benches/ differed."""
+    path = pathlib.Path(folder) / "commit"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: the run does not say which tree it was made on")
+    words = path.read_text().split()
+    if not words or not re.fullmatch(r"[0-9a-f]{7,40}", words[0]) or set(words[1:]) - {"changed"}:
+        raise ValueError(f"{path}: garbled commit record {' '.join(words)!r}")
+    return f"commit {words[0]}" + (" with changes" if words[1:] else "")
+
+
 # simulations
 
 def simulate(bench, folder):
@@ -321,7 +333,7 @@ def plot_bounce(plt, bounce_folder, out):
         axes.invert_xaxis()
     panels[0][0].set_ylabel("trip-point shift (% of Rref)")
     panels[0][0].legend(fontsize=6)
-    figure.suptitle(f"Trip-point shift for one supply edge, bounce run of {tree_commit(bounce_folder)}")
+    figure.suptitle(f"Trip-point shift for one supply edge, bounce run of {recorded_commit(bounce_folder)}")
     figure.tight_layout()
     save(figure, out / "bounce_shift.png")
     plt.close(figure)

@@ -150,9 +150,9 @@ simulated by the reviewer, so each was first run on the design as built.
        polarities, every 2 ns over the 15 ns before PHF opens and over the 50 ns from PHF
        opening to LAT, with the worst point of each window refined to 0.1 ns, and the model
        carries the sum of both windows.
-       The run found the case worse than the estimate (see the design failures, "Trip point
-       under single supply edges"). X now has 0.6 pF to VDD, and the latch's dummy input the
-       same.
+       The run found the case worse than the estimate, and three attempts to reduce it did
+       not reach the budget (see the design failures, "Trip point under single supply
+       edges"); the misread row stays unmet.
      - ``make bounce-transfer`` at every corner (``doc/bounce_transfer.rst``); the model's
        refinement at every corner (``misread_probability``).
    * - SR3

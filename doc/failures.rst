@@ -174,3 +174,53 @@ capacitance to VSS (the clamp drain, the switches and the route), and the loop h
 returned the column current. Both settle in about 2 ns, so a bound of 1% for that window needs
 a faster memory and loop, or less of X's capacitance on VSS. The trip-point shift per edge is
 the model's bounce transfer run, which is not built yet.
+
+Trip point under single supply edges
+------------------------------------
+
+The bounce transfer run (the bounce transfer page) measures the trip point of one bit under a
+single step of both supplies at the specification's amplitudes, against the edge's position.
+The plan budgets 1.0% of Rref for an edge before PHF opens and 0.5% for one from the fine
+sample to LAT. A first model run at tt (drawn cells extracted, steps from the quiet supply
+downwards, before the change below) found 5.1% for an edge 0.9 to 1.4 ns before PHF opens and
+2.5% for one 0.5 to 0.6 ns before LAT.
+
+Cause. X carries the clamp's drain, the switches and the route to VSS and little to VDD. In
+the fine phase X follows VDD through the fine memory's diode, so an edge drags X against its
+capacitance to VSS, and the current that charges it reaches the fine memory's gate (the fine
+gate moved by -23 mV for an edge 1 ns before PHF opens, schematic, tt). An edge on VSS also
+moves the column current until the loop has pulled the clamp gate back by about 9 mV: the
+reference current was 0.87% low 5.5 ns after an edge, with a slow tail. The fine memory
+stores both when PHF opens. Before LAT, the memories store at one supply and compare at the
+other, and the trip point follows the supply by about 1% of Rref for a 150 mV change at tt.
+
+Three attempts, each judged by trip-point searches at a few edge positions near the worst
+(schematic, tt, steps from the quiet supply) unless named:
+
+1. X got 0.6 pF (MIM) to VDD in the sense cell, and the latch's dummy input the same, so that
+   X follows VDD through its own capacitance and the latch still sees edges in common mode.
+   The window before PHF fell to 1.97% and 1.93% (fall and rise) and the one before LAT to
+   0.56% and 0.32%, with the S2I residual and the latch's balance within their rows at every
+   corner. It was drawn into both cells (commit cc4bf8e), and the bounce transfer run of that
+   commit measured 2.67 to 2.95% before PHF opens and 1.58 to 1.86% before LAT at tt, 2.74
+   and 1.76% at fast and 4.42 and 3.93% at slow, with the window before LAT reaching back to
+   PHF opening. The sign-off run of the same tree then failed two rows that the design had
+   met: bit 0 after EN rose to 0.55% of Rref at slow (row: 0.3%), since X's capacitance slows
+   its first settling, and 7 of the 30 slow samples of the threshold bench collapsed their
+   time step with both integration methods. The capacitors were taken out again, so the
+   design keeps the rows that it meets, and the bounce transfer stays as the model measures
+   it on the design without them.
+2. 1.2 pF and 2.4 pF on X. 1.2 pF gave 1.62% and 1.43% before PHF opens, but the latch's
+   balance at slow rose from 0.55 to 2.13 uA, since X's capacitance slows the hold. 2.4 pF
+   moved the S2I residual to -0.56% at tt, outside its +-0.4% row, and the latch's balance at
+   slow above 6 uA. Not built.
+3. The loop instead: 0.3 or 0.6 pF from the clamp gate to VSS (1.81% and 1.88%, with the
+   phase margin down to 67.9 and 61.0 deg), more decoupling of the op-amp's bias lines and
+   VBF (no change), and a longer clamp, 1 um or 0.75 um (1.96 to 1.98%). Not built.
+
+With or without the capacitors, the two windows together stay well above the 2.5% of margin
+of the misread row, so that row stays unmet with its best figure in the pending list. What remains
+is set by the loop's bandwidth against a VSS edge, by X's capacitance to VSS, and by the
+trip point's supply dependence between the two halves of a bit; a filtered or regulated
+local supply for the memories and the op-amp, or a faster loop, would be the next step, and
+neither was tried.

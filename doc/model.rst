@@ -108,3 +108,99 @@ margin of 2.5% of Rref, less the bounce shift. With the noise sigma,
    misread_log10 = log10 Q((2.5% - bounce shift) / sigma)
 
 where Q is the Gaussian upper tail, taken as the worse of the two fuses.
+
+A refinement that lands where the estimate peaks but DOUT gives less reports less than the
+grid point of the sweep; the bounce transfer page lists where that happened in the sweep.
+
+Results
+-------
+
+From ``signoff sim signoff/haifuse.toml model --corner CORNER`` at tt, slow and fast on the
+tree of this change (drawn cells extracted, bias and control cells as schematics). Every
+figure is the model's, except the transistors' trip point, which is the threshold bench's
+search run by the model. All in % of Rref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - column wire
+     - -0.250
+     - -0.230
+     - -0.272
+   * - S2I residual
+     - -0.018
+     - +0.264
+     - -0.246
+   * - latch reset at the fine sample
+     - +0.001
+     - +0.025
+     - 0.000
+   * - latch (hold release, kickback, offset)
+     - +0.178
+     - +0.279
+     - +0.448
+   * - loop settling at LAT
+     - +0.001
+     - -0.010
+     - +0.002
+   * - leakage change
+     - 0.000
+     - 0.000
+     - 0.000
+   * - nominal threshold error, sum
+     - -0.089
+     - +0.328
+     - -0.068
+   * - transistors, threshold bench's search
+     - +0.168
+     - +0.438
+     - -0.346
+   * - ``agreement_pct`` (row: at most 0.5)
+     - 0.256
+     - 0.110
+     - 0.278
+   * - latch offset sigma, from sizes
+     - 0.236
+     - 0.151
+     - 0.269
+   * - latch offset sigma, 6 seeded samples
+     - 0.231
+     -
+     -
+   * - noise sigma (estimate; sampled and compare parts in uA)
+     - 0.277 (0.256, 0.167)
+     - 0.259 (0.228, 0.131)
+     - 0.219 (0.163, 0.210)
+   * - bounce, worst before PHF opens (fall, rise)
+     - +5.43, -5.03
+     - +2.98, -3.05
+     - +5.59, -5.28
+   * - bounce, worst before LAT (fall, rise)
+     - +1.45, -1.16
+     - +2.32, -0.36
+     - +1.18, -1.33
+   * - bounce shift, both windows summed
+     - 6.88
+     - 5.38
+     - 6.92
+   * - ``misread_log10`` (row: at most -9)
+     - 0.00
+     - 0.00
+     - 0.00
+
+The agreement row is met at every corner. The largest gap is the latch term, whose balance
+is found on the sense path alone with a current step and not through the fuse column. The
+misread row is not met: the summed bounce shift exceeds the 2.5% margin at every corner, so
+the margin is negative and the probability rounds to 1. The refined positions lie 0.7 to
+1.1 ns before PHF opens at tt and fast, where an edge still reaches the fine memory's gate
+through X. The grid points that the refinement starts from come from the sweep of the
+design with 0.6 pF on X (the bounce transfer page); on this design, without it, the shift
+before PHF opens is about twice the sweep's at tt and fast.
+
+The latch offset estimate from the devices' sizes and the six seeded samples agree within
+3% at tt. The six samples are too few to say more than that the estimate is of the right
+size.

@@ -384,19 +384,6 @@ vline(METAL3, vdd_riser, vdd_rail, 10.45)
 via(vdd_riser, 10.45, 3, 5)
 box(METAL5, vdd_riser - 0.5, 10.1, vdd_riser + 0.5, cap_y)
 
-# xd capacitor under the cell, as the sense cell carries on X: top plate on xd, bottom plate
-# on VDD down the right edge
-xd_cap = 20.0
-xd_cap_left, xd_cap_top = left_edge, -14.0
-place("cmim", {"w": f"{xd_cap:g}u", "l": f"{xd_cap:g}u"}, xd_cap_left, xd_cap_top - xd_cap)
-xd_stack = -18.6
-via(xd_stack, line_y, 2, 5)
-box(METAL5, xd_stack - 0.6, line_y - 0.6, xd_stack + 0.6, line_y + 0.6)
-box(TOPVIA1, xd_stack - 0.21, line_y - 0.21, xd_stack + 0.21, line_y + 0.21)
-box(TOPMETAL1, xd_stack - 0.82, xd_cap_top - 1.0, xd_stack + 0.82, line_y + 0.82)
-box(METAL5, vdd_riser - 0.5, xd_cap_top - 1.0, vdd_riser + 0.5, 10.1)
-box(METAL5, xd_cap_left + xd_cap - 1.0, xd_cap_top - 1.0, vdd_riser + 0.5, xd_cap_top)
-
 # dummy loads on xd: clamp drain, memory switch nmos, memory switch wells, memory drains
 clamp_dummy = Mos("nmos", 20.0, 0.5, -23.6, -7.0, fingers=8)
 switch_dummy = Mos("nmos", 20.0, 0.13, -16.0, -9.0, fingers=4)

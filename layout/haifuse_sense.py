@@ -212,22 +212,6 @@ box(POLY, fine_x - length / 2, memory_y - 0.73, fine_x + length / 2, memory_y)
 box(CONT, fine_x - 0.08, memory_y - 0.63, fine_x + 0.08, memory_y - 0.47)
 vline(METAL1, fine_x, gate_row - 0.15, memory_y - 0.4)
 
-# X capacitor under the cell, top plate on X, bottom plate on VDD from the right edge
-x_cap = 20.0
-x_cap_left, x_cap_bottom = 37.0, -1.4 - x_cap
-place("cmim", {"w": f"{x_cap:g}u", "l": f"{x_cap:g}u"}, x_cap_left, x_cap_bottom)
-x_stack = 45.0
-for cut, lower, upper in ((VIA2, METAL2, METAL3), (VIA3, METAL3, METAL4), (VIA4, METAL4, METAL5)):
-    via(cut, lower, upper, x_stack, x_row, half=0.2)
-box(METAL5, x_stack - 0.31, x_row - 0.31, x_stack + 0.31, x_row + 0.31)
-box(TOPVIA1, x_stack - 0.21, x_row - 0.21, x_stack + 0.21, x_row + 0.21)
-box(TOPMETAL1, x_stack - 0.82, x_cap_bottom + x_cap - 1.0, x_stack + 0.82, x_row + 0.82)
-vdd_riser = edge + 1.0
-stack(vdd_riser, supply_row + 1.15, top_metal=False)
-hline(METAL1, supply_row + 1.15, memory_right - 0.2, vdd_riser + 0.2, half=0.2)
-box(METAL5, vdd_riser - 0.5, x_cap_bottom + 1.0, vdd_riser + 0.5, supply_row + 1.46)
-box(METAL5, x_cap_left + x_cap - 1.0, x_cap_bottom + 1.0, vdd_riser + 0.5, x_cap_bottom + 2.0)
-
 label(METAL1_TEXT, "VDD", (memory_x + memory_right) / 2, supply_row + 1.2)
 label(METAL1_TEXT, "VSS", 46.0, 0.39)
 label(METAL2_TEXT, "X", (coarse_n[0] + fine_n[1]) / 2, x_row)

@@ -44,7 +44,7 @@ HOLD_DIODE_PMOS = (12.0, 0.5)
 HOLD_MIRROR_NMOS = (8.0, 2.0)
 LATCH_MISMATCH_SEEDS = [11, 12, 13, 14, 15, 16]
 
-WORKERS = 2
+WORKERS = 4
 CELLS_INCLUDE = ".include $ROOT/benches/fixture_cells.inc"
 
 

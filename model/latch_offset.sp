@@ -19,9 +19,11 @@ ierror vss x pwl(0 0 100n 0 100.5n {error})
 
 .control
 save vmem#branch v(dout) v(vdd) i(vrrtn) v(reftop) v(rrtn) v(x) v(xlatch.xd) v(reset)
-op
-let rref = (v(reftop) - v(rrtn)) / i(vrrtn)
-let supply = v(vdd)
+* Rref and the supply from the first point of a short transient: at slow a bare op can fail
+* where the transient's own operating point converges
+tran 0.5n 1n
+let rref = (v(reftop)[0] - v(rrtn)[0]) / i(vrrtn)[0]
+let supply = v(vdd)[0]
 set supplyvalue = "$&supply"
 echo "rref_ohm = $&rref"
 setplot const

@@ -19,8 +19,10 @@ ierror vss x pwl(0 0 100n 0 100.5n {error} 145n {error} 145.5n 0)
 
 .control
 save vmem#branch v(dout) v(vdd)
-op
-let supply = v(vdd)
+* the supply from the first point of a short transient: at slow a bare op can fail where the
+* transient's own operating point converges
+tran 0.5n 1n
+let supply = v(vdd)[0]
 set supplyvalue = "$&supply"
 setplot const
 destroy all

@@ -31,7 +31,6 @@ XYC xd VDD xd VDD sg13_lv_pmos w=30u l=0.5u ng=10       $ memory drains, both en
 XYS xd VDD xd xd sg13_lv_pmos w=12u l=0.13u ng=2         $ memory switch wells
 XYN xd VSS xd VSS sg13_lv_nmos w=20u l=0.13u ng=4        $ memory switch nmos and the route of X between blocks
 XYK xd VSS xd VSS sg13_lv_nmos w=20u l=0.5u ng=8         $ shared clamp drain
-XYX xd VDD cap_cmim w=20u l=20u                          $ the sense cell's X capacitor
 
 * comparator
 XPT top EN_B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2      $ power-down header, few mV drop

@@ -13,12 +13,6 @@ XCF gf VDD cap_cmim w=13u l=13u                     $ 250 fF, tau 3.5 ns with th
 XSFN X FINE gf VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ small, its charge is the residual
 XSFP X FINE_B gf X sg13_lv_pmos w=1u l=0.13u ng=1    $ charge balanced with the nmos
 
-* X follows VDD
-* A supply edge just before PHF opens dragged the fine gate through the fine switch, because
-* X sat on VSS through the clamp drain and the switch wells. The latch carries the same
-* capacitor on its dummy input.
-XCX X VDD cap_cmim w=20u l=20u                       $ 0.6 pF; 1.2 pF slowed the latch's hold at slow
-
 * fine preset to VBF
 XSPN VBF COARSE gf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ settles within the coarse phase
 XSPP VBF COARSE_B gf VBF sg13_lv_pmos w=1u l=0.13u ng=1 $ settles within the coarse phase

@@ -143,3 +143,19 @@ def test_bounce_wrong_header_or_empty_fails(tmp_path):
     (tmp_path / "slow.csv").write_text("window,polarity,edge_ns,shift_pct\n")
     with pytest.raises(ValueError, match="no rows"):
         datasheet_plots.bounce_runs(tmp_path)
+
+
+def test_recorded_commit_known_answer(tmp_path):
+    (tmp_path / "commit").write_text("cc4bf8e\n")
+    assert datasheet_plots.recorded_commit(tmp_path) == "commit cc4bf8e"
+    (tmp_path / "commit").write_text("cc4bf8e\nchanged\n")
+    assert datasheet_plots.recorded_commit(tmp_path) == "commit cc4bf8e with changes"
+
+
+def test_recorded_commit_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet_plots.recorded_commit(tmp_path)
+    for text in ["", "not-a-hash\n", "cc4bf8e\nsomething\n"]:
+        (tmp_path / "commit").write_text(text)
+        with pytest.raises(ValueError):
+            datasheet_plots.recorded_commit(tmp_path)

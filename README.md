@@ -30,7 +30,7 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `signoff run signoff/haifuse.toml` (and the three block configurations) on the design of this commit, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `signoff run signoff/haifuse.toml` (and the three block configurations) on the design of commit 1193fb8, whose circuits and layouts this commit keeps unchanged, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The model rows come from `signoff sim signoff/haifuse.toml model --corner CORNER` on this tree, and the logic rows from the sign-off run of this change. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -38,6 +38,7 @@ The figures below come from `signoff run signoff/haifuse.toml` (and the three bl
 | bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce | bounce | extracted | 0 | 0 | 0 | 0 |
 | cycles from start to done | read | extracted | 60 | 60 | 60 | 64 |
 | mean VDD current from start to done | read | extracted | 334.9 uA | 232.0 uA | 497.5 uA | 700 uA at tt |
+| logic power of the routed sequencer, larger of the slow and fast corners at OpenSTA's default activity (an estimate) | flow | routed netlist | | | 185 uW | |
 | threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.77 to +0.59% | -0.10 to +1.29% | -1.25 to +0.71% | ±2.5% (stretch ±1.5%) |
 | threshold error, nominal sample | `make threshold-split` | extracted | +0.17% | +0.44% | -0.35% | |
 | bias loop phase margin, worst of reference, 0.5 and 3 Rref | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
@@ -50,26 +51,34 @@ The figures below come from `signoff run signoff/haifuse.toml` (and the three bl
 | S2I residual of the drawn sense cell | sense_cell (haifuse_sense) | extracted | +0.01% | -0.27% | +0.24% | ±0.4% |
 | latch decision time | latch (haifuse_latch) | extracted | 3.58 ns | 6.55 ns | 2.34 ns | 12.5 ns |
 | column settling after the switch-over | column (haifuse_column) | extracted | 9.5 ns | 15.3 ns | 9.3 ns | 25 ns |
+| model against transistors on the nominal threshold error | model | model | 0.26% | 0.11% | 0.28% | 0.5% |
+| nominal threshold error, model (transistors) | model | model | -0.09% (+0.17%) | +0.33% (+0.44%) | -0.07% (-0.35%) | |
+| noise referred to the latch input, sigma (estimate from .noise) | model | model | 0.28% | 0.26% | 0.22% | |
+| bounce shift, worst before PHF opens plus worst before LAT | model | model | 5.43 + 1.45% | 3.05 + 2.32% | 5.59 + 1.33% | 1.0 + 0.5% (plan) |
+| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | 0.00 | 0.00 | 0.00 | -9 |
+| failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
+| detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.76 ns, 0.436 ns | 14.33 ns, 0.183 ns | 0; no negative slack |
 
-The threshold's mean is -0.09% at tt, +0.59% at slow and -0.27% at fast; its split into terms is in `doc/threshold_split.rst`. The bounce run measured 100.3 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits.
+The threshold's mean is -0.09% at tt, +0.59% at slow and -0.27% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.3 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits.
 
-The sequencer's Icarus testbench (`make reset-test`) reports no unknown output after reset and no slot-order failure. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone.
+The misread row is not met: a single supply edge in the last few ns before PHF opens moves the trip point by 3.1 to 5.6% of Rref (model, three corners), against a plan of 1.0%, so a part at ±2.5% keeps no margin under bounce. The measurement, three attempts to reduce it and their cause are in `doc/bounce_transfer.rst` and `doc/failures.rst`. The read bench under the square aggressor still reads the 16-bit pattern of 0.5, 0.95, 1.05 and 3 Rref correctly at every corner, because its fuses sit 5% from a threshold within 0.6% of Rref.
+
+The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`, also the macro's behavioural view), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
 ### Runs outside CI
 
-| run | what it does | result on this commit (extracted drawn cells) |
+| run | what it does | result |
 |---|---|---|
-| `make bounce-sweep` | a 0.95 and a 1.05 Rref bit after a 0.5 Rref bit under the read bench's square aggressor, its delay stepped by 2 ns over one period, so edges of each polarity fall every 2 ns around PHF opening, the switch-over and LAT (32 reads a corner) | 0 misreads of 32 at tt, slow and fast (100.1 to 101.0 mV and 53.7 to 53.8 mV of bounce at the die; at tt one ngspice run collapsed its time step and was run again with the other method) |
+| `make bounce-transfer` | the trip point under single supply edges, a 2 ns grid over the 15 ns before PHF opens and before LAT and a 4 ns grid back to PHF opening, each window's worst point refined to 0.1 ns, at tt, slow and fast | `doc/bounce_transfer.rst`, run on the design with 0.6 pF on X (commit cc4bf8e), which was then taken out; not repeated on this design |
+| `make bounce-sweep` | a 0.95 and a 1.05 Rref bit after a 0.5 Rref bit under the read bench's square aggressor, its delay stepped by 2 ns over one period (32 reads a corner) | 0 misreads of 32 at tt, slow and fast on commit 1193fb8's design |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-The bounce sweep is not a CI row: it took about 40 minutes a corner on one core in this run. The trip-point shift per edge position, which the plan budgets by window, comes with the model and is listed as pending.
-
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone passes `.ci/run` in 29 minutes (1759 s) on 8 cores; its sign-off run printed the same figures as the table above.
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; the last measured sign-off run of `signoff/haifuse.toml` alone took 52 minutes (3144 s) on 8 cores, with the model listed last, so the aim is not met (see `signoff/pending`).
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges the specification's rows; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Icarus Verilog 13 and Python 3 with pytest.
+The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every corner and judges the specification's rows; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Icarus Verilog 13, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, and Python 3 with pytest. `make datasheet` also needs matplotlib for `$PYTHON_EXE`.
 
 | command | what it does |
 |---|---|
@@ -77,7 +86,10 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 | `make layout` | draws the four cells into `build/gds/` |
 | `make read` | reads the 16-bit pattern at tt with the transistors and the sequencer in d_cosim, then prints the word |
 | `signoff sim signoff/haifuse.toml BENCH --corner tt` | one bench at one corner, while designing |
-| `make bounce-sweep`, `make crossings`, `make threshold-split` | the runs outside CI above |
+| `make logic-bench` | the sequencer's self-checking bench and its reset test in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow at 20 MHz, slow and fast corners, 5% derate |
+| `make datasheet` | the plots of `doc/datasheet.rst` into `doc/plots/`, from a sign-off run (`SIGNOFF_RUN`), the bounce transfer run and two short runs at tt |
+| `make bounce-transfer`, `make bounce-sweep`, `make crossings`, `make threshold-split` | the runs outside CI above |
 
 ## Files
 
@@ -86,7 +98,10 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 | `spice/` | one subcircuit a block: `haifuse_bias`, `haifuse_clamp`, `haifuse_select`, `haifuse_sense`, `haifuse_sense_ctl`, `haifuse_latch`, `haifuse_latch_ctl`, and `haifuse_top`, which joins them |
 | `layout/` | the drawing scripts of the clamp, the select, the sense cell and the latch, and `png.py`, which makes the pictures in `doc/` |
 | `rtl/haifuse_seq.sv` | the sequencer |
+| `rtl/haifuse_read_model.sv` | behavioural model of the analog read path, for the sequencer's bench and as the macro's behavioural view |
+| `model/` | the Python model of threshold error and misread probability and its block decks |
+| `flow/` | the script and settings that take the sequencer through the OpenROAD flow |
 | `benches/` | ngspice decks and fixtures (supply and package, fuse column, VREF source, sequencer in d_cosim), the shared trip-point search, the command benches `read.py` and `search.py`, and the configurations of the runs outside CI |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | Python tests of the bench measurements, the sequencer's testbench and the planted faults |
-| `doc/` | design review, design failures, threshold split, crossings, layout pictures |
+| `doc/` | datasheet and its plots (`datasheet_plots.py` makes them), design review, design failures, model, bounce transfer, threshold split, crossings, layout pictures |
