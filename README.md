@@ -74,7 +74,7 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; the last measured sign-off run of `signoff/haifuse.toml` alone took 52 minutes (3144 s) on 8 cores, with the model listed last, so the aim is not met (see `signoff/pending`).
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; a clean clone of commit 331c461 passed `.ci/run` in 48 minutes (2888 s) on 8 cores, 43 of them the sign-off run of `signoff/haifuse.toml`, so the aim is not met (see `signoff/pending`). That run printed the same model and logic figures as the table above.
 
 ## Use
 
