@@ -38,6 +38,10 @@ compose other_fuse values 3 3
 
 .include $ROOT/benches/trip_search.inc
 
+* gear, because at slow two of this search's trapezoidal transients stop on a collapsed
+* time step, and the retry then repeats the whole search
+.option method=gear
+
 .control
 * a trip point not bracketed by DOUT prints no figure, so the row fails
 if found[0] and found[1]

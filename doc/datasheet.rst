@@ -485,6 +485,9 @@ one supply edge just before PHF opens moves the trip point by 3.0 to 5.6% of Rre
 the 2.5% that a part at the edge of its threshold range keeps (the bounce transfer and design
 failures pages). The power-down current misses its stretch bound of 2 uA at the fast corner. The bounce rows
 were run with 100.2 to 100.4 mV of VDD bounce and 53.9 to 54.1 mV of VSS bounce at the die.
+Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because
+the latch's decision near the trip point depends on the simulator's tolerances (the threshold
+split page), so the first-bit figure meets its bound of 0.3% only within that accuracy.
 
 .. image:: plots/threshold_error.png
 

@@ -74,7 +74,12 @@ in a new ngspice process with the other integration method, both logs are kept, 
 prints ``retries``. A run that collapses with both methods fails. At first the retry read
 the method only from the deck's own lines, so a deck that took gear from the sign-off header
 (the read bench and the bounce sweep) was run again with gear; the bounce sweep at tt then
-failed at the same instant twice. The retry now reads the included header as ngspice does. A shunt of 1e12 Ohm on every
+failed at the same instant twice. The retry now reads the included header as ngspice does.
+The first-bit search at slow stopped twice under the trapezoidal rule, both in a whole
+sign-off run of the design of commit dcdf4de and in a bench run of the same tree, so its
+retry repeated a search of about 7 minutes at the end of the sign-off run. That deck now integrates by gear
+from the start, which gave the same figures as the retry (``bit0_pct`` +0.14427%,
+``bit1_pct`` +0.39427%) in 423 s instead of 913 s. A shunt of 1e12 Ohm on every
 node was tried as well and taken out again, because with it the latch bench's operating point
 failed at slow by every stepping method.
 
@@ -224,3 +229,32 @@ is set by the loop's bandwidth against a VSS edge, by X's capacitance to VSS, an
 trip point's supply dependence between the two halves of a bit; a filtered or regulated
 local supply for the memories and the op-amp, or a faster loop, would be the next step, and
 neither was tried.
+
+A probe of one edge 10 ns before PHF opens (VDD falling 100 mV while VSS rises 50 mV, a fuse
+at Rref, bit A of the two-bit fixture, each node compared with a quiet run of the same deck)
+was run afterwards at tt and slow on the design of this commit, with the drawn cells
+extracted. The deck was a scratch copy of the threshold fixture and is not committed. It
+separates three causes:
+
+- The column current. At tt the reference current was 6.0 uA low 1 ns after the edge,
+  1.3 uA low after 3 ns, 0.36 uA low when PHF opened and still 0.18 uA low 34 ns after the
+  edge. By then SNS had moved 0.65 mV against VREF, because the op-amp's bias lines drift to
+  their levels at the new supply. Before the edge, at 1.275 V across the die, ``vbpa`` sat
+  5.9 mV lower against VDD than in the quiet run at 1.2 V. On its 2.6 pF it had come back to
+  2.3 mV lower when PHF opened and stood 3.3 mV higher 59 ns after the edge, and ``vbn`` on
+  1.3 pF drifted in the same way against VSS. The op-amp's offset follows its bias currents, so every edge in the
+  15 ns before PHF opens is stored through this tail, and one in the last 3 ns through the
+  loop's first response, which the 45 MHz crossover reduces by only e in 3.5 ns.
+- The fine loop at slow. When PHF opened the fine gate was 11 mV off its quiet level against
+  VDD and still moving by 2 mV a ns, while X was 40 mV below its quiet level against VDD.
+  The reference current was 0.62 uA high at that instant, after an undershoot of 5.6 uA.
+- The hold level at slow. Through the compare X sat 41 mV higher against VDD than in the
+  quiet run, held there by the hold level ``h``, which at 1.005 V across the die does not
+  track VDD (the crossings page). The memories' output conductance turns the step of X
+  between the fine sample and the compare into current, and it does not decay, so the slow
+  curves are flat.
+
+A design that meets the row has to hold the column current within about 0.2 uA through the
+first ns after a 150 mV step of the supply, make the bias lines' levels independent of the
+supply, and hold X at its fine-phase voltage against VDD at every supply. None of these was
+tried.

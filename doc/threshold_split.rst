@@ -106,3 +106,40 @@ the voltage that X had when PHF opened, so any difference between the two reache
 memories' output conductance. The same line is about +1.9% at the headroom crossing
 (``doc/crossings.rst``). A hold level that follows X's own fine-phase voltage is the next
 step; it is not built, and this run did not split the rest further.
+
+Accuracy of the DOUT search
+---------------------------
+
+The last line, ``error_pct`` less ``secant_pct``, is partly numerical. The threshold deck of the
+nominal sample at tt was run again with other simulator tolerances (copies of the deck with
+the sign-off header changed, not committed, on the design of this commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerances
+     - ``error_pct``
+     - ``secant_pct``
+   * - gear, reltol 1e-4, maximum step 0.5 ns (the sign-off setting)
+     - +0.168
+     - -0.132
+   * - maximum step 0.25 ns, 1 ns or 2 ns
+     - +0.067 to +0.068
+     - -0.133 to -0.132
+   * - reltol 2e-5
+     - +0.069
+     - -0.131
+   * - reltol 5e-5
+     - -0.032
+     - -0.132
+   * - reltol 2e-4
+     - +0.268
+     - -0.132
+
+The latch input's secant moves by 0.002% of Rref while the DOUT trip point moves in whole
+brackets of 0.1%. At tt the latch input moves by about 0.9 mV for 0.1% of Rref (the model's
+``mv_per_ua``), so a probe near the trip point strobes a few hundred uV or less, and the
+integration error of the strobe and the regeneration then decides its bracket. A DOUT figure is therefore good to about one bracket either way, and a
+difference of two DOUT figures to about two. That covers the first-bit row (``bit0_shift_pct``
+is 0.30% at slow against 0.3%), the recovery row and the model's agreement, whose
+transistor side is this search.

@@ -59,6 +59,8 @@ The figures below come from `signoff run signoff/haifuse.toml` (and the three bl
 | failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
 | detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.76 ns, 0.436 ns | 14.33 ns, 0.183 ns | 0; no negative slack |
 
+Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's decision near the trip point depends on the simulator's tolerances (`doc/threshold_split.rst`, "Accuracy of the DOUT search"). The first-bit figure, 0.30% against 0.3%, meets its row only within that accuracy.
+
 The threshold's mean is -0.09% at tt, +0.59% at slow and -0.27% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.3 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits.
 
 The misread row is not met: a single supply edge in the last few ns before PHF opens moves the trip point by 3.1 to 5.6% of Rref (model, three corners), against a plan of 1.0%, so a part at ±2.5% keeps no margin under bounce. The measurement, three attempts to reduce it and their cause are in `doc/bounce_transfer.rst` and `doc/failures.rst`. The read bench under the square aggressor still reads the 16-bit pattern of 0.5, 0.95, 1.05 and 3 Rref correctly at every corner, because its fuses sit 5% from a threshold within 0.6% of Rref.
@@ -74,7 +76,7 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; a clean clone of commit 331c461 passed `.ci/run` in 48 minutes (2888 s) on 8 cores, 43 of them the sign-off run of `signoff/haifuse.toml`, so the aim is not met (see `signoff/pending`). That run printed the same model and logic figures as the table above.
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; a clean clone of commit dcdf4de passed `.ci/run` in 44 minutes (2613 s) on 8 cores, most of it the sign-off run of `signoff/haifuse.toml`, so the aim is not met (see `signoff/pending`). A clean clone of commit 331c461 printed the same model and logic figures as the table above.
 
 ## Use
 
