@@ -76,7 +76,7 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; a clean clone of commit dcdf4de passed `.ci/run` in 44 minutes (2613 s) on 8 cores, most of it the sign-off run of `signoff/haifuse.toml`, so the aim is not met (see `signoff/pending`). A clean clone of commit 331c461 printed the same model and logic figures as the table above.
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; a clean clone of commit af14223 passed `.ci/run` in 36 minutes (2162 s) on 8 cores, 32 of them the sign-off run of `signoff/haifuse.toml`, so the aim is not met (see `signoff/pending`). That run printed the same figures as the sign-off rows of the table above.
 
 ## Use
 
