@@ -111,8 +111,10 @@ Accuracy of the DOUT search
 ---------------------------
 
 The last line, ``error_pct`` less ``secant_pct``, is partly numerical. The threshold deck of the
-nominal sample at tt was run again with other simulator tolerances (copies of the deck with
-the sign-off header changed, not committed, on the design of this commit):
+nominal sample at tt was run again with other simulator tolerances, all by gear, which is the
+method that the sign-off run of this sample fell back to after its trapezoidal run collapsed
+(copies of the deck with the sign-off header changed, not committed, on the design of this
+commit):
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +122,7 @@ the sign-off header changed, not committed, on the design of this commit):
    * - Tolerances
      - ``error_pct``
      - ``secant_pct``
-   * - gear, reltol 1e-4, maximum step 0.5 ns (the sign-off setting)
+   * - reltol 1e-4, maximum step 0.5 ns (the sign-off tolerances)
      - +0.168
      - -0.132
    * - maximum step 0.25 ns, 1 ns or 2 ns
@@ -140,6 +142,6 @@ The latch input's secant moves by 0.002% of Rref while the DOUT trip point moves
 brackets of 0.1%. At tt the latch input moves by about 0.9 mV for 0.1% of Rref (the model's
 ``mv_per_ua``), so a probe near the trip point strobes a few hundred uV or less, and the
 integration error of the strobe and the regeneration then decides its bracket. A DOUT figure is therefore good to about one bracket either way, and a
-difference of two DOUT figures to about two. That covers the first-bit row (``bit0_shift_pct``
-is 0.30% at slow against 0.3%), the recovery row and the model's agreement, whose
-transistor side is this search.
+difference of two DOUT figures to about two. The same accuracy holds for the first-bit row
+(``bit0_shift_pct`` is 0.30% at slow against 0.3%), the recovery row and the model's
+agreement, whose transistor side is this search.
