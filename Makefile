@@ -16,7 +16,7 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 # the kit's PCell library writes and deletes a module of its own in the temporary folder
 # while it loads, so each script gets a folder of its own: two builds at once (the planted
 # layout faults) otherwise delete each other's file
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) $< $@
 

@@ -1,109 +1,30 @@
-import os
 import sys
 
-import pya
+from kit import (METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL5, NWELL, POLY, TOPMETAL1,
+                 TOPVIA1, Cell)
 
-klayout_tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path.insert(0, os.path.join(klayout_tech, "python"))
-sys.path.insert(0, os.path.join(klayout_tech, "python", "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("haifuse_latch")
-
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-NWELL = layout.layer(31, 0)
-METAL1 = layout.layer(8, 0)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-VIA3 = layout.layer(49, 0)
-METAL4 = layout.layer(50, 0)
-VIA4 = layout.layer(66, 0)
-METAL5 = layout.layer(67, 0)
-TOPVIA1 = layout.layer(125, 0)
-TOPMETAL1 = layout.layer(126, 0)
-TEXT = {METAL1: layout.layer(8, 25), METAL2: layout.layer(10, 25), METAL3: layout.layer(30, 25)}
-CUTS = [(VIA1, METAL1, METAL2), (VIA2, METAL2, METAL3), (VIA3, METAL3, METAL4), (VIA4, METAL4, METAL5)]
-
-
-def box(layer, left, bottom, right, top_edge):
-    top.shapes(layer).insert(pya.DBox(left, bottom, right, top_edge))
-
-
-def place(name, params, x, y, flip=False):
-    pcell = layout.create_cell(name, "SG13_dev", params)
-    trans = pya.DTrans(pya.DTrans.M90, x, y) if flip else pya.DTrans(x, y)
-    top.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-
-
-class Mos:
-    # flip mirrors the PCell in place, so that a device and its mirror image extract alike
-    def __init__(self, kind, width, length, x, y, fingers=1, flip=False):
-        self.pitch = length + 0.38
-        self.length = length
-        self.x = x
-        self.bottom = y
-        self.top = y + width / fingers
-        self.right = x + 0.3 + fingers * self.pitch
-        place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, self.right if flip else x, y, flip)
-
-    def strip(self, i):
-        return self.x + 0.15 + i * self.pitch
-
-    def gate(self, i):
-        return self.x + 0.34 + self.length / 2 + i * self.pitch
-
-
-def vline(layer, x, bottom, top_edge, width=0.3):
-    box(layer, x - width / 2, min(bottom, top_edge), x + width / 2, max(bottom, top_edge))
-
-
-def hline(layer, y, left, right, width=0.3):
-    box(layer, min(left, right), y - width / 2, max(left, right), y + width / 2)
-
-
-def via(x, y, lower=1, upper=2):
-    # stacked cuts from metal lower to metal upper; inner pads are larger for the minimum area
-    for level in range(lower, upper):
-        cut, below, above = CUTS[level - 1]
-        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal, end in ((below, level == lower), (above, level == upper - 1)):
-            half = 0.15 if end else 0.2
-            box(metal, x - half, y - half, x + half, y + half)
-
-
-def poly_contact(x, y):
-    box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+cell = Cell("haifuse_latch")
 
 
 def strip_to(device, i, y, width=0.16):
-    x = device.strip(i)
+    x = device.strips[i]
     edge = device.top if y > device.top else device.bottom
-    vline(METAL1, x, edge, y, width)
-
-
-def label(layer, text, x, y):
-    top.shapes(TEXT[layer]).insert(pya.DText(text, x, y))
+    cell.vline(METAL1, x, edge, y, width)
 
 
 # input pair: ABBA | BAAB in two islands of 1 um fingers, XP1 (A) on X and XP2 (B) on xd
-pair_left = Mos("pmos", 6.0, 0.5, -6.08, 0.0, fingers=6)
-pair_right = Mos("pmos", 6.0, 0.5, 0.5, 0.0, fingers=6, flip=True)
+pair_left = cell.mos("pmos", 6.0, 0.5, -6.08, 0.0, fingers=6)
+pair_right = cell.mos("pmos", 6.0, 0.5, 0.5, 0.0, fingers=6, flip=True)
 pair_top = pair_left.top
 
 # dummy gates tied to their own drain
 for island in (pair_left, pair_right):
     for gate, strips in ((0, (0, 1)), (5, (5, 6))):
-        x = island.gate(gate)
-        box(POLY, x - 0.25, pair_top, x + 0.25, pair_top + 0.5)
-        poly_contact(x, pair_top + 0.35)
-        box(METAL1, island.strip(strips[0]) - 0.08, pair_top + 0.2, island.strip(strips[1]) + 0.08, pair_top + 0.5)
+        x = island.gates[gate]
+        cell.box(POLY, x - 0.25, pair_top, x + 0.25, pair_top + 0.5)
+        cell.poly_contact(x, pair_top + 0.35)
+        cell.box(METAL1, island.strips[strips[0]] - 0.08, pair_top + 0.2, island.strips[strips[1]] + 0.08,
+                 pair_top + 0.5)
         for i in strips:
             strip_to(island, i, pair_top + 0.5)
 
@@ -115,21 +36,21 @@ for island, nets in ((pair_left, "aatbtaa"), (pair_right, "bbtatbb")):
     for i in (1, 2, 3, 4, 5):
         y = {"a": da_bar, "b": db_bar, "t": tail_bar}[nets[i]]
         strip_to(island, i, db_bar + 0.15 if nets[i] == "a" else y)
-        via(island.strip(i), y)
-hline(METAL2, da_bar, pair_left.strip(1), pair_right.strip(3))
-hline(METAL2, db_bar, pair_left.strip(3), pair_right.strip(5))
-hline(METAL2, tail_bar, pair_left.strip(2), pair_right.strip(4))
+        cell.via(island.strips[i], y)
+cell.hline(METAL2, da_bar, pair_left.strips[1], pair_right.strips[3])
+cell.hline(METAL2, db_bar, pair_left.strips[3], pair_right.strips[5])
+cell.hline(METAL2, tail_bar, pair_left.strips[2], pair_right.strips[4])
 
 # power-down header
-header = Mos("pmos", 8.0, 0.13, -0.66, 3.7, fingers=2)
+header = cell.mos("pmos", 8.0, 0.13, -0.66, 3.7, fingers=2)
 strip_to(header, 1, tail_bar)
-via(header.strip(1), tail_bar)
-for x in (header.gate(0), header.gate(1)):
-    box(POLY, x - 0.065, header.top, x + 0.065, header.top + 0.5)
-box(POLY, header.gate(0) - 0.065, header.top + 0.2, header.gate(1) + 0.065, header.top + 0.5)
+cell.via(header.strips[1], tail_bar)
+for x in (header.gates[0], header.gates[1]):
+    cell.box(POLY, x - 0.065, header.top, x + 0.065, header.top + 0.5)
+cell.box(POLY, header.gates[0] - 0.065, header.top + 0.2, header.gates[1] + 0.065, header.top + 0.5)
 enable_pad = header.top + 0.35
-poly_contact(0.0, enable_pad)
-via(0.0, enable_pad)
+cell.poly_contact(0.0, enable_pad)
+cell.via(0.0, enable_pad)
 
 # gate straps under the pair: inner pairs of fingers and outer U straps
 inner_y, outer_y = -0.4, -1.1
@@ -137,11 +58,11 @@ straps = {}
 for island, inner_net, outer_net in ((pair_left, "xd", "X"), (pair_right, "X", "xd")):
     for first, last, y, net in ((2, 3, inner_y, inner_net), (1, 4, outer_y, outer_net)):
         for i in (first, last):
-            x = island.gate(i)
-            box(POLY, x - 0.25, y - 0.15, x + 0.25, 0.0)
-        box(POLY, island.gate(first) - 0.25, y - 0.15, island.gate(last) + 0.25, y + 0.15)
-        x = island.strip(3) if first == 2 else island.strip(2 if island is pair_left else 4)
-        poly_contact(x, y)
+            x = island.gates[i]
+            cell.box(POLY, x - 0.25, y - 0.15, x + 0.25, 0.0)
+        cell.box(POLY, island.gates[first] - 0.25, y - 0.15, island.gates[last] + 0.25, y + 0.15)
+        x = island.strips[3] if first == 2 else island.strips[2 if island is pair_left else 4]
+        cell.poly_contact(x, y)
         straps[(net, island is pair_left)] = (x, y)
 
 # hold switches, X on the right and xd mirrored on the left
@@ -149,29 +70,29 @@ switch_x = 8.7
 switches = {}
 for side, net in ((1, "X"), (-1, "xd")):
     left = switch_x if side > 0 else -switch_x - 0.81
-    pmos_switch = Mos("pmos", 2.4, 0.13, left, -3.5, flip=side < 0)
-    nmos_switch = Mos("nmos", 2.0, 0.13, left, -6.3, flip=side < 0)
+    pmos_switch = cell.mos("pmos", 2.4, 0.13, left, -3.5, flip=side < 0)
+    nmos_switch = cell.mos("nmos", 2.0, 0.13, left, -6.3, flip=side < 0)
     inner = 0 if side > 0 else 1
     outer = 1 - inner
     for i in (0, 1):
-        vline(METAL1, pmos_switch.strip(i), nmos_switch.top, pmos_switch.bottom, 0.16)
-    gate = pmos_switch.gate(0)
-    box(POLY, gate - 0.065, pmos_switch.top, gate + 0.065, pmos_switch.top + 0.55)
-    poly_contact(gate, pmos_switch.top + 0.35)
-    box(POLY, gate - 0.065, nmos_switch.bottom - 0.55, gate + 0.065, nmos_switch.bottom)
-    poly_contact(gate, nmos_switch.bottom - 0.35)
-    switches[net] = (pmos_switch, nmos_switch, pmos_switch.strip(inner), pmos_switch.strip(outer), gate)
+        cell.vline(METAL1, pmos_switch.strips[i], nmos_switch.top, pmos_switch.bottom, 0.16)
+    gate = pmos_switch.gates[0]
+    cell.box(POLY, gate - 0.065, pmos_switch.top, gate + 0.065, pmos_switch.top + 0.55)
+    cell.poly_contact(gate, pmos_switch.top + 0.35)
+    cell.box(POLY, gate - 0.065, nmos_switch.bottom - 0.55, gate + 0.065, nmos_switch.bottom)
+    cell.poly_contact(gate, nmos_switch.bottom - 0.35)
+    switches[net] = (pmos_switch, nmos_switch, pmos_switch.strips[inner], pmos_switch.strips[outer], gate)
 
 # X and xd from the switches to the pair, mirror images except for the crossing
 far_x, near, far_xd = -1.8, -2.35, -2.9
 x_line = switches["X"][2]
 for net, island_left, track in (("X", True, far_x), ("xd", False, far_xd), ("X", False, near), ("xd", True, near)):
     x, y = straps[(net, island_left)]
-    vline(METAL1, x, y, track, 0.2)
-    via(x, track)
+    cell.vline(METAL1, x, y, track, 0.2)
+    cell.via(x, track)
     end = x_line if net == "X" else -x_line
-    hline(METAL2, track, x, end)
-    via(end, track)
+    cell.hline(METAL2, track, x, end)
+    cell.via(end, track)
 
 # regenerative core: cross-coupled inverters with sources on da and db, output inverters outside
 core_pmos_y, core_nmos_y, reset_y = -5.6, -7.6, -9.0
@@ -181,272 +102,277 @@ for side in (1, -1):
     core_left = -1.605 if side < 0 else 0.795
     out_left = -3.405 if side < 0 else 2.595
     flip = side > 0
-    pmos_core = Mos("pmos", 2.0, 0.13, core_left, core_pmos_y, flip=flip)
-    nmos_core = Mos("nmos", 1.0, 0.13, core_left, core_nmos_y, flip=flip)
-    pmos_out = Mos("pmos", 1.0, 0.13, out_left, core_pmos_y, flip=flip)
-    nmos_out = Mos("nmos", 0.5, 0.13, out_left, core_nmos_y + 0.25, flip=flip)
-    reset = Mos("nmos", 1.0, 0.13, -1.605 if side < 0 else 0.285, reset_y, fingers=2, flip=flip)
+    pmos_core = cell.mos("pmos", 2.0, 0.13, core_left, core_pmos_y, flip=flip)
+    nmos_core = cell.mos("nmos", 1.0, 0.13, core_left, core_nmos_y, flip=flip)
+    pmos_out = cell.mos("pmos", 1.0, 0.13, out_left, core_pmos_y, flip=flip)
+    nmos_out = cell.mos("nmos", 0.5, 0.13, out_left, core_nmos_y + 0.25, flip=flip)
+    reset = cell.mos("nmos", 1.0, 0.13, -1.605 if side < 0 else 0.285, reset_y, fingers=2, flip=flip)
     output = 0 if side < 0 else 1
     source = 1 - output
-    out_x = pmos_core.strip(output)
-    tail_x = pmos_core.strip(source)
+    out_x = pmos_core.strips[output]
+    tail_x = pmos_core.strips[source]
 
     # core inverter, output on the outer strip
-    vline(METAL1, out_x, reset.top, pmos_core.bottom, 0.16)
-    gate = pmos_core.gate(0)
-    box(POLY, gate - 0.065, nmos_core.top, gate + 0.065, pmos_core.bottom)
+    cell.vline(METAL1, out_x, reset.top, pmos_core.bottom, 0.16)
+    gate = pmos_core.gates[0]
+    cell.box(POLY, gate - 0.065, nmos_core.top, gate + 0.065, pmos_core.bottom)
     pad_x = gate + side * 0.8
-    box(POLY, min(gate, pad_x) - 0.065, gate_pad_y - 0.15, max(gate, pad_x) + 0.065, gate_pad_y + 0.15)
-    poly_contact(pad_x, gate_pad_y)
+    cell.box(POLY, min(gate, pad_x) - 0.065, gate_pad_y - 0.15, max(gate, pad_x) + 0.065, gate_pad_y + 0.15)
+    cell.poly_contact(pad_x, gate_pad_y)
     own_track = cross_oa if side < 0 else cross_ob
     other_track = cross_ob if side < 0 else cross_oa
-    box(METAL1, pad_x - 0.15, min(gate_pad_y - 0.15, other_track - 0.15), pad_x + 0.15,
-        max(gate_pad_y + 0.15, other_track + 0.15))
-    via(pad_x, other_track)
-    via(out_x, own_track)
+    cell.box(METAL1, pad_x - 0.15, min(gate_pad_y - 0.15, other_track - 0.15), pad_x + 0.15,
+             max(gate_pad_y + 0.15, other_track + 0.15))
+    cell.via(pad_x, other_track)
+    cell.via(out_x, own_track)
 
     # output inverter
-    gate = pmos_out.gate(0)
-    drain_x = pmos_out.strip(1 if side < 0 else 0)
-    rail_x = pmos_out.strip(0 if side < 0 else 1)
-    vline(METAL1, drain_x, nmos_out.top, pmos_out.bottom, 0.16)
-    box(POLY, gate - 0.065, nmos_out.top, gate + 0.065, pmos_out.bottom)
+    gate = pmos_out.gates[0]
+    drain_x = pmos_out.strips[1 if side < 0 else 0]
+    rail_x = pmos_out.strips[0 if side < 0 else 1]
+    cell.vline(METAL1, drain_x, nmos_out.top, pmos_out.bottom, 0.16)
+    cell.box(POLY, gate - 0.065, nmos_out.top, gate + 0.065, pmos_out.bottom)
     pad_x = rail_x + side * 0.045
-    box(POLY, min(gate, pad_x) - 0.065, gate_pad_y - 0.15, max(gate, pad_x) + 0.065, gate_pad_y + 0.15)
-    poly_contact(pad_x, gate_pad_y)
-    box(METAL1, pad_x - 0.15, min(gate_pad_y, own_track) - 0.15, pad_x + 0.15, max(gate_pad_y, own_track) + 0.15)
-    via(pad_x, own_track)
-    hline(METAL2, own_track, pad_x, -(pmos_core.gate(0) + side * 0.8))
+    cell.box(POLY, min(gate, pad_x) - 0.065, gate_pad_y - 0.15, max(gate, pad_x) + 0.065, gate_pad_y + 0.15)
+    cell.poly_contact(pad_x, gate_pad_y)
+    cell.box(METAL1, pad_x - 0.15, min(gate_pad_y, own_track) - 0.15, pad_x + 0.15,
+             max(gate_pad_y, own_track) + 0.15)
+    cell.via(pad_x, own_track)
+    cell.hline(METAL2, own_track, pad_x, -(pmos_core.gates[0] + side * 0.8))
 
     # supplies of the output inverter
-    via(rail_x, pmos_out.top - 0.15, 1, 3)
-    vline(METAL3, rail_x, pmos_out.top - 0.15, 9.7)
-    via(rail_x, 9.7, 1, 3)
-    vline(METAL1, rail_x, -10.3, nmos_out.bottom, 0.16)
+    cell.via(rail_x, pmos_out.top - 0.15, 1, 3)
+    cell.vline(METAL3, rail_x, pmos_out.top - 0.15, 9.7)
+    cell.via(rail_x, 9.7, 1, 3)
+    cell.vline(METAL1, rail_x, -10.3, nmos_out.bottom, 0.16)
 
     # tail of the core inverter from the drain bar, down to the reset switch
     down_x = side * 0.435
-    box(METAL1, min(tail_x, down_x) - 0.15, pmos_core.top - 0.3, max(tail_x, down_x) + 0.15, pmos_core.top)
-    via(down_x, pmos_core.top - 0.15, 1, 3)
+    cell.box(METAL1, min(tail_x, down_x) - 0.15, pmos_core.top - 0.3, max(tail_x, down_x) + 0.15,
+             pmos_core.top)
+    cell.via(down_x, pmos_core.top - 0.15, 1, 3)
     bar = da_bar if side < 0 else db_bar
-    via(down_x, bar, 2, 3)
-    vline(METAL3, down_x, bar, reset.bottom + 0.25)
-    reset_tail = reset.strip(2 if side < 0 else 0)
-    via(reset_tail, reset.bottom + 0.25, 1, 3)
+    cell.via(down_x, bar, 2, 3)
+    cell.vline(METAL3, down_x, bar, reset.bottom + 0.25)
+    reset_tail = reset.strips[2 if side < 0 else 0]
+    cell.via(reset_tail, reset.bottom + 0.25, 1, 3)
 
     # core nmos source and the shared reset source
-    ground_x = nmos_core.strip(source)
-    vline(METAL1, ground_x, reset.top, nmos_core.bottom, 0.16)
-    vline(METAL1, reset.strip(1), -10.3, reset.bottom, 0.16)
+    ground_x = nmos_core.strips[source]
+    cell.vline(METAL1, ground_x, reset.top, nmos_core.bottom, 0.16)
+    cell.vline(METAL1, reset.strips[1], -10.3, reset.bottom, 0.16)
 
     # reset gates, strapped under the row and contacted outside it
     for i in (0, 1):
-        x = reset.gate(i)
-        box(POLY, x - 0.065, reset.bottom - 0.5, x + 0.065, reset.bottom)
+        x = reset.gates[i]
+        cell.box(POLY, x - 0.065, reset.bottom - 0.5, x + 0.065, reset.bottom)
     reset_pad = side * 2.0
-    ends = (reset_pad + side * 0.15, reset.gate(1 if side < 0 else 0) - side * 0.065)
-    box(POLY, min(ends), reset.bottom - 0.5, max(ends), reset.bottom - 0.2)
-    poly_contact(reset_pad, reset.bottom - 0.35)
-    via(reset_pad, reset.bottom - 0.35)
+    ends = (reset_pad + side * 0.15, reset.gates[1 if side < 0 else 0] - side * 0.065)
+    cell.box(POLY, min(ends), reset.bottom - 0.5, max(ends), reset.bottom - 0.2)
+    cell.poly_contact(reset_pad, reset.bottom - 0.35)
+    cell.via(reset_pad, reset.bottom - 0.35)
 
-hline(METAL2, reset_y - 0.35, -2.0, 2.0)
+cell.hline(METAL2, reset_y - 0.35, -2.0, 2.0)
 
 # cell frame and rails
 left_edge, right_edge = -24.0, 14.5
 vss_low, vdd_low, vss_high = -10.7, 9.2, 24.5
-place("ptap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "0.78u"}, left_edge + 0.3, vss_low)
-box(METAL1, left_edge, vss_low + 0.09, right_edge, vss_low + 0.69)
-place("ntap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "1u"}, left_edge + 0.3, vdd_low)
-box(METAL1, left_edge, vdd_low + 0.03, right_edge, vdd_low + 0.97)
-place("ptap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "0.78u"}, left_edge + 0.3, vss_high)
-box(METAL1, left_edge, vss_high + 0.09, right_edge, vss_high + 0.69)
+cell.place("ptap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "0.78u"}, left_edge + 0.3, vss_low)
+cell.box(METAL1, left_edge, vss_low + 0.09, right_edge, vss_low + 0.69)
+cell.place("ntap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "1u"}, left_edge + 0.3, vdd_low)
+cell.box(METAL1, left_edge, vdd_low + 0.03, right_edge, vdd_low + 0.97)
+cell.place("ptap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "0.78u"}, left_edge + 0.3, vss_high)
+cell.box(METAL1, left_edge, vss_high + 0.09, right_edge, vss_high + 0.69)
 vss_rail, vdd_rail, vss_top_rail = vss_low + 0.39, vdd_low + 0.5, vss_high + 0.39
-box(NWELL, -6.5, -5.95, 6.5, vdd_low + 1.24)
+cell.box(NWELL, -6.5, -5.95, 6.5, vdd_low + 1.24)
 for i in (0, 2):
     strip_to(header, i, vdd_rail)
 
 # rails joined at the right edge
 vss_riser, vdd_riser, enable_riser = 14.2, 13.5, 12.9
-via(vss_riser, vss_rail, 1, 3)
-via(vss_riser, vss_top_rail, 1, 3)
-vline(METAL3, vss_riser, vss_rail, vss_top_rail)
+cell.via(vss_riser, vss_rail, 1, 3)
+cell.via(vss_riser, vss_top_rail, 1, 3)
+cell.vline(METAL3, vss_riser, vss_rail, vss_top_rail)
 
 # switch wells with their own ties, hold drive and the X and xd lines towards the edges
 hold_on_bar, hold_off_bar, line_y = -11.3, -11.9, -5.3
 for side, net in ((1, "X"), (-1, "xd")):
     pmos_switch, nmos_switch, inner_x, outer_x, gate = switches[net]
     tie_left = 9.9 if side > 0 else -10.9
-    place("ntap1", {"w": "1u", "l": "1u"}, tie_left, -2.8)
+    cell.place("ntap1", {"w": "1u", "l": "1u"}, tie_left, -2.8)
     well = sorted((side * 8.39, side * 11.2))
-    box(NWELL, well[0], pmos_switch.bottom - 0.31, well[1], pmos_switch.top + 0.31)
+    cell.box(NWELL, well[0], pmos_switch.bottom - 0.31, well[1], pmos_switch.top + 0.31)
     level_x = side * 10.5
-    box(METAL1, min(outer_x, level_x) - 0.08, -2.5, max(outer_x, level_x) + 0.08, -2.1)
-    via(level_x, -2.3, 1, 3)
+    cell.box(METAL1, min(outer_x, level_x) - 0.08, -2.5, max(outer_x, level_x) + 0.08, -2.1)
+    cell.via(level_x, -2.3, 1, 3)
 
     off_x = side * 11.7
-    via(gate, pmos_switch.top + 0.35)
-    hline(METAL2, pmos_switch.top + 0.35, gate, off_x)
-    via(off_x, pmos_switch.top + 0.35, 2, 3)
-    vline(METAL3, off_x, pmos_switch.top + 0.35, hold_off_bar)
-    via(off_x, hold_off_bar, 2, 3)
-    via(gate, nmos_switch.bottom - 0.35)
-    vline(METAL2, gate, nmos_switch.bottom - 0.35, hold_on_bar)
+    cell.via(gate, pmos_switch.top + 0.35)
+    cell.hline(METAL2, pmos_switch.top + 0.35, gate, off_x)
+    cell.via(off_x, pmos_switch.top + 0.35, 2, 3)
+    cell.vline(METAL3, off_x, pmos_switch.top + 0.35, hold_off_bar)
+    cell.via(off_x, hold_off_bar, 2, 3)
+    cell.via(gate, nmos_switch.bottom - 0.35)
+    cell.vline(METAL2, gate, nmos_switch.bottom - 0.35, hold_on_bar)
 
-    via(inner_x, line_y)
-    hline(METAL2, line_y, inner_x, side * 13.5)
-hline(METAL2, hold_on_bar, -switches["X"][4], switches["X"][4])
-hline(METAL2, hold_off_bar, -11.7, 11.7)
+    cell.via(inner_x, line_y)
+    cell.hline(METAL2, line_y, inner_x, side * 13.5)
+cell.hline(METAL2, hold_on_bar, -switches["X"][4], switches["X"][4])
+cell.hline(METAL2, hold_off_bar, -11.7, 11.7)
 
 # hold levels: H D R D H between dummy ends, pmos copies over the long nmos mirror
 pitch = 3.3
 level_pmos_y, level_nmos_y = 10.8, 19.9
 h_bar, hd_bar, rg_bar, vbf_y, eni_y = 18.3, 18.85, 19.5, 17.15, 17.3
 roles = ["dummy", "h", "hd", "ref", "hd", "h", "dummy"]
-box(NWELL, -10.8, vdd_low, 10.8, level_pmos_y + 6.31)
+cell.box(NWELL, -10.8, vdd_low, 10.8, level_pmos_y + 6.31)
 for k, role in enumerate(roles):
     c = (k - 3) * pitch
-    upper = Mos("pmos", 6.0, 0.5, c - 0.59, level_pmos_y)
-    lower = Mos("nmos", 4.0, 2.0, c - 1.34, level_nmos_y)
+    upper = cell.mos("pmos", 6.0, 0.5, c - 0.59, level_pmos_y)
+    lower = cell.mos("nmos", 4.0, 2.0, c - 1.34, level_nmos_y)
     strip_to(upper, 0, vdd_rail)
     strip_to(lower, 0, vss_top_rail)
-    box(POLY, c - 0.25, upper.top, c + 0.25, upper.top + 0.5)
-    poly_contact(c, upper.top + 0.35)
+    cell.box(POLY, c - 0.25, upper.top, c + 0.25, upper.top + 0.5)
+    cell.poly_contact(c, upper.top + 0.35)
     if role == "dummy":
         strip_to(upper, 1, vdd_rail)
         strip_to(upper, 1, upper.top + 0.5)
-        box(METAL1, c - 0.15, upper.top + 0.2, upper.strip(1) + 0.08, upper.top + 0.5)
+        cell.box(METAL1, c - 0.15, upper.top + 0.2, upper.strips[1] + 0.08, upper.top + 0.5)
         strip_to(lower, 1, vss_top_rail)
-        box(POLY, c - 1.0, lower.top, c + 1.0, lower.top + 0.4)
-        poly_contact(c, lower.top + 0.25)
-        vline(METAL1, c, lower.top + 0.25, vss_top_rail)
+        cell.box(POLY, c - 1.0, lower.top, c + 1.0, lower.top + 0.4)
+        cell.poly_contact(c, lower.top + 0.25)
+        cell.vline(METAL1, c, lower.top + 0.25, vss_top_rail)
         continue
-    box(POLY, c - 0.25, lower.bottom - 0.55, c + 0.25, lower.bottom)
-    poly_contact(c, rg_bar)
-    via(c, rg_bar)
+    cell.box(POLY, c - 0.25, lower.bottom - 0.55, c + 0.25, lower.bottom)
+    cell.poly_contact(c, rg_bar)
+    cell.via(c, rg_bar)
     if role == "ref":
         continue
-    box(METAL1, c - 0.15, upper.top + 0.2, upper.strip(1) + 0.08, upper.top + 0.5)
+    cell.box(METAL1, c - 0.15, upper.top + 0.2, upper.strips[1] + 0.08, upper.top + 0.5)
     strip_to(upper, 1, 17.85)
-    box(METAL1, upper.strip(1) - 0.08, 17.55, lower.strip(1) + 0.08, 17.85)
-    vline(METAL1, lower.strip(1), 17.55, lower.bottom, 0.16)
-    via(lower.strip(1), h_bar if role == "h" else hd_bar)
-hline(METAL2, h_bar, -pitch * 2 + 1.19, 10.5)
-hline(METAL2, hd_bar, -10.5, pitch + 1.19)
-hline(METAL2, rg_bar, -pitch * 2, 12.15)
-via(10.5, h_bar, 2, 3)
-via(-10.5, hd_bar, 2, 3)
-vline(METAL3, 10.5, -2.3, h_bar)
-vline(METAL3, -10.5, -2.3, hd_bar)
+    cell.box(METAL1, upper.strips[1] - 0.08, 17.55, lower.strips[1] + 0.08, 17.85)
+    cell.vline(METAL1, lower.strips[1], 17.55, lower.bottom, 0.16)
+    cell.via(lower.strips[1], h_bar if role == "h" else hd_bar)
+cell.hline(METAL2, h_bar, -pitch * 2 + 1.19, 10.5)
+cell.hline(METAL2, hd_bar, -10.5, pitch + 1.19)
+cell.hline(METAL2, rg_bar, -pitch * 2, 12.15)
+cell.via(10.5, h_bar, 2, 3)
+cell.via(-10.5, hd_bar, 2, 3)
+cell.vline(METAL3, 10.5, -2.3, h_bar)
+cell.vline(METAL3, -10.5, -2.3, hd_bar)
 
 # reference branch: VBF copy, power-down break and mirror diode in the middle column
-via(0.0, level_pmos_y + 6.35)
-hline(METAL2, vbf_y, 0.0, left_edge)
-breaker = Mos("nmos", 1.0, 0.13, 0.29, 17.6)
-vline(METAL1, breaker.strip(0), level_pmos_y + 6.0, breaker.bottom, 0.16)
-vline(METAL1, breaker.strip(1), breaker.top, rg_bar + 0.15, 0.16)
-box(METAL1, breaker.strip(1) - 0.08, rg_bar - 0.15, 1.19 + 0.15, rg_bar + 0.15)
-vline(METAL1, 1.19, rg_bar - 0.15, level_nmos_y, 0.16)
-via(1.19, rg_bar)
-gate = breaker.gate(0)
-box(POLY, gate - 0.065, eni_y - 0.15, gate + 0.065, breaker.bottom)
-box(POLY, gate - 0.065, eni_y - 0.15, 1.65, eni_y + 0.15)
-poly_contact(1.5, eni_y)
-via(1.5, eni_y)
-hline(METAL2, eni_y, 1.5, right_edge)
+cell.via(0.0, level_pmos_y + 6.35)
+cell.hline(METAL2, vbf_y, 0.0, left_edge)
+breaker = cell.mos("nmos", 1.0, 0.13, 0.29, 17.6)
+cell.vline(METAL1, breaker.strips[0], level_pmos_y + 6.0, breaker.bottom, 0.16)
+cell.vline(METAL1, breaker.strips[1], breaker.top, rg_bar + 0.15, 0.16)
+cell.box(METAL1, breaker.strips[1] - 0.08, rg_bar - 0.15, 1.19 + 0.15, rg_bar + 0.15)
+cell.vline(METAL1, 1.19, rg_bar - 0.15, level_nmos_y, 0.16)
+cell.via(1.19, rg_bar)
+gate = breaker.gates[0]
+cell.box(POLY, gate - 0.065, eni_y - 0.15, gate + 0.065, breaker.bottom)
+cell.box(POLY, gate - 0.065, eni_y - 0.15, 1.65, eni_y + 0.15)
+cell.poly_contact(1.5, eni_y)
+cell.via(1.5, eni_y)
+cell.hline(METAL2, eni_y, 1.5, right_edge)
 
 # mirror off in power-down, at the end of the row
-switch_off = Mos("nmos", 0.5, 0.13, 12.0, 20.4)
-vline(METAL1, switch_off.strip(0), rg_bar, switch_off.bottom, 0.16)
-via(switch_off.strip(0), rg_bar)
+switch_off = cell.mos("nmos", 0.5, 0.13, 12.0, 20.4)
+cell.vline(METAL1, switch_off.strips[0], rg_bar, switch_off.bottom, 0.16)
+cell.via(switch_off.strips[0], rg_bar)
 strip_to(switch_off, 1, vss_top_rail)
-gate = switch_off.gate(0)
-box(POLY, gate - 0.065, switch_off.top, gate + 0.065, switch_off.top + 0.55)
-box(POLY, 11.85, switch_off.top + 0.25, gate + 0.065, switch_off.top + 0.55)
-poly_contact(12.0, switch_off.top + 0.4)
-via(12.0, switch_off.top + 0.4, 1, 3)
-hline(METAL3, switch_off.top + 0.4, 12.0, enable_riser)
-vline(METAL3, enable_riser, enable_pad, switch_off.top + 0.4)
-via(enable_riser, enable_pad, 2, 3)
-hline(METAL2, enable_pad, 0.0, enable_riser)
+gate = switch_off.gates[0]
+cell.box(POLY, gate - 0.065, switch_off.top, gate + 0.065, switch_off.top + 0.55)
+cell.box(POLY, 11.85, switch_off.top + 0.25, gate + 0.065, switch_off.top + 0.55)
+cell.poly_contact(12.0, switch_off.top + 0.4)
+cell.via(12.0, switch_off.top + 0.4, 1, 3)
+cell.hline(METAL3, switch_off.top + 0.4, 12.0, enable_riser)
+cell.vline(METAL3, enable_riser, enable_pad, switch_off.top + 0.4)
+cell.via(enable_riser, enable_pad, 2, 3)
+cell.hline(METAL2, enable_pad, 0.0, enable_riser)
 
 # hold capacitors side by side over the hold levels, top plates on hd (left) and h (right),
 # bottom plates on VDD
 cap_y = 11.6
 for cap_left, level_x in ((left_edge + 0.6, -10.5), (left_edge + 19.9, 10.5)):
-    place("cmim", {"w": "18u", "l": "18u"}, cap_left, cap_y)
-    via(level_x, 9.65, 3, 5)
-    box(METAL5, level_x - 0.6, 9.35, level_x + 0.6, 10.7)
-    box(TOPVIA1, level_x - 0.21, 9.95, level_x + 0.21, 10.37)
-    box(TOPMETAL1, level_x - 0.82, 9.53, level_x + 0.82, cap_y + 0.6)
-box(METAL5, left_edge + 19.2, cap_y - 0.6, left_edge + 19.3, cap_y + 18.6)
-via(vdd_riser, vdd_rail, 1, 3)
-vline(METAL3, vdd_riser, vdd_rail, 10.45)
-via(vdd_riser, 10.45, 3, 5)
-box(METAL5, vdd_riser - 0.5, 10.1, vdd_riser + 0.5, cap_y)
+    cell.place("cmim", {"w": "18u", "l": "18u"}, cap_left, cap_y)
+    cell.via(level_x, 9.65, 3, 5)
+    cell.box(METAL5, level_x - 0.6, 9.35, level_x + 0.6, 10.7)
+    cell.box(TOPVIA1, level_x - 0.21, 9.95, level_x + 0.21, 10.37)
+    cell.box(TOPMETAL1, level_x - 0.82, 9.53, level_x + 0.82, cap_y + 0.6)
+cell.box(METAL5, left_edge + 19.2, cap_y - 0.6, left_edge + 19.3, cap_y + 18.6)
+cell.via(vdd_riser, vdd_rail, 1, 3)
+cell.vline(METAL3, vdd_riser, vdd_rail, 10.45)
+cell.via(vdd_riser, 10.45, 3, 5)
+cell.box(METAL5, vdd_riser - 0.5, 10.1, vdd_riser + 0.5, cap_y)
 
 # dummy loads on xd: clamp drain, memory switch nmos, memory switch wells, memory drains
-clamp_dummy = Mos("nmos", 20.0, 0.5, -23.6, -7.0, fingers=8)
-switch_dummy = Mos("nmos", 20.0, 0.13, -16.0, -9.0, fingers=4)
+clamp_dummy = cell.mos("nmos", 20.0, 0.5, -23.6, -7.0, fingers=8)
+switch_dummy = cell.mos("nmos", 20.0, 0.13, -16.0, -9.0, fingers=4)
 for device, fingers in ((clamp_dummy, 8), (switch_dummy, 4)):
     for i in range(fingers + 1):
-        via(device.strip(i), line_y)
+        cell.via(device.strips[i], line_y)
     for i in range(fingers):
-        x = device.gate(i)
-        box(POLY, x - device.length / 2, device.bottom - 0.6, x + device.length / 2, device.bottom)
+        x = device.gates[i]
+        cell.box(POLY, x - device.length / 2, device.bottom - 0.6, x + device.length / 2, device.bottom)
     strap = device.bottom - 0.45
-    box(POLY, device.gate(0) - device.length / 2, strap - 0.15, device.gate(fingers - 1) + device.length / 2, strap + 0.15)
+    cell.box(POLY, device.gates[0] - device.length / 2, strap - 0.15,
+             device.gates[fingers - 1] + device.length / 2, strap + 0.15)
     for i in range(fingers):
-        poly_contact(device.gate(i), strap)
-    box(METAL1, device.gate(0) - 0.15, strap - 0.15, device.gate(fingers - 1) + 0.15, strap + 0.15)
-    vline(METAL1, device.gate(0), strap, vss_rail)
-hline(METAL2, line_y, -13.5, clamp_dummy.strip(0))
+        cell.poly_contact(device.gates[i], strap)
+    cell.box(METAL1, device.gates[0] - 0.15, strap - 0.15, device.gates[fingers - 1] + 0.15, strap + 0.15)
+    cell.vline(METAL1, device.gates[0], strap, vss_rail)
+cell.hline(METAL2, line_y, -13.5, clamp_dummy.strips[0])
 
-well_dummy = Mos("pmos", 12.0, 0.13, -15.5, -3.3, fingers=2)
-place("ntap1", {"w": "1u", "l": "1u"}, -17.2, -0.5)
-box(NWELL, -17.44, well_dummy.bottom - 0.31, well_dummy.right + 0.31, well_dummy.top + 0.31)
+well_dummy = cell.mos("pmos", 12.0, 0.13, -15.5, -3.3, fingers=2)
+cell.place("ntap1", {"w": "1u", "l": "1u"}, -17.2, -0.5)
+cell.box(NWELL, -17.44, well_dummy.bottom - 0.31, well_dummy.right + 0.31, well_dummy.top + 0.31)
 xd_riser = -13.6
 for i in range(3):
-    via(well_dummy.strip(i), 0.0)
-via(-16.7, 0.0)
-hline(METAL2, 0.0, -16.7, xd_riser)
-for x in (well_dummy.gate(0), well_dummy.gate(1)):
-    box(POLY, x - 0.065, well_dummy.top, x + 0.065, well_dummy.top + 0.6)
+    cell.via(well_dummy.strips[i], 0.0)
+cell.via(-16.7, 0.0)
+cell.hline(METAL2, 0.0, -16.7, xd_riser)
+for x in (well_dummy.gates[0], well_dummy.gates[1]):
+    cell.box(POLY, x - 0.065, well_dummy.top, x + 0.065, well_dummy.top + 0.6)
 strap = well_dummy.top + 0.45
-box(POLY, well_dummy.gate(0) - 0.065, strap - 0.15, well_dummy.gate(1) + 0.065, strap + 0.15)
-poly_contact(well_dummy.strip(1), strap)
-via(well_dummy.strip(1), strap, 1, 3)
-vline(METAL3, well_dummy.strip(1), strap, vdd_rail)
-via(well_dummy.strip(1), vdd_rail, 1, 3)
+cell.box(POLY, well_dummy.gates[0] - 0.065, strap - 0.15, well_dummy.gates[1] + 0.065, strap + 0.15)
+cell.poly_contact(well_dummy.strips[1], strap)
+cell.via(well_dummy.strips[1], strap, 1, 3)
+cell.vline(METAL3, well_dummy.strips[1], strap, vdd_rail)
+cell.via(well_dummy.strips[1], vdd_rail, 1, 3)
 
-drain_dummy = Mos("pmos", 30.0, 0.5, -23.6, 5.15, fingers=10)
-box(NWELL, -23.91, drain_dummy.bottom - 0.31, drain_dummy.right + 0.31, vdd_low + 1.24)
+drain_dummy = cell.mos("pmos", 30.0, 0.5, -23.6, 5.15, fingers=10)
+cell.box(NWELL, -23.91, drain_dummy.bottom - 0.31, drain_dummy.right + 0.31, vdd_low + 1.24)
 drain_bus = drain_dummy.bottom + 1.5
 for i in range(11):
-    via(drain_dummy.strip(i), drain_bus)
-hline(METAL2, drain_bus, drain_dummy.strip(0), xd_riser)
-vline(METAL2, xd_riser, line_y, drain_bus)
+    cell.via(drain_dummy.strips[i], drain_bus)
+cell.hline(METAL2, drain_bus, drain_dummy.strips[0], xd_riser)
+cell.vline(METAL2, xd_riser, line_y, drain_bus)
 for i in range(10):
-    x = drain_dummy.gate(i)
-    box(POLY, x - 0.25, drain_dummy.top, x + 0.25, drain_dummy.top + 0.75)
-    poly_contact(x, drain_dummy.top + 0.6)
-box(POLY, drain_dummy.gate(0) - 0.25, drain_dummy.top + 0.45, drain_dummy.gate(9) + 0.25, drain_dummy.top + 0.75)
-box(METAL1, drain_dummy.gate(0) - 0.15, drain_dummy.top + 0.45, drain_dummy.gate(9) + 0.15, vdd_low + 0.5)
+    x = drain_dummy.gates[i]
+    cell.box(POLY, x - 0.25, drain_dummy.top, x + 0.25, drain_dummy.top + 0.75)
+    cell.poly_contact(x, drain_dummy.top + 0.6)
+cell.box(POLY, drain_dummy.gates[0] - 0.25, drain_dummy.top + 0.45, drain_dummy.gates[9] + 0.25,
+         drain_dummy.top + 0.75)
+cell.box(METAL1, drain_dummy.gates[0] - 0.15, drain_dummy.top + 0.45, drain_dummy.gates[9] + 0.15,
+         vdd_low + 0.5)
 
 # labels
-label(METAL1, "VDD", -5.0, vdd_rail)
-label(METAL1, "VSS", -5.0, vss_rail)
-label(METAL2, "X", 13.3, line_y)
-label(METAL2, "VBF", left_edge + 0.3, vbf_y)
-label(METAL2, "ENI", right_edge - 0.3, eni_y)
-label(METAL2, "EN_B", 6.0, enable_pad)
-label(METAL2, "HOLD_ON", 0.0, hold_on_bar)
-label(METAL2, "HOLD_OFF", 0.0, hold_off_bar)
-label(METAL2, "RESET", 0.0, reset_y - 0.35)
-label(METAL1, "OUT_B", 2.745, -6.2)
-label(METAL2, "xd", -18.0, line_y)
-label(METAL2, "h", 9.0, h_bar)
-label(METAL2, "hd", -9.0, hd_bar)
-label(METAL1, "oa", -1.455, -7.1)
-label(METAL1, "ob", 1.455, -7.1)
+cell.label(METAL1_TEXT, "VDD", -5.0, vdd_rail)
+cell.label(METAL1_TEXT, "VSS", -5.0, vss_rail)
+cell.label(METAL2_TEXT, "X", 13.3, line_y)
+cell.label(METAL2_TEXT, "VBF", left_edge + 0.3, vbf_y)
+cell.label(METAL2_TEXT, "ENI", right_edge - 0.3, eni_y)
+cell.label(METAL2_TEXT, "EN_B", 6.0, enable_pad)
+cell.label(METAL2_TEXT, "HOLD_ON", 0.0, hold_on_bar)
+cell.label(METAL2_TEXT, "HOLD_OFF", 0.0, hold_off_bar)
+cell.label(METAL2_TEXT, "RESET", 0.0, reset_y - 0.35)
+cell.label(METAL1_TEXT, "OUT_B", 2.745, -6.2)
+cell.label(METAL2_TEXT, "xd", -18.0, line_y)
+cell.label(METAL2_TEXT, "h", 9.0, h_bar)
+cell.label(METAL2_TEXT, "hd", -9.0, hd_bar)
+cell.label(METAL1_TEXT, "oa", -1.455, -7.1)
+cell.label(METAL1_TEXT, "ob", 1.455, -7.1)
 
-layout.write(sys.argv[1])
+cell.write(sys.argv[1])

@@ -24,7 +24,7 @@ The op-amp forces VREF (0.2 V) across whichever resistor is selected, sensing it
 
 ## Drawn and schematic cells
 
-The clamp, one column select, the sense cell and the latch are drawn, each by a short KLayout script in `layout/` that places the kit's PCells and draws the wires between them (`make layout`, into `build/gds/`). Each passes signoff's DRC and LVS, and every row of `signoff/haifuse.toml` simulates their extracted netlists (parasitic capacitance). The sense cell's coarse and fine memories are interdigitated with dummy ends and their capacitors side by side; the latch's input pair and its two hold-level copies are common-centroid, with X and its dummy routed alike; the clamp and the select switches have dummy ends. Pictures: `doc/layout_haifuse_*.png` (made by `layout/png.py`).
+The clamp, one column select, the sense cell and the latch are drawn, each by a short KLayout script in `layout/` that places the kit's PCells and draws the wires between them (`make layout`, into `build/gds/`). The scripts share the kit's set-up, the layer table and the small drawing helpers in `layout/kit.py`. Each passes signoff's DRC and LVS, and every row of `signoff/haifuse.toml` simulates their extracted netlists (parasitic capacitance). The sense cell's coarse and fine memories are interdigitated with dummy ends and their capacitors side by side; the latch's input pair and its two hold-level copies are common-centroid, with X and its dummy routed alike; the clamp and the select switches have dummy ends. Pictures: `doc/layout_haifuse_*.png` (made by `layout/png.py`).
 
 The bias cell and the control logic of the sense cell and the latch stay schematic. The control logic is two leaf cells of its own, `haifuse_sense_ctl` (phase drivers and their non-overlap) and `haifuse_latch_ctl` (enable, hold, strobe and output), with estimated wire loads of 3 fF on each of their outputs; the drawn blocks take their switch drives from them as ports. The estimated loads of the wires between blocks (column bus S 60 fF, SNS 40 fF, X 15 fF, clamp gate 10 fF, VBF 10 fF) stay in `spice/haifuse_top.spice`.
 
@@ -98,7 +98,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a block: `haifuse_bias`, `haifuse_clamp`, `haifuse_select`, `haifuse_sense`, `haifuse_sense_ctl`, `haifuse_latch`, `haifuse_latch_ctl`, and `haifuse_top`, which joins them |
-| `layout/` | the drawing scripts of the clamp, the select, the sense cell and the latch, and `png.py`, which makes the pictures in `doc/` |
+| `layout/` | the drawing scripts of the clamp, the select, the sense cell and the latch, `kit.py`, which they share, and `png.py`, which makes the pictures in `doc/` |
 | `rtl/haifuse_seq.sv` | the sequencer |
 | `rtl/haifuse_read_model.sv` | behavioural model of the analog read path, for the sequencer's bench and as the macro's behavioural view |
 | `model/` | the Python model of threshold error and misread probability and its block decks |
