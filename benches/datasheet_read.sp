@@ -3,7 +3,7 @@ haifuse read waveforms of a marginal bit
 .include $ROOT/benches/fixture_twobit.inc
 
 .control
-save v(phc) v(phf) v(lat) v(dout) v(xdut.x) v(xdut.xlatch.xd) v(xdut.reftop) v(rrtn) i(vrrtn)
+save v(phc) v(phf) v(lat) v(dout) v(xdut.x) v(xdut.xr) v(xdut.reftop) v(rrtn) i(vrrtn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -23,7 +23,7 @@ foreach ratio 1.05 0.95
   tran 0.5n 300n
   meas tran dout_v find v(dout) at=298n
   echo "dout_v = $&dout_v"
-  wrdata read_{$ratio}.txt v(phc) v(phf) v(lat) v(xdut.x) v(xdut.xlatch.xd) v(dout)
+  wrdata read_{$ratio}.txt v(phc) v(phf) v(lat) v(xdut.x) v(xdut.xr) v(dout)
 end
 .endc
 .end

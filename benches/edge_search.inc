@@ -8,7 +8,7 @@
 * first, by golden section on the estimate between edge_before[0] and edge_before[1] with
 * edge_event[0] and edge_sign[0], down to resolution, and then DOUT at the worst position.
 * The bit is bit A on column 0, from the operating point with the reference selected. The
-* estimate is the latch input (X against its dummy at the strobe) at the quiet estimate of
+* estimate is the latch input (X against XR at the strobe) at the quiet estimate of
 * the trip point, over the quiet slope. Each DOUT search starts half a bracket either side
 * of the estimate. The deck prints quiet_pct, and for each edge searched by DOUT a line
 * 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct> <trip_pct>'.
@@ -16,7 +16,7 @@
 .option method=trap
 
 .control
-save v(dout) v(vdd) v(vssagg) v(xdut.x) v(xdut.xlatch.xd) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
+save v(dout) v(vdd) v(vssagg) v(xdut.x) v(xdut.xr) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
 set amplitude_vdd = 0.1
 set amplitude_vss = 0.05
 
@@ -55,7 +55,7 @@ if known eq 0
     let transients = transients + 1
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
-    meas tran ds find v(xdut.xlatch.xd) at=strobe
+    meas tran ds find v(xdut.xr) at=strobe
     let difference = xs - ds
     set signalvalue = "$&difference"
     setplot const
@@ -117,7 +117,7 @@ while job lt jobs
         tran 0.5n $&tstop
         meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
         meas tran xs find v(xdut.x) at=strobe
-        meas tran ds find v(xdut.xlatch.xd) at=strobe
+        meas tran ds find v(xdut.xr) at=strobe
         let difference = xs - ds
         set signalvalue = "$&difference"
         setplot const
@@ -197,7 +197,7 @@ while job lt jobs
     tran 0.5n $&tstop
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
-    meas tran ds find v(xdut.xlatch.xd) at=strobe
+    meas tran ds find v(xdut.xr) at=strobe
     let difference = xs - ds
     set signalvalue = "$&difference"
     setplot const

@@ -1,7 +1,8 @@
 * read path as in haifuse_top with the reference select and column selects 0 and 1 brought
-* out, and vmem in the memory's drain
-xbias vdd vss vref sns en g vbf reftop rrtn s haifuse_bias
+* out, and vmem and vmemr in the drains of the main and replica memories
+xbias vdd vss vref sns snsr en g gr vbf reftop rrtn reptop fusereturn s sr haifuse_bias
 xclamp x g s vss haifuse_clamp
+xclampr xr gr sr vss haifuse_clamp
 xref s sns reftop selref vdd vss haifuse_select
 xcol0 s sns fuse0 sel0 vdd vss haifuse_select
 xcol1 s sns fuse1 sel1 vdd vss haifuse_select
@@ -19,13 +20,19 @@ xcol12 s sns fuse12 sel12 vdd vss haifuse_select
 xcol13 s sns fuse13 sel13 vdd vss haifuse_select
 xcol14 s sns fuse14 sel14 vdd vss haifuse_select
 xcol15 s sns fuse15 sel15 vdd vss haifuse_select
+xrep sr snsr reptop en vdd vss haifuse_select
 xsensectl vdd vss phc phf hold coarse coarse_b fine fine_b haifuse_sense_ctl
-xsense vdd vss xm vbf coarse coarse_b fine fine_b haifuse_sense
+xsense vdd vss xm xrm vbf coarse coarse_b fine fine_b haifuse_sense
 vmem xm x 0
+vmemr xrm xr 0
 xlatchctl vdd vss en lat hold out_b eni en_b hold_on hold_off reset dout haifuse_latch_ctl
-xlatch vdd vss x vbf eni en_b hold_on hold_off reset out_b haifuse_latch
+xlatch vdd vss x xr vbf eni en_b hold_on hold_off reset out_b haifuse_latch
 cwire_s s vss 60f
 cwire_sns sns vss 40f
 cwire_x x vss 15f
 cwire_g g vss 10f
+cwire_sr sr vss 60f
+cwire_snsr snsr vss 40f
+cwire_xr xr vss 15f
+cwire_gr gr vss 10f
 cwire_vbf vbf vss 10f

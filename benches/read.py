@@ -32,11 +32,12 @@ RERUN_STOP = 4.4e-6
 RREF_DECK = """haifuse reference resistor
 .include {header}
 .include {netlist}
-xbias vdd 0 vref sns en aout vbf reftop 0 0 haifuse_bias
+xbias vdd 0 vref sns snsr en aout aoutr vbf reftop 0 reptop 0 0 0 haifuse_bias
 vdd vdd 0 {{vdd}}
 ven en 0 0
 vref vref 0 0.2
 vsns sns 0 0.2
+vsnsr snsr 0 0.2
 vtop reftop 0 0.2
 .control
 op

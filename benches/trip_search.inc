@@ -4,15 +4,15 @@
 * the other column's fuse in units of Rref (other_fuse). rref_at is 0 to take Rref from the
 * operating point with the reference selected, or a time in a first transient at which the
 * reference is selected and settled, and bracket is the width in units of Rref to which the
-* trip point is bisected. A secant on the latch input (X against its dummy at the strobe) in
+* trip point is bisected. A secant on the latch input (X against XR at the strobe) in
 * case 0 gives a first estimate, and the trip point is where DOUT changes. The same two runs
-* give the balance of X against its dummy just before LAT, while the hold still holds them
+* give the balance of X against XR just before LAT, while the hold still holds them
 * (estimate_held). The deck prints from trip and found.
 
 .option method=trap
 
 .control
-save v(dout) v(vdd) v(xdut.x) v(xdut.xlatch.xd) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
+save v(dout) v(vdd) v(xdut.x) v(xdut.xr) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
 
 * reference as the loop holds it
 if rref_at eq 0
@@ -69,10 +69,10 @@ while index lt 2
   let transients = transients + 1
   meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
   meas tran xs find v(xdut.x) at=strobe
-  meas tran ds find v(xdut.xlatch.xd) at=strobe
+  meas tran ds find v(xdut.xr) at=strobe
   meas tran xfine find v(xdut.x) at=$&tfine
   meas tran xcompare find v(xdut.x) at=$&tcompare
-  meas tran dcompare find v(xdut.xlatch.xd) at=$&tcompare
+  meas tran dcompare find v(xdut.xr) at=$&tcompare
   let difference = xs - ds
   set signalvalue = "$&difference"
   let difference = xcompare - dcompare

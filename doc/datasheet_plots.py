@@ -26,7 +26,7 @@ WINDOWS = ("phf", "lat")
 POLARITIES = ("rise", "fall")
 LAYOUT_CELLS = ("haifuse_sense", "haifuse_latch", "haifuse_clamp", "haifuse_select")
 READ_RATIOS = ("1.05", "0.95")
-READ_NODES = ["v(phc)", "v(phf)", "v(lat)", "v(xdut.x)", "v(xdut.xlatch.xd)", "v(dout)"]
+READ_NODES = ["v(phc)", "v(phf)", "v(lat)", "v(xdut.x)", "v(xdut.xr)", "v(dout)"]
 DPI = 100
 
 
@@ -274,8 +274,8 @@ def plot_read(plt, sim_folder, out):
         axes[4].plot(time_ns[ratio], waves[ratio]["v(dout)"], color=colors[ratio], label=f"{ratio} Rref")
         levels += [level for moment, level in zip(time_ns[ratio], waves[ratio]["v(xdut.x)"])
                    if moment > start_ns + 15]
-    axes[3].plot(time_ns[READ_RATIOS[0]], first["v(xdut.xlatch.xd)"], color="grey", linestyle=":",
-                 label="latch dummy input")
+    axes[3].plot(time_ns[READ_RATIOS[0]], first["v(xdut.xr)"], color="grey", linestyle=":",
+                 label="XR, replica")
     margin = 0.1 * (max(levels) - min(levels))
     axes[3].set_ylim(min(levels) - margin, max(levels) + margin)
     axes[3].set_ylabel("X (V)")

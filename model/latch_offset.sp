@@ -18,7 +18,7 @@ rsel1 sel1 0 1k
 ierror vss x pwl(0 0 100n 0 100.5n {error})
 
 .control
-save vmem#branch v(dout) v(vdd) i(vrrtn) v(reftop) v(rrtn) v(x) v(xlatch.xd) v(reset)
+save vmem#branch v(dout) v(vdd) i(vrrtn) v(reftop) v(rrtn) v(x) v(xr) v(reset)
 * Rref and the supply from the first point of a short transient: at slow a bare op can fail
 * where the transient's own operating point converges
 tran 0.5n 1n
@@ -60,7 +60,7 @@ while runs lt 8
   end
 end
 
-* latch input against error current, X less its dummy at the strobe 1 uA either side
+* latch input against error current, X less XR at the strobe 1 uA either side
 let balance = (low + high) / 2
 let input = vector(2)
 let index = 0
@@ -71,7 +71,7 @@ while index lt 2
   tran 0.5n 130n
   meas tran strobe when v(reset)=$&half fall=1 td=125n
   meas tran xs find v(x) at=strobe
-  meas tran ds find v(xlatch.xd) at=strobe
+  meas tran ds find v(xr) at=strobe
   let difference = xs - ds
   set inputvalue = "$&difference"
   setplot const

@@ -1,14 +1,13 @@
 * haifuse_latch
-.subckt haifuse_latch VDD VSS X VBF ENI EN_B HOLD_ON HOLD_OFF RESET OUT_B
+.subckt haifuse_latch VDD VSS X XR VBF ENI EN_B HOLD_ON HOLD_OFF RESET OUT_B
 
 * hold switches
 * The pmos is only a little wider than the nmos, so the charge that the switch leaves on X
-* when it opens at LAT nearly cancels from 0.43 to 0.97 V. X loses that charge through the
-* clamp and memories within the strobe delay and the dummy keeps it, so any excess is an offset.
+* when it opens at LAT nearly cancels from 0.43 to 0.97 V; what is left lands on X and XR alike.
 XHXN X HOLD_ON h VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XHXP X HOLD_OFF h h sg13_lv_pmos w=2.4u l=0.13u ng=1
-XHDN xd HOLD_ON hd VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XHDP xd HOLD_OFF hd hd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XHRN XR HOLD_ON hr VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XHRP XR HOLD_OFF hr hr sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * hold levels, copies of the VBF diode
 XPR rep VBF VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1       $ copy of the fine memory, 10 uA
@@ -20,22 +19,16 @@ XNH2 h rg VSS VSS sg13_lv_nmos w=4u l=2u ng=1            $ 10 uA each
 XPH1 h h VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1           $ fine memory density, so h equals VBF
 XPH2 h h VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1           $ fine memory density, so h equals VBF
 XCH h VDD cap_cmim w=18u l=18u                           $ 0.5 pF takes the switch-over charge
-XND1 hd rg VSS VSS sg13_lv_nmos w=4u l=2u ng=1           $ as for h
-XND2 hd rg VSS VSS sg13_lv_nmos w=4u l=2u ng=1           $ as for h
-XPD1 hd hd VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1         $ as for h
-XPD2 hd hd VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1         $ as for h
-XCD hd VDD cap_cmim w=18u l=18u                          $ as for h
-
-* dummy loads matching X
-XYC xd VDD xd VDD sg13_lv_pmos w=30u l=0.5u ng=10       $ memory drains, both ends on xd so it cannot leak
-XYS xd VDD xd xd sg13_lv_pmos w=12u l=0.13u ng=2         $ memory switch wells
-XYN xd VSS xd VSS sg13_lv_nmos w=20u l=0.13u ng=4        $ memory switch nmos and the route of X between blocks
-XYK xd VSS xd VSS sg13_lv_nmos w=20u l=0.5u ng=8         $ shared clamp drain
+XNR1 hr rg VSS VSS sg13_lv_nmos w=4u l=2u ng=1           $ as for h
+XNR2 hr rg VSS VSS sg13_lv_nmos w=4u l=2u ng=1           $ as for h
+XPR1 hr hr VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1         $ as for h
+XPR2 hr hr VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1         $ as for h
+XCR hr VDD cap_cmim w=18u l=18u                          $ as for h
 
 * comparator
 XPT top EN_B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2      $ power-down header, few mV drop
 XP1 da X top VDD sg13_lv_pmos w=4u l=0.5u ng=1           $ input pair, 2.2 mV sigma
-XP2 db xd top VDD sg13_lv_pmos w=4u l=0.5u ng=1          $ input pair, 2.2 mV sigma
+XP2 db XR top VDD sg13_lv_pmos w=4u l=0.5u ng=1          $ input pair, 2.2 mV sigma
 XP3 oa ob da VDD sg13_lv_pmos w=2u l=0.13u ng=1          $ regeneration
 XP4 ob oa db VDD sg13_lv_pmos w=2u l=0.13u ng=1          $ regeneration
 XN3 oa ob VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         $ regeneration

@@ -1,10 +1,11 @@
 * haifuse_top
-.subckt haifuse_top VDD VSS VREF EN RRTN FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7 FUSE8 FUSE9 FUSE10 FUSE11 FUSE12 FUSE13 FUSE14 FUSE15
+.subckt haifuse_top VDD VSS VREF EN RRTN RREPRTN FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7 FUSE8 FUSE9 FUSE10 FUSE11 FUSE12 FUSE13 FUSE14 FUSE15
 + SELREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 PHC PHF LAT DOUT
 
-* bias loop
-xbias vdd vss vref sns en g vbf reftop rrtn s haifuse_bias
+* bias loops
+xbias vdd vss vref sns snsr en g gr vbf reftop rrtn reptop rreprtn s sr haifuse_bias
 xclamp x g s vss haifuse_clamp
+xclampr xr gr sr vss haifuse_clamp
 
 * reference and columns
 xref s sns reftop selref vdd vss haifuse_select
@@ -25,18 +26,26 @@ xcol13 s sns fuse13 sel13 vdd vss haifuse_select
 xcol14 s sns fuse14 sel14 vdd vss haifuse_select
 xcol15 s sns fuse15 sel15 vdd vss haifuse_select
 
+* replica column, on while enabled
+xrep sr snsr reptop en vdd vss haifuse_select
+
 * memory and decision
 xsensectl vdd vss phc phf hold coarse coarse_b fine fine_b haifuse_sense_ctl
-xsense vdd vss x vbf coarse coarse_b fine fine_b haifuse_sense
+xsense vdd vss x xr vbf coarse coarse_b fine fine_b haifuse_sense
 xlatchctl vdd vss en lat hold out_b eni en_b hold_on hold_off reset dout haifuse_latch_ctl
-xlatch vdd vss x vbf eni en_b hold_on hold_off reset out_b haifuse_latch
+xlatch vdd vss x xr vbf eni en_b hold_on hold_off reset out_b haifuse_latch
 
 * wire loads
 * estimates for the routed core: the column bus S and sense line SNS run past all 17
-* selects, X joins the memories, clamp and latch, G runs from the op-amp to the clamp
+* selects, X joins the memories, clamp and latch, G runs from the op-amp to the clamp; the
+* replica's lines are drawn alike
 cwire_s s vss 60f
 cwire_sns sns vss 40f
 cwire_x x vss 15f
 cwire_g g vss 10f
+cwire_sr sr vss 60f
+cwire_snsr snsr vss 40f
+cwire_xr xr vss 15f
+cwire_gr gr vss 10f
 cwire_vbf vbf vss 10f
 .ends haifuse_top
