@@ -34,6 +34,7 @@ let rref_at = 610e-9
 compose search_column values 0 1
 compose slot0 values 620e-9 770e-9
 compose other_fuse values 3 3
+compose other_dout values (-1) (-1)
 .endc
 
 .include $ROOT/benches/trip_search.inc

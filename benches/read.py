@@ -22,6 +22,10 @@ STOP = 3.4e-6
 # aggressor: 100 mV p-p on VDD and 50 mV p-p on VSS at the die; edges 16.01 ns apart
 # land on every 2 ns of the bit for each polarity within the 16 bits
 BOUNCE = {"bounce_vdd": 0.1, "bounce_vss": 0.05, "bounce_half": 16.01e-9, "bounce_delay": 3.3e-9}
+# a second read with a slow aggressor, whose low level holds from before PHF opens to after
+# the decision in 11 of the 16 bits, both 3 Rref bits among them
+BOUNCE_SLOW = {"bounce_vdd": 0.1, "bounce_vss": 0.05, "bounce_half": 225.3e-9, "bounce_delay": 165e-9}
+COMPARE = (70e-9, 135e-9)
 QUIET = {"bounce_vdd": 0.0, "bounce_vss": 0.0, "bounce_half": 100e-9, "bounce_delay": 0.0}
 
 # restart: reset in bit 3 of the first read, start again on the rising edge at 1.3 us
@@ -116,36 +120,49 @@ def main():
     text, _ = spice_run.run(RREF_DECK.format(header=header, netlist=netlist), folder, "rref")
     rref = readout.parse_figures(text, ["rref_ohm"])["rref_ohm"]
 
-    aggressor = BOUNCE if options.bounce else QUIET
+    if options.bounce:
+        runs = {"read": BOUNCE, "read_slow": BOUNCE_SLOW}
+    else:
+        runs = {"read": QUIET}
     rerun_at = RERUN_AT if options.restart else None
-    text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, rerun_at),
-                                  folder, "read")
     names = ["done_ns", "idd_ua", "vdd_bounce_mv", "vss_bounce_mv", "vdd_end"]
     names += [f"q{k}_v" for k in range(16)]
-    figures = readout.parse_figures(text, names)
+    results = {}
+    for name, aggressor in runs.items():
+        text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, rerun_at),
+                                      folder, name)
+        figures = readout.parse_figures(text, names)
+        bits = readout.word_from_levels([figures[f"q{k}_v"] for k in range(16)], figures["vdd_end"])
+        results[name] = (figures, bits, retried)
 
-    bits = readout.word_from_levels([figures[f"q{k}_v"] for k in range(16)], figures["vdd_end"])
-    errors = readout.bit_errors(bits, readout.expected_bits())
+    figures, bits, _ = results["read"]
     word = "".join(str(bit) for bit in reversed(bits))
-
+    errors = {name: readout.bit_errors(bits, readout.expected_bits()) for name, (_, bits, _) in results.items()}
     print(f"rref_ohm = {rref:.2f}")
-    print(f"retries = {0 if retried is None else 1}")
+    print(f"retries = {sum(retried is not None for _, _, retried in results.values())}")
     print(f"word = {int(word, 2)}")
-    print(f"bit_errors = {errors}")
+    print(f"bit_errors = {sum(errors.values())}")
     if options.bounce:
-        edges = readout.aggressor_edges(aggressor["bounce_delay"], aggressor["bounce_half"], STOP)
+        print(f"square_bit_errors = {errors['read']}")
+        print(f"slow_bit_errors = {errors['read_slow']}")
+        edges = readout.aggressor_edges(BOUNCE["bounce_delay"], BOUNCE["bounce_half"], STOP)
         print(f"vdd_bounce_mv = {figures['vdd_bounce_mv']:.1f}")
         print(f"vss_bounce_mv = {figures['vss_bounce_mv']:.1f}")
         for slot, name in ((3, "phf_open"), (4, "switch"), (5, "lat")):
             closest = readout.closest_edge(edges, critical_instants(slot))
             print(f"edge_to_{name}_ns = {closest * 1e9:.2f}")
+        windows = [(FIRST_BIT + k * BIT + COMPARE[0], FIRST_BIT + k * BIT + COMPARE[1]) for k in range(16)]
+        low = readout.low_throughout(BOUNCE_SLOW["bounce_delay"], BOUNCE_SLOW["bounce_half"], windows)
+        print(f"slow_low_compares = {len(low)}")
     elif options.restart:
         print(f"cycles = {readout.cycles(figures['done_ns'] * 1e-9, RERUN_EDGE, PERIOD)}")
     else:
         print(f"cycles = {readout.cycles(figures['done_ns'] * 1e-9, START_EDGE, PERIOD)}")
         print(f"idd_mean_ua = {figures['idd_ua']:.1f}")
-    print(f"read word {word} (bit 15 first), expected "
-          f"{''.join(str(bit) for bit in reversed(readout.expected_bits()))}", file=sys.stderr)
+    for name, (_, bits, _) in results.items():
+        word = "".join(str(bit) for bit in reversed(bits))
+        print(f"{name}: word {word} (bit 15 first), expected "
+              f"{''.join(str(bit) for bit in reversed(readout.expected_bits()))}", file=sys.stderr)
 
 
 if __name__ == "__main__":

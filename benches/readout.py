@@ -84,6 +84,24 @@ def aggressor_edges(delay_s, half_s, stop_s, edge_s=0.5e-9):
     return edges
 
 
+def low_throughout(delay_s, half_s, windows, edge_s=0.5e-9):
+    """Indices of the windows (start, end) that lie wholly in a low half of the aggressor.
+
+    The supply is low from the end of each falling edge, delay_s + 2 k half_s + edge_s, to the
+    next rising edge, delay_s + (2 k + 1) half_s.
+    """
+    if half_s <= edge_s:
+        raise ValueError("half period shorter than an edge")
+    inside = []
+    for index, (start, end) in enumerate(windows):
+        if end <= start:
+            raise ValueError(f"window {index} ends before it starts")
+        phase = (start - delay_s) % (2 * half_s)
+        if start > delay_s and phase >= edge_s and phase + (end - start) <= half_s:
+            inside.append(index)
+    return inside
+
+
 def closest_edge(edges, instants):
     """Smallest distance in seconds, either way, from any instant to any aggressor edge."""
     if not edges or not instants:

@@ -1,6 +1,7 @@
 haifuse loop recovery threshold search
-* The trip point of bit B is searched after bit A reads 0.5 Rref, an open fuse, a shorted
-* fuse and 3 Rref. The loop rails during bit A and must settle again in bit B's coarse phase,
+* The trip point of bit B is searched after bit A reads 0.5 Rref, an open fuse (500 Rref, about
+* 1 MOhm), a shorted fuse (0.005 Rref, about 10 Ohm) and 3 Rref, and bit A's own DOUT is checked
+* in every transient. The loop rails during bit A and must settle again in bit B's coarse phase,
 * so any change of the trip point against the first case is the recovery error. Note that
 * 0.5 Rref rails the loop as well (X collapses in bit A), so the first case is not a settled
 * baseline.
@@ -12,7 +13,8 @@ let bracket = 0.0005
 let rref_at = 0
 compose search_column values 1 1 1 1
 compose slot0 values 150e-9 150e-9 150e-9 150e-9
-compose other_fuse values 0.5 1e6 1e-6 3
+compose other_fuse values 0.5 500 0.005 3
+compose other_dout values 0 1 0 1
 .endc
 
 .include $ROOT/benches/trip_search.inc
@@ -35,6 +37,8 @@ if found[3]
   let value = trip[3]
   echo "trip_pct_after_3x = $&value"
 end
+let before_bit_errors = other_errors[0] + other_errors[1] + other_errors[2] + other_errors[3]
+echo "before_bit_errors = $&before_bit_errors"
 if found[0] and found[1] and found[2] and found[3]
   * the largest shift that the brackets allow, their mid-points' distance plus one width
   let recovery_shift_pct = 0

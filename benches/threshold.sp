@@ -11,6 +11,7 @@ let rref_at = 0
 compose search_column values 1 1
 compose slot0 values 150e-9 150e-9
 compose other_fuse values 0.5 0.5
+compose other_dout values (-1) (-1)
 .endc
 
 .include $ROOT/benches/trip_search.inc

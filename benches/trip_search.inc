@@ -1,7 +1,9 @@
 * trip-point search
 * The deck sets, in a .control block ahead of this file: cases, and for each case the
 * searched column (search_column, 0 or 1), the slot-0 time of the searched bit (slot0) and
-* the other column's fuse in units of Rref (other_fuse). rref_at is 0 to take Rref from the
+* the other column's fuse in units of Rref (other_fuse) and what that bit must read (other_dout,
+* 0 or 1, or -1 for no check; it is checked in every DOUT transient when the searched bit is
+* column 1, whose bit A ends 2 ns after its capture). rref_at is 0 to take Rref from the
 * operating point with the reference selected, or a time in a first transient at which the
 * reference is selected and settled, and bracket is the width in units of Rref to which the
 * trip point is bisected. A secant on the latch input (X against XR at the strobe) in
@@ -40,6 +42,7 @@ let half = $half / 2
 * one entry more than cases, because ngspice takes a one-entry vector for a scalar
 let trip = vector(cases + 1) * 0
 let found = vector(cases + 1) * 0
+let other_errors = vector(cases + 1) * 0
 let transients = 0
 
 * secant on the latch input in case 0
@@ -113,6 +116,7 @@ while case lt cases
   end
   let tstop = start + 150n
   let tcapture = start + 148n
+  let tother = start - 2n
   if case eq 0
     let low = estimate - bracket / 2
     let high = estimate + bracket / 2
@@ -148,9 +152,16 @@ while case lt cases
     let transients = transients + 1
     meas tran level find v(dout) at=$&tcapture
     set levelvalue = "$&level"
+    let wrong = 0
+    if (other_dout[case] ge 0) and (search_column[case] eq 1)
+      meas tran other_level find v(dout) at=$&tother
+      let wrong = (other_level gt half) ne other_dout[case]
+    end
+    set wrongvalue = "$&wrong"
     setplot const
     destroy all
     let reads_one = $levelvalue gt half
+    let other_errors[case] = other_errors[case] + $wrongvalue
     if which eq 0
       if reads_one
         let high = low

@@ -78,3 +78,16 @@ def test_closest_edge_either_side():
     assert readout.closest_edge(list(reversed(edges)), [150e-9, 197e-9]) == pytest.approx(3e-9)
     with pytest.raises(ValueError):
         readout.closest_edge([], [1e-9])
+
+
+def test_low_throughout_known_windows():
+    # low from 10.5 to 110 ns and from 210.5 to 310 ns
+    windows = [(20e-9, 100e-9), (20e-9, 115e-9), (120e-9, 200e-9), (215e-9, 300e-9), (0, 5e-9)]
+    assert readout.low_throughout(10e-9, 100e-9, windows) == [0, 3]
+
+
+def test_low_throughout_bad_input_fails():
+    with pytest.raises(ValueError, match="ends before"):
+        readout.low_throughout(0, 100e-9, [(50e-9, 40e-9)])
+    with pytest.raises(ValueError, match="half period"):
+        readout.low_throughout(0, 0.4e-9, [(1e-9, 2e-9)])
