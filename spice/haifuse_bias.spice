@@ -28,8 +28,8 @@ XM9 n1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ keeps the second stage 
 * enable buffer
 XM1 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small load on EN
 XM2 enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on EN
-XM3 eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives two gates only
-XM4 eni enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two gates only
+XM3 eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives five gates only
+XM4 eni enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives five gates only
 
 * beta multiplier, 2.5 uA a branch
 XM5 vbn vbn VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ unit nmos, 2.5 uA
@@ -82,9 +82,13 @@ XC3 VBF VDD cap_cmim w=25.8u l=25.8u $ 1 pF, keeps vbf on vdd through bounce
 * column bus sinks
 * 10 uA from each column bus, so that the clamp still conducts with an open fuse and the loop
 * stays in regulation for the next bit; both halves of a bit carry it. A resistor, because a
-* mirror on vbn would turn edges coupled into the bias line into column current.
-XR4 SINK VSS VSS rppd w=0.5u l=38u
-XR5 SINKR VSS VSS rppd w=0.5u l=38u
+* mirror on vbn would turn edges coupled into the bias line into column current. Each is cut in
+* power-down, so the bus floats up and reverse-biases its clamp, which would otherwise carry
+* the memories' off current to VSS at 125 C.
+XR4 SINK sinkoff VSS rppd w=0.5u l=38u
+XR5 SINKR sinkoffr VSS rppd w=0.5u l=38u
+XM42 sinkoff eni VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 kOhm, 10 mV at 10 uA
+XM43 sinkoffr eni VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ as for the main bus
 
 * reference resistors
 XR3 REFTOP RRTN VSS rppd w=2u l=15.205u $ 2.000 kohm at tt and 27 C, contacts included
