@@ -504,11 +504,12 @@ tt and fast.
 Layout
 ------
 
-The sense cell, the clamp, the select (placed 17 times) and the latch are drawn. The
-coarse and fine memories are interdigitated with dummy ends and their capacitors are
-placed side by side. The latch's input pair and its two hold-level copies are common
-centroid, and X and its dummy are routed alike, so that supply edges stay common mode. The
-bias cell and the control cells have no layout yet.
+The sense cell, the clamp, the select (placed 18 times) and the latch are drawn. The main
+and replica memories share one row with dummy ends, in a finger order that is its own mirror
+image, and the replica pair's capacitors and switches are the mirror image of the main
+pair's. The latch's input pair and its two hold-level copies are common centroid, and X and
+XR are routed alike, so that supply edges stay common mode. The bias cell and the control
+cells have no layout yet.
 
 .. image:: plots/layout.png
 

@@ -1,7 +1,7 @@
 import sys
 
 from kit import (METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL5, NWELL, POLY, TOPMETAL1,
-                 TOPVIA1, Cell)
+                 TOPVIA1, Cell, mirror_x)
 
 cell = Cell("haifuse_latch")
 
@@ -12,7 +12,7 @@ def strip_to(device, i, y, width=0.16):
     cell.vline(METAL1, x, edge, y, width)
 
 
-# input pair: ABBA | BAAB in two islands of 1 um fingers, XP1 (A) on X and XP2 (B) on xd
+# input pair: ABBA | BAAB in two islands of 1 um fingers, XP1 (A) on X and XP2 (B) on XR
 pair_left = cell.mos("pmos", 6.0, 0.5, -6.08, 0.0, fingers=6)
 pair_right = cell.mos("pmos", 6.0, 0.5, 0.5, 0.0, fingers=6, flip=True)
 pair_top = pair_left.top
@@ -55,7 +55,7 @@ cell.via(0.0, enable_pad)
 # gate straps under the pair: inner pairs of fingers and outer U straps
 inner_y, outer_y = -0.4, -1.1
 straps = {}
-for island, inner_net, outer_net in ((pair_left, "xd", "X"), (pair_right, "X", "xd")):
+for island, inner_net, outer_net in ((pair_left, "XR", "X"), (pair_right, "X", "XR")):
     for first, last, y, net in ((2, 3, inner_y, inner_net), (1, 4, outer_y, outer_net)):
         for i in (first, last):
             x = island.gates[i]
@@ -65,34 +65,70 @@ for island, inner_net, outer_net in ((pair_left, "xd", "X"), (pair_right, "X", "
         cell.poly_contact(x, y)
         straps[(net, island is pair_left)] = (x, y)
 
-# hold switches, X on the right and xd mirrored on the left
-switch_x = 8.7
-switches = {}
-for side, net in ((1, "X"), (-1, "xd")):
-    left = switch_x if side > 0 else -switch_x - 0.81
-    pmos_switch = cell.mos("pmos", 2.4, 0.13, left, -3.5, flip=side < 0)
-    nmos_switch = cell.mos("nmos", 2.0, 0.13, left, -6.3, flip=side < 0)
-    inner = 0 if side > 0 else 1
-    outer = 1 - inner
-    for i in (0, 1):
-        cell.vline(METAL1, pmos_switch.strips[i], nmos_switch.top, pmos_switch.bottom, 0.16)
-    gate = pmos_switch.gates[0]
-    cell.box(POLY, gate - 0.065, pmos_switch.top, gate + 0.065, pmos_switch.top + 0.55)
-    cell.poly_contact(gate, pmos_switch.top + 0.35)
-    cell.box(POLY, gate - 0.065, nmos_switch.bottom - 0.55, gate + 0.065, nmos_switch.bottom)
-    cell.poly_contact(gate, nmos_switch.bottom - 0.35)
-    switches[net] = (pmos_switch, nmos_switch, pmos_switch.strips[inner], pmos_switch.strips[outer], gate)
+# hold switch pair of X on the right, its mirror image for XR on the left
+hold_on_bar, hold_off_bar, line_y = -11.3, -11.9, -5.3
+far_inner, near, far_outer = -1.8, -2.35, -2.9
+hold = cell.part("hold")
+pmos_switch = hold.mos("pmos", 2.4, 0.13, 8.7, -3.5)
+nmos_switch = hold.mos("nmos", 2.0, 0.13, 8.7, -6.3)
+inner_x, outer_x = pmos_switch.strips
+for x in pmos_switch.strips:
+    hold.vline(METAL1, x, nmos_switch.top, pmos_switch.bottom, 0.16)
+switch_gate = pmos_switch.gates[0]
+hold.box(POLY, switch_gate - 0.065, pmos_switch.top, switch_gate + 0.065, pmos_switch.top + 0.55)
+hold.poly_contact(switch_gate, pmos_switch.top + 0.35)
+hold.box(POLY, switch_gate - 0.065, nmos_switch.bottom - 0.55, switch_gate + 0.065, nmos_switch.bottom)
+hold.poly_contact(switch_gate, nmos_switch.bottom - 0.35)
 
-# X and xd from the switches to the pair, mirror images except for the crossing
-far_x, near, far_xd = -1.8, -2.35, -2.9
-x_line = switches["X"][2]
-for net, island_left, track in (("X", True, far_x), ("xd", False, far_xd), ("X", False, near), ("xd", True, near)):
-    x, y = straps[(net, island_left)]
-    cell.vline(METAL1, x, y, track, 0.2)
-    cell.via(x, track)
-    end = x_line if net == "X" else -x_line
-    cell.hline(METAL2, track, x, end)
-    cell.via(end, track)
+# well with its own tie, the hold level up on metal3 at level_x
+hold.place("ntap1", {"w": "1u", "l": "1u"}, 9.9, -2.8)
+hold.box(NWELL, 8.39, pmos_switch.bottom - 0.31, 11.2, pmos_switch.top + 0.31)
+level_x = 10.5
+hold.box(METAL1, outer_x - 0.08, -2.5, level_x + 0.08, -2.1)
+hold.via(level_x, -2.3, 1, 3)
+
+# hold drive from the bars under the cell
+off_x = 11.7
+hold.via(switch_gate, pmos_switch.top + 0.35)
+hold.hline(METAL2, pmos_switch.top + 0.35, switch_gate, off_x)
+hold.via(off_x, pmos_switch.top + 0.35, 2, 3)
+hold.vline(METAL3, off_x, pmos_switch.top + 0.35, hold_off_bar)
+hold.via(off_x, hold_off_bar, 2, 3)
+hold.via(switch_gate, nmos_switch.bottom - 0.35)
+hold.vline(METAL2, switch_gate, nmos_switch.bottom - 0.35, hold_on_bar)
+
+# X out to the edge and in towards the pair
+hold.via(inner_x, line_y)
+hold.hline(METAL2, line_y, inner_x, 13.5)
+for track in (near, far_outer):
+    hold.via(inner_x, track)
+cell.insert(hold)
+cell.insert(hold, mirror_x(0.0))
+
+# hold drive bars
+cell.hline(METAL2, hold_on_bar, -switch_gate, switch_gate)
+cell.hline(METAL2, hold_off_bar, -off_x, off_x)
+
+# X and XR in to the pair
+# Each far line changes track in the middle and runs half its way on either track, which gives
+# X and XR the same neighbours. X crosses under XR there on metal1.
+twist = 0.3
+for side, net in ((1, "X"), (-1, "XR")):
+    x, y = straps[(net, side < 0)]
+    cell.vline(METAL1, x, y, near, 0.2)
+    cell.via(x, near)
+    cell.hline(METAL2, near, x, side * inner_x)
+    x, y = straps[(net, side > 0)]
+    cell.vline(METAL1, x, y, far_inner, 0.2)
+    cell.via(x, far_inner)
+    cell.hline(METAL2, far_outer, side * inner_x, side * twist)
+cell.hline(METAL2, far_inner, straps[("X", True)][0], -3 * twist)
+cell.via(-3 * twist, far_inner)
+cell.hline(METAL1, far_inner, -3 * twist, twist)
+cell.vline(METAL1, twist, far_outer, far_inner)
+cell.via(twist, far_outer)
+cell.hline(METAL2, far_inner, -twist, straps[("XR", False)][0])
+cell.vline(METAL2, -twist, far_outer, far_inner)
 
 # regenerative core: cross-coupled inverters with sources on da and db, output inverters outside
 core_pmos_y, core_nmos_y, reset_y = -5.6, -7.6, -9.0
@@ -175,7 +211,7 @@ for side in (1, -1):
 cell.hline(METAL2, reset_y - 0.35, -2.0, 2.0)
 
 # cell frame and rails
-left_edge, right_edge = -24.0, 14.5
+left_edge, right_edge = -14.5, 14.5
 vss_low, vdd_low, vss_high = -10.7, 9.2, 24.5
 cell.place("ptap1", {"w": f"{right_edge - left_edge - 0.6:g}u", "l": "0.78u"}, left_edge + 0.3, vss_low)
 cell.box(METAL1, left_edge, vss_low + 0.09, right_edge, vss_low + 0.69)
@@ -194,37 +230,11 @@ cell.via(vss_riser, vss_rail, 1, 3)
 cell.via(vss_riser, vss_top_rail, 1, 3)
 cell.vline(METAL3, vss_riser, vss_rail, vss_top_rail)
 
-# switch wells with their own ties, hold drive and the X and xd lines towards the edges
-hold_on_bar, hold_off_bar, line_y = -11.3, -11.9, -5.3
-for side, net in ((1, "X"), (-1, "xd")):
-    pmos_switch, nmos_switch, inner_x, outer_x, gate = switches[net]
-    tie_left = 9.9 if side > 0 else -10.9
-    cell.place("ntap1", {"w": "1u", "l": "1u"}, tie_left, -2.8)
-    well = sorted((side * 8.39, side * 11.2))
-    cell.box(NWELL, well[0], pmos_switch.bottom - 0.31, well[1], pmos_switch.top + 0.31)
-    level_x = side * 10.5
-    cell.box(METAL1, min(outer_x, level_x) - 0.08, -2.5, max(outer_x, level_x) + 0.08, -2.1)
-    cell.via(level_x, -2.3, 1, 3)
-
-    off_x = side * 11.7
-    cell.via(gate, pmos_switch.top + 0.35)
-    cell.hline(METAL2, pmos_switch.top + 0.35, gate, off_x)
-    cell.via(off_x, pmos_switch.top + 0.35, 2, 3)
-    cell.vline(METAL3, off_x, pmos_switch.top + 0.35, hold_off_bar)
-    cell.via(off_x, hold_off_bar, 2, 3)
-    cell.via(gate, nmos_switch.bottom - 0.35)
-    cell.vline(METAL2, gate, nmos_switch.bottom - 0.35, hold_on_bar)
-
-    cell.via(inner_x, line_y)
-    cell.hline(METAL2, line_y, inner_x, side * 13.5)
-cell.hline(METAL2, hold_on_bar, -switches["X"][4], switches["X"][4])
-cell.hline(METAL2, hold_off_bar, -11.7, 11.7)
-
 # hold levels: H D R D H between dummy ends, pmos copies over the long nmos mirror
 pitch = 3.3
 level_pmos_y, level_nmos_y = 10.8, 19.9
-h_bar, hd_bar, rg_bar, vbf_y, eni_y = 18.3, 18.85, 19.5, 17.15, 17.3
-roles = ["dummy", "h", "hd", "ref", "hd", "h", "dummy"]
+h_bar, hr_bar, rg_bar, vbf_y, eni_y = 18.3, 18.85, 19.5, 17.15, 17.3
+roles = ["dummy", "h", "hr", "ref", "hr", "h", "dummy"]
 cell.box(NWELL, -10.8, vdd_low, 10.8, level_pmos_y + 6.31)
 for k, role in enumerate(roles):
     c = (k - 3) * pitch
@@ -252,14 +262,14 @@ for k, role in enumerate(roles):
     strip_to(upper, 1, 17.85)
     cell.box(METAL1, upper.strips[1] - 0.08, 17.55, lower.strips[1] + 0.08, 17.85)
     cell.vline(METAL1, lower.strips[1], 17.55, lower.bottom, 0.16)
-    cell.via(lower.strips[1], h_bar if role == "h" else hd_bar)
+    cell.via(lower.strips[1], h_bar if role == "h" else hr_bar)
 cell.hline(METAL2, h_bar, -pitch * 2 + 1.19, 10.5)
-cell.hline(METAL2, hd_bar, -10.5, pitch + 1.19)
+cell.hline(METAL2, hr_bar, -10.5, pitch * 2 - 1.19)
 cell.hline(METAL2, rg_bar, -pitch * 2, 12.15)
 cell.via(10.5, h_bar, 2, 3)
-cell.via(-10.5, hd_bar, 2, 3)
+cell.via(-10.5, hr_bar, 2, 3)
 cell.vline(METAL3, 10.5, -2.3, h_bar)
-cell.vline(METAL3, -10.5, -2.3, hd_bar)
+cell.vline(METAL3, -10.5, -2.3, hr_bar)
 
 # reference branch: VBF copy, power-down break and mirror diode in the middle column
 cell.via(0.0, level_pmos_y + 6.35)
@@ -292,71 +302,20 @@ cell.vline(METAL3, enable_riser, enable_pad, switch_off.top + 0.4)
 cell.via(enable_riser, enable_pad, 2, 3)
 cell.hline(METAL2, enable_pad, 0.0, enable_riser)
 
-# hold capacitors side by side over the hold levels, top plates on hd (left) and h (right),
+# hold capacitors side by side over the hold levels, top plates on hr (left) and h (right),
 # bottom plates on VDD
 cap_y = 11.6
-for cap_left, level_x in ((left_edge + 0.6, -10.5), (left_edge + 19.9, 10.5)):
+for cap_left, level_x in ((-18.65, -10.5), (0.65, 10.5)):
     cell.place("cmim", {"w": "18u", "l": "18u"}, cap_left, cap_y)
     cell.via(level_x, 9.65, 3, 5)
     cell.box(METAL5, level_x - 0.6, 9.35, level_x + 0.6, 10.7)
     cell.box(TOPVIA1, level_x - 0.21, 9.95, level_x + 0.21, 10.37)
     cell.box(TOPMETAL1, level_x - 0.82, 9.53, level_x + 0.82, cap_y + 0.6)
-cell.box(METAL5, left_edge + 19.2, cap_y - 0.6, left_edge + 19.3, cap_y + 18.6)
+cell.box(METAL5, -0.1, cap_y - 0.6, 0.1, cap_y + 18.6)
 cell.via(vdd_riser, vdd_rail, 1, 3)
 cell.vline(METAL3, vdd_riser, vdd_rail, 10.45)
 cell.via(vdd_riser, 10.45, 3, 5)
 cell.box(METAL5, vdd_riser - 0.5, 10.1, vdd_riser + 0.5, cap_y)
-
-# dummy loads on xd: clamp drain, memory switch nmos, memory switch wells, memory drains
-clamp_dummy = cell.mos("nmos", 20.0, 0.5, -23.6, -7.0, fingers=8)
-switch_dummy = cell.mos("nmos", 20.0, 0.13, -16.0, -9.0, fingers=4)
-for device, fingers in ((clamp_dummy, 8), (switch_dummy, 4)):
-    for i in range(fingers + 1):
-        cell.via(device.strips[i], line_y)
-    for i in range(fingers):
-        x = device.gates[i]
-        cell.box(POLY, x - device.length / 2, device.bottom - 0.6, x + device.length / 2, device.bottom)
-    strap = device.bottom - 0.45
-    cell.box(POLY, device.gates[0] - device.length / 2, strap - 0.15,
-             device.gates[fingers - 1] + device.length / 2, strap + 0.15)
-    for i in range(fingers):
-        cell.poly_contact(device.gates[i], strap)
-    cell.box(METAL1, device.gates[0] - 0.15, strap - 0.15, device.gates[fingers - 1] + 0.15, strap + 0.15)
-    cell.vline(METAL1, device.gates[0], strap, vss_rail)
-cell.hline(METAL2, line_y, -13.5, clamp_dummy.strips[0])
-
-well_dummy = cell.mos("pmos", 12.0, 0.13, -15.5, -3.3, fingers=2)
-cell.place("ntap1", {"w": "1u", "l": "1u"}, -17.2, -0.5)
-cell.box(NWELL, -17.44, well_dummy.bottom - 0.31, well_dummy.right + 0.31, well_dummy.top + 0.31)
-xd_riser = -13.6
-for i in range(3):
-    cell.via(well_dummy.strips[i], 0.0)
-cell.via(-16.7, 0.0)
-cell.hline(METAL2, 0.0, -16.7, xd_riser)
-for x in (well_dummy.gates[0], well_dummy.gates[1]):
-    cell.box(POLY, x - 0.065, well_dummy.top, x + 0.065, well_dummy.top + 0.6)
-strap = well_dummy.top + 0.45
-cell.box(POLY, well_dummy.gates[0] - 0.065, strap - 0.15, well_dummy.gates[1] + 0.065, strap + 0.15)
-cell.poly_contact(well_dummy.strips[1], strap)
-cell.via(well_dummy.strips[1], strap, 1, 3)
-cell.vline(METAL3, well_dummy.strips[1], strap, vdd_rail)
-cell.via(well_dummy.strips[1], vdd_rail, 1, 3)
-
-drain_dummy = cell.mos("pmos", 30.0, 0.5, -23.6, 5.15, fingers=10)
-cell.box(NWELL, -23.91, drain_dummy.bottom - 0.31, drain_dummy.right + 0.31, vdd_low + 1.24)
-drain_bus = drain_dummy.bottom + 1.5
-for i in range(11):
-    cell.via(drain_dummy.strips[i], drain_bus)
-cell.hline(METAL2, drain_bus, drain_dummy.strips[0], xd_riser)
-cell.vline(METAL2, xd_riser, line_y, drain_bus)
-for i in range(10):
-    x = drain_dummy.gates[i]
-    cell.box(POLY, x - 0.25, drain_dummy.top, x + 0.25, drain_dummy.top + 0.75)
-    cell.poly_contact(x, drain_dummy.top + 0.6)
-cell.box(POLY, drain_dummy.gates[0] - 0.25, drain_dummy.top + 0.45, drain_dummy.gates[9] + 0.25,
-         drain_dummy.top + 0.75)
-cell.box(METAL1, drain_dummy.gates[0] - 0.15, drain_dummy.top + 0.45, drain_dummy.gates[9] + 0.15,
-         vdd_low + 0.5)
 
 # labels
 cell.label(METAL1_TEXT, "VDD", -5.0, vdd_rail)
@@ -369,9 +328,9 @@ cell.label(METAL2_TEXT, "HOLD_ON", 0.0, hold_on_bar)
 cell.label(METAL2_TEXT, "HOLD_OFF", 0.0, hold_off_bar)
 cell.label(METAL2_TEXT, "RESET", 0.0, reset_y - 0.35)
 cell.label(METAL1_TEXT, "OUT_B", 2.745, -6.2)
-cell.label(METAL2_TEXT, "xd", -18.0, line_y)
+cell.label(METAL2_TEXT, "XR", -13.3, line_y)
 cell.label(METAL2_TEXT, "h", 9.0, h_bar)
-cell.label(METAL2_TEXT, "hd", -9.0, hd_bar)
+cell.label(METAL2_TEXT, "hr", -9.0, hr_bar)
 cell.label(METAL1_TEXT, "oa", -1.455, -7.1)
 cell.label(METAL1_TEXT, "ob", 1.455, -7.1)
 

@@ -44,11 +44,33 @@ class Mos:
         self.gates = [x + 0.34 + length / 2 + i * pitch for i in range(fingers)]
 
 
+def mirror_x(x):
+    # mirror image about the vertical line at x
+    return pya.DTrans(pya.DTrans.M90, 2 * x, 0)
+
+
+def mirror_y(y):
+    # mirror image about the horizontal line at y
+    return pya.DTrans(pya.DTrans.M0, 0, 2 * y)
+
+
 class Cell:
-    def __init__(self, name):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
+    def __init__(self, name, layout=None):
+        if layout is None:
+            layout = pya.Layout()
+            layout.dbu = 0.001
+        self.layout = layout
         self.top = self.layout.create_cell(name)
+
+    def part(self, name):
+        # a group of shapes and devices drawn once and inserted by insert(), so that two
+        # copies, one of them mirrored, are exact images of each other
+        return Cell(name, self.layout)
+
+    def insert(self, part, trans=None):
+        # flattened one level, so the part's shapes land in the top cell beside its PCells
+        instance = self.top.insert(pya.DCellInstArray(part.top.cell_index(), trans or pya.DTrans()))
+        instance.flatten(1)
 
     def box(self, layer, left, bottom, right, top):
         self.top.shapes(self.layout.layer(*layer)).insert(pya.DBox(left, bottom, right, top))
@@ -101,4 +123,8 @@ class Cell:
         self.top.shapes(self.layout.layer(*layer)).insert(pya.DText(text, x, y))
 
     def write(self, path):
+        # parts are left behind as unused top cells
+        top = self.top.cell_index()
+        for index in [cell.cell_index() for cell in self.layout.top_cells() if cell.cell_index() != top]:
+            self.layout.delete_cell(index)
         self.layout.write(path)

@@ -24,7 +24,7 @@ The op-amp forces VREF (0.2 V) across whichever resistor is selected, sensing it
 
 ## Drawn and schematic cells
 
-The clamp, one column select, the sense cell and the latch are drawn, each by a short KLayout script in `layout/` that places the kit's PCells and draws the wires between them (`make layout`, into `build/gds/`). The scripts share the kit's set-up, the layer table and the small drawing helpers in `layout/kit.py`. Each passes signoff's DRC and LVS, and every row of `signoff/haifuse.toml` simulates their extracted netlists (parasitic capacitance). The sense cell's coarse and fine memories are interdigitated with dummy ends and their capacitors side by side; the latch's input pair and its two hold-level copies are common-centroid, with X and its dummy routed alike; the clamp and the select switches have dummy ends. Pictures: `doc/layout_haifuse_*.png` (made by `layout/png.py`).
+The clamp, one column select, the sense cell and the latch are drawn, each by a short KLayout script in `layout/` that places the kit's PCells and draws the wires between them (`make layout`, into `build/gds/`). The scripts share the kit's set-up, the layer table and the small drawing helpers in `layout/kit.py`. Each passes signoff's DRC and LVS, and every row of `signoff/haifuse.toml` simulates their extracted netlists (parasitic capacitance). The sense cell's four memories share one row of 3 um fingers with dummy ends, in an order that is its own mirror image, so the main and the replica memory of each kind have one centroid. The replica pair's capacitors and switches are the mirror image of the main pair's about that row, and the phase lines reach both pairs from the same risers. The latch's input pair and its two hold-level copies are common-centroid, and X and XR are routed alike from two mirrored hold switches. The clamp and the select switches have dummy ends. Pictures: `doc/layout_haifuse_*.png` (made by `layout/png.py`).
 
 The bias cell and the control logic of the sense cell and the latch stay schematic. The control logic is two leaf cells of its own, `haifuse_sense_ctl` (phase drivers and their non-overlap) and `haifuse_latch_ctl` (enable, hold, strobe and output), with estimated wire loads of 3 fF on each of their outputs; the drawn blocks take their switch drives from them as ports. The estimated loads of the wires between blocks (column bus S 60 fF, SNS 40 fF, X 15 fF, clamp gate 10 fF, VBF 10 fF) stay in `spice/haifuse_top.spice`.
 
