@@ -77,10 +77,20 @@ done | xargs -P 3 -I{} sh -c '{}'
 @cat $(2)/*.txt | grep -v '^Not a sign-off'
 endef
 
-# outside CI: marginal bits under the square aggressor, its delay stepped by 2 ns
+# outside CI: a run of nine bits under square aggressors of five half periods from 8 to 80 ns,
+# each with its delay stepped over one period, at tt, slow and fast; misreads are listed after
+# the results
+SWEEP_HALVES = 8 16 32 50 80
+JOBS ?= 8
 bounce-sweep: rtl layout
-	$(call sign-off-corners,bounce_sweep,build/sweeps)
-	@grep -h misread build/sweeps/*/spec/bounce_sweep/*/bounce_sweep*.log || true
+	@mkdir -p build/sweeps
+	@for corner in tt slow fast; do \
+	  for half in $(SWEEP_HALVES); do \
+	    echo "signoff sim benches/sweeps.toml bounce_sweep_$$half --corner $$corner -j 1 --out build/sweeps/$$half.$$corner > build/sweeps/$$half.$$corner.txt 2>&1"; \
+	  done; \
+	done | xargs -P $(JOBS) -I{} sh -c '{}'
+	@cat build/sweeps/*.txt | grep -v '^Not a sign-off'
+	@grep -h misread build/sweeps/*/spec/bounce_sweep_*/*/command.log || true
 
 # outside CI: trip-point shift under single supply edges at every corner, into build/bounce and
 # the worst grid positions into model/bounce_worst.toml, which the model refines around
