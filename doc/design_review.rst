@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan. Each finding below was worked as a concrete case, the plan was changed where the
 case held, and the last column names the test or run that covers it. A run marked as later
-work does not exist yet and stands on the pending list (``signoff/pending``).
+work does not exist yet.
 
 First review
 ------------
@@ -45,22 +45,23 @@ First review
      - serious
      - Each select has a force switch and a separate sense switch, and the op-amp senses
        the selected resistor, so Ron is inside the loop.
-     - ``bounce``; the model's bounce transfer (later work).
+     - ``bounce``; the model's bounce transfer and ``make bounce-transfer``.
    * - DR5
      - A replica-biased clamp let VDD bounce between the fine sample and LAT move X by up to
        150 mV and the trip point by 1.5 to 3.75%.
      - serious
      - The op-amp regulates the shared clamp in every phase, and X follows VDD through the
        VBF-referred hold.
-     - ``bounce``; the model's bounce transfer (later work).
+     - ``bounce``; the model's bounce transfer and ``make bounce-transfer``.
    * - DR6
      - A bounce edge in the latch aperture injected 6 to 60 uA into the single-ended X, and
        one asynchronous aggressor tried only 16 edge offsets.
      - serious
-     - Pseudo-differential latch with a dummy input node matched to X, an aperture term in
-       the model, and an aggressor whose edges sweep the bit in steps of at most 2 ns.
+     - Pseudo-differential latch with a dummy input node matched to X (since the replica path,
+       the replica's drain XR), an aperture term in the model, and an aggressor whose edges
+       sweep the bit in steps of at most 2 ns.
      - ``bounce`` prints the closest aggressor edge to PHF opening, switch-over and LAT;
-       ``misread_probability`` (later work).
+       ``misread_probability``.
    * - DR7
      - Bit 0 was sampled as the bias reached 1%, so the clamp node still moved by up to
        1.2 mV between PHF and LAT.
@@ -284,7 +285,7 @@ hand and ran no simulation. Each case was then run where a bench could show it.
        ``make bounce-sweep`` misread none of its 32 marginal bits at any corner. A
        conductance on the dummy matched to X's was not built.
      - ``bounce`` at every corner; ``make bounce-sweep`` (results in the README); the
-       trip-point shift per edge comes with the model (``bounce_threshold_sweep``).
+       trip-point shift per edge comes with the model (``make bounce-transfer``).
    * - CR2
      - A sink mirrored from the bias line turns edges coupled into vbn into column current,
        about 0.14% per mV.
@@ -312,7 +313,7 @@ hand and ran no simulation. Each case was then run where a bench could show it.
        row cannot see the 1.5% budget.
      - minor
      - Kept as a coarse guard. The shift per edge position is the model's bounce transfer run.
-     - ``bounce_threshold_sweep`` (listed in ``signoff/pending``).
+     - ``make bounce-transfer``; the model's bounce terms.
    * - CR6
      - Bit 1 followed a 0.5 Rref bit, whose recovery raises the slow trip by 0.2%, and a
        0.1% grid hides steps.
@@ -320,3 +321,90 @@ hand and ran no simulation. Each case was then run where a bench could show it.
      - Bit 1 now follows a 3 Rref bit, both searches bracket to 0.05%, and the row's figure
        is the largest shift that the brackets allow.
      - ``bit0`` at slow; ``recovery`` at every corner.
+
+Review of the replica path
+--------------------------
+
+The single-ended path moved the trip point by 2.7 to 4.4% of Rref for one supply edge before
+the fine sample, so the plan was changed to a replica path that stores and compares in the
+same phases as the main path, and the latch compares X against the replica's drain XR. One
+reviewer who had the specification, the plan and the landed netlists and measurements looked
+for faults in that change. DR30 came from a read under bounce in the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - With the replica clamp on the main clamp's gate, an open fuse drops the gate by about
+       140 mV, about 42 uA flows into XR, both latch inputs sit near VDD and a blown fuse
+       reads 0.
+     - serious
+     - The replica has its own op-amp (``haifuse_bias_opamp``, used twice) on the same VREF
+       and bias lines, its own clamp and its own select, which EN turns on.
+     - ``open_short`` at every corner (row ``open_short_read``), and the planted fault
+       ``replica_shared_gate``, which the row catches; ``recovery`` checks the bit before
+       the searched one in every transient (row ``recovery_bit_reads``); ``read`` at every
+       corner.
+   * - DR24
+     - On a shared gate the signal at the latch shrinks by 13 to 24%, and a second path
+       doubles the noise power, so one path's noise estimate no longer holds.
+     - serious
+     - Own loop (DR23). Noise is computed for X - XR in one .noise run with both paths and
+       both loops, referred through the measured slope of X - XR at each corner.
+     - ``model``: noise by part with a table by device in the model page;
+       ``misread_probability``.
+   * - DR25
+     - The replica's column was matched only to the bus's off selects and wire, about 30%
+       less capacitance at the resistor's top than the main column.
+     - minor
+     - The replica's column carries its own 10 uA sink, copies of the 16 off force and sense
+       switches (one device each, 16 times the width) with their far ends on the fuse
+       return, 100 fF for the fuse's pin and wire on RrefR's top, and copies of the bus and
+       sense-line wire estimates.
+     - ``make bounce-transfer`` at three corners; ``benches/edge_pair.sp``.
+   * - DR26
+     - RrefR returning through RRTN doubles the current that every bench divides by to find
+       Rref.
+     - minor
+     - RrefR returns through its own port RREPRTN, which the benches join to the fuse-return
+       line after the ammeter of RRTN.
+     - ``threshold`` at every corner; ``sense_residual``.
+   * - DR27
+     - The mismatch of the two paths' bounce transfers limits the rejection to about 0.4% at
+       3 sigma, while the model used the nominal sample only.
+     - minor
+     - The bounce transfer is run on seeded mismatch samples at the worst corner, and its
+       spread is a term of the model.
+     - ``make bounce-transfer`` (mismatch samples); ``model``.
+   * - DR28
+     - A program-verify segment switched into the reference leg below the sense point puts a
+       switch outside the loop.
+     - minor
+     - Each verify leg will sit behind its own force and sense select, the replica's too.
+     - The program-verify read, which is later work and not built.
+   * - DR29
+     - An always-on replica select and four more memories add leakage at 125 C to a
+       power-down current already over its stretch row.
+     - minor
+     - EN drives the replica's select. The replica's memories still raised the current to
+       5.5 uA (schematic, fast), and both column sinks are now cut in power-down, which
+       brought it to 4.0 uA (the design failures page).
+     - ``powerdown`` at fast (stretch row, unmet and listed).
+   * - DR30
+     - Under the specification's bounce with a slow aggressor, VDD reached its low level just
+       before LAT while a 3 Rref fuse held X near the rail and the dummy input sat 0.46 V
+       below VDD, so at -40 C the latch took about 18 ns and a blown fuse read 0.
+     - serious
+     - XR now takes the dummy's place. It is held and loaded like X, so it follows VDD as X
+       does, and with the step 2 ns before LAT the input pair still sees about 0.48 V of
+       source-gate voltage at slow. The latch's input pair is unchanged.
+     - ``latch_low`` at slow (row ``latch_decision_low_supply``, X at the rail and +-0.25 uA
+       about balance, VDD 100 mV down and VSS 50 mV up from 2 ns before LAT); ``bounce``
+       reads a second time under a slow aggressor whose low level holds across 11 of the 16
+       compares; ``make bounce-sweep`` over five half periods from 8 to 80 ns.

@@ -258,3 +258,37 @@ A design that meets the row has to hold the column current within about 0.2 uA t
 first ns after a 150 mV step of the supply, make the bias lines' levels independent of the
 supply, and hold X at its fine-phase voltage against VDD at every supply. None of these was
 tried.
+
+Blown fuse read 0 under a slow aggressor
+----------------------------------------
+
+A read of the specification's pattern under the specification's bounce, with an aggressor
+half period longer than the bounce bench's 16 ns, read a 3 Rref fuse as 0 at slow on the
+single-ended design. VDD reached its low level (0.98 V, VSS at 50 mV) about 2 ns before LAT
+while the fuse held X near the rail. X sat 35 mV below VDD and the latch's dummy input 0.46 V
+below it, so at -40 C neither pmos input conducted much, and the latch took about 18 ns from
+its reset release to decide, after the sequencer's capture. The cause was the dummy's hold
+level, which sat on its own capacitor and lagged the supply step.
+
+The replica's XR took the dummy's place. It is held and loaded like X, so it follows a
+supply step as X does. With the step 2 ns before LAT and X driven to the rail by the whole
+reference current, the latch decided in 2.5 ns at slow (schematic, a trial deck of the same
+case that is not kept) and 6.7 ns in ``benches/latch_low.sp`` with the drawn latch and sense cell extracted,
+whose worst case is 6.9 ns at 0.25 uA about balance. The latch's input pair was left as it
+was.
+
+Power-down current with the replica
+-----------------------------------
+
+With the replica path the power-down current at fast rose to 5.53 uA (schematic). Split by
+block in a copy of the top level with a supply source for each block: sense cell 2.81 uA, bias
+cell 1.18 uA, latch 0.54 uA, 16 column selects 0.48 uA, phase control 0.32 uA, latch control
+0.14 uA, the reference's and the replica's selects 0.03 uA each. The sense cell's share, now
+four memories, flowed through the two clamps, whose gates EN holds low, and the column sinks
+to VSS. Each sink resistor now has an nmos switch on ``eni`` in series, so in power-down the
+column bus floats up and reverse-biases its clamp. That brought the sense cell's share to
+1.31 uA and the total to 4.02 uA (schematic) and 4.03 uA with the drawn cells extracted
+(``signoff sim signoff/haifuse.toml powerdown --corner fast``). The switch drops about 10 mV
+at 10 uA in both paths alike. The rest is the off current of the memories through the off
+force switches and of the two op-amps' output and tail devices, and the stretch row stays
+unmet.
