@@ -82,19 +82,28 @@ bounce-sweep: rtl layout
 	$(call sign-off-corners,bounce_sweep,build/sweeps)
 	@grep -h misread build/sweeps/*/spec/bounce_sweep/*/bounce_sweep*.log || true
 
-# outside CI: trip-point shift under single supply edges at every corner, into build/bounce and
-# the worst grid positions into model/bounce_worst.toml, which the model refines around
+# outside CI: trip-point shift under single supply edges at every corner, into build/bounce, and
+# the worst grid positions into model/bounce_worst.toml, which the model refines around; then
+# three seeded samples at the worst corner, whose spread the table takes as well.
+# BOUNCE_FLAGS=--schematic runs it on the schematics
+BOUNCE_JOBS ?= 8
+BOUNCE_FLAGS ?=
+BOUNCE_SEEDS = 31 32 33
 bounce-transfer: rtl layout
-	@rm -rf build/bounce && mkdir -p build/bounce/parts
+	@rm -rf build/bounce && mkdir -p build/bounce/parts build/bounce/mismatch
 	@{ git rev-parse --short HEAD; git diff --quiet HEAD -- spice layout benches || echo changed; } > build/bounce/commit
 	@for job in lat.tt lat.slow phf.tt phf.slow lat.fast phf.fast; do \
 	  for polarity in fall rise; do \
 	    bench=bounce_$${job%.*}_$$polarity; corner=$${job#*.}; \
-	    echo "signoff sim benches/sweeps.toml $$bench --corner $$corner --out build/bounce/$$bench.$$corner > build/bounce/$$bench.$$corner.txt 2>&1"; \
+	    echo "signoff sim benches/sweeps.toml $$bench --corner $$corner $(BOUNCE_FLAGS) --out build/bounce/$$bench.$$corner > build/bounce/$$bench.$$corner.txt 2>&1"; \
 	  done; \
-	done | xargs -P 8 -I{} sh -c '{}'
+	done | xargs -P $(BOUNCE_JOBS) -I{} sh -c '{}'
+	$(PYTHON) benches/bounce_transfer.py collect --parts build/bounce/parts --out build/bounce
+	@corner=$$($(PYTHON) benches/bounce_transfer.py worst-corner); for seed in $(BOUNCE_SEEDS); do \
+	  echo "signoff sim benches/sweeps.toml bounce_sample_$$seed --corner $$corner $(BOUNCE_FLAGS) --out build/bounce/bounce_sample_$$seed.$$corner > build/bounce/bounce_sample_$$seed.$$corner.txt 2>&1"; \
+	done | xargs -P $(BOUNCE_JOBS) -I{} sh -c '{}'
 	@cat build/bounce/*.txt | grep -v '^Not a sign-off'
-	$(PYTHON) benches/bounce_transfer.py collect --parts build/bounce/parts --out build/bounce --table model/bounce_worst.toml
+	$(PYTHON) benches/bounce_transfer.py collect --parts build/bounce/parts --mismatch build/bounce/mismatch --out build/bounce
 
 # outside CI: the threshold bench on the nominal sample at each corner (doc/threshold_split.rst)
 threshold-split: rtl layout

@@ -4,14 +4,17 @@
 * run, which is then not repeated; edges (how many, 0 for the quiet bit alone), and for each
 * edge its start before the event (edge_before, s), the event (edge_event, s from the bit's
 * start) and its polarity (edge_sign, 1 for VDD falling while VSS rises, -1 for the
-* reverse); golden is 0 to search DOUT at every edge, or 1 to search the edge's position
-* first, by golden section on the estimate between edge_before[0] and edge_before[1] with
-* edge_event[0] and edge_sign[0], down to resolution, and then DOUT at the worst position.
+* reverse); dout_each, 1 to search DOUT at every edge or 0 for the estimate alone; golden,
+* 1 to search the edge's position first, by golden section on the estimate between
+* edge_before[0] and edge_before[1] with edge_event[0] and edge_sign[0], down to resolution,
+* and then DOUT at the worst position.
 * The bit is bit A on column 0, from the operating point with the reference selected. The
-* estimate is the latch input (X against XR at the strobe) at the quiet estimate of
-* the trip point, over the quiet slope. Each DOUT search starts half a bracket either side
-* of the estimate. The deck prints quiet_pct, and for each edge searched by DOUT a line
-* 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct> <trip_pct>'.
+* estimate is the latch input (X against XR at the strobe) at the quiet estimate of the trip
+* point, over the quiet slope; its transients stop just after the strobe. Each DOUT search
+* starts half a bracket either side of the estimate. The deck prints quiet_pct, for each
+* edge searched by DOUT a line 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct>
+* <trip_pct>', and for each edge without it 'estimate <n> <before_ns> <event_ns> <sign>
+* <estimate_pct>'.
 
 .option method=trap
 
@@ -38,6 +41,7 @@ let other = 0.5 * rref
 alter rfuse1 = $&other
 let tstop = 150n
 let tstrobe = 125n
+let testimate = 132n
 let tcapture = 148n
 let transients = 0
 
@@ -51,7 +55,7 @@ if known eq 0
   while index lt 2
     let rsearched = probe[index] * rref
     alter rfuse0 = $&rsearched
-    tran 0.5n $&tstop
+    tran 0.5n $&testimate
     let transients = transients + 1
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
@@ -114,7 +118,7 @@ while job lt jobs
         alter @vaggvss[pulse] = [ $&vssfrom $&vssto $&delay 0.5n 0.5n 1.9995u 4u ]
         let rsearched = quiet_estimate * rref
         alter rfuse0 = $&rsearched
-        tran 0.5n $&tstop
+        tran 0.5n $&testimate
         meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
         meas tran xs find v(xdut.x) at=strobe
         meas tran ds find v(xdut.xr) at=strobe
@@ -194,7 +198,7 @@ while job lt jobs
   if job gt 0
     let rsearched = quiet_estimate * rref
     alter rfuse0 = $&rsearched
-    tran 0.5n $&tstop
+    tran 0.5n $&testimate
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
     meas tran ds find v(xdut.xr) at=strobe
@@ -205,6 +209,7 @@ while job lt jobs
     let transients = transients + 1
     let estimate = quiet_estimate - $signalvalue / slope
   end
+  let searched = (job eq 0) or golden or dout_each
 
   * DOUT search from half a bracket either side of the estimate, widened by doubling
   * steps where DOUT does not change across it, then halved down to the bracket
@@ -214,7 +219,7 @@ while job lt jobs
   let high_ok = 0
   let widen = bracket
   let runs = 0
-  let searching = 1
+  let searching = searched
   while runs lt 14
     if searching eq 0
       break
@@ -283,10 +288,14 @@ while job lt jobs
   else
     let before_ns = before * 1e9
     let event_ns = event * 1e9
+    if searched eq 0
+      echo "estimate $&job $&before_ns $&event_ns $&sign $&estimate_pct"
+    else
     if found
       echo "edge $&job $&before_ns $&event_ns $&sign $&estimate_pct $&trip_pct"
     else
       echo "no DOUT bracket for edge $&job $&before_ns $&event_ns $&sign"
+    end
     end
   end
   let job = job + 1

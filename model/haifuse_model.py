@@ -1,11 +1,12 @@
 """Model of haifuse's threshold error and misread probability at one corner.
 
 Each figure printed here comes from the model. Its inputs come from block runs that it makes
-itself through the sign-off header and netlist of the corner; it reads no other bench's
-results. The nominal threshold error is the sum of one term for each line of the systematic
-split of the threshold, the misread probability is the Gaussian tail of the margin that a
-marginal fuse keeps after the worst bounce, over the noise, and the agreement row compares
-the nominal error with the transistors' trip point from the threshold bench's search.
+itself through the sign-off header and netlist of the corner, one at a time, because
+sign-off runs its benches on every core; it reads no other bench's results. The nominal
+threshold error is the sum of one term for each line of the systematic split of the
+threshold, the misread probability is the Gaussian tail of the margin that a marginal fuse
+keeps after the worst bounce, over the noise of X - XR, and the agreement row compares the
+nominal error with the transistors' trip point from the threshold bench's search.
 """
 
 import concurrent.futures
@@ -30,11 +31,13 @@ FUSE_LOW = 0.95
 FUSE_HIGH = 1.05
 THRESHOLD_PLACED_PCT = 2.5
 
-# noise: the memories sample what lies above the spacing of store and compare (50 ns), and
-# the latch integrates the compare-phase current for about 2 ns before it regenerates
+# noise: the memories store and compare 50 ns apart, so what lies below 1 MHz is in both
+# halves and cancels; the sampled parts are integrated to 100 GHz, past every node's own pole
 NOISE_LOW_HZ = 1e6
-NOISE_HIGH_HZ = 1e10
-LATCH_INTEGRATION_S = 2e-9
+NOISE_HIGH_HZ = 1e11
+NOISE_PARTS = ("stored", "hold", "compare")
+REFERENCE_RESISTORS = ("xbias.xr3", "xbias.xr6")
+NOISE_DEVICES_LISTED = 8
 
 # latch devices that set its input offset, (W, L) in um; kit mismatch in mV um
 AVT_NMOS_MV_UM = 3.9
@@ -43,8 +46,9 @@ LATCH_INPUT_PMOS = (4.0, 0.5)
 HOLD_DIODE_PMOS = (12.0, 0.5)
 HOLD_MIRROR_NMOS = (8.0, 2.0)
 LATCH_MISMATCH_SEEDS = [11, 12, 13, 14, 15, 16]
+LATCH_SEED_SPAN_UA = 1.5
 
-WORKERS = 4
+WORKERS = 1
 CELLS_INCLUDE = ".include $ROOT/benches/fixture_cells.inc"
 
 
@@ -56,7 +60,8 @@ def column_wire_pct(rref_ohm):
 
 
 def s2i_pct(residual_pct):
-    """A memory that holds r% more than it stored trips at r% less resistance."""
+    """A main pair that holds r% more than it stored, against the replica, trips at r% less
+    resistance."""
     return -residual_pct
 
 
@@ -84,7 +89,7 @@ def nominal_pct(terms):
     return sum(terms.values())
 
 
-# random and noise terms
+# random terms
 
 def quadrature(*terms):
     return math.sqrt(sum(term * term for term in terms))
@@ -111,17 +116,15 @@ def latch_offset_pct(offset_mv, mv_per_ua, istored_ua):
     return offset_mv / mv_per_ua / istored_ua * 100
 
 
-def spread(values):
-    """Sample standard deviation."""
-    if len(values) < 2:
-        raise ValueError("a spread needs two values")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+spread = bounce_transfer.spread
 
 
-def band_rms(frequencies, densities, low, high):
-    """RMS of a density (unit per root hertz) over [low, high], trapezoids in frequency."""
-    points = [(f, d) for f, d in zip(frequencies, densities) if low <= f <= high]
+# noise of X - XR
+
+def band_power(frequencies, densities, low, high):
+    """Integral of a density squared (unit squared per hertz) over [low, high], by trapezoids."""
+    # a relative tolerance, so that a limit computed in floating point keeps its own point
+    points = [(f, d) for f, d in zip(frequencies, densities) if low * (1 - 1e-9) <= f <= high * (1 + 1e-9)]
     if len(points) < 2:
         raise ValueError(f"fewer than two points between {low:g} and {high:g} Hz")
     power = 0.0
@@ -129,20 +132,134 @@ def band_rms(frequencies, densities, low, high):
         if f1 <= f0:
             raise ValueError("frequencies must rise")
         power += (f1 - f0) * (d0 * d0 + d1 * d1) / 2
-    return math.sqrt(power)
+    return power
 
 
-def sampled_current_ua(frequencies, voltage_densities, impedances):
-    """Noise current that the fine memory stores: the noise voltage of its diode node over
-    the whole band, times the node's conductance at the low end of the band."""
-    voltage = band_rms(frequencies, voltage_densities, NOISE_LOW_HZ, NOISE_HIGH_HZ)
-    return voltage / impedances[0] * 1e6
+def band_rms(frequencies, densities, low, high):
+    return math.sqrt(band_power(frequencies, densities, low, high))
 
 
-def integrated_current_ua(frequencies, voltage_densities, impedances):
-    """Short-circuit noise current at X that the latch integrates in the compare phase."""
-    currents = [v / z for v, z in zip(voltage_densities, impedances)]
-    return band_rms(frequencies, currents, NOISE_LOW_HZ, 1 / (2 * LATCH_INTEGRATION_S)) * 1e6
+def read_raw(path):
+    """Vectors of the one real plot of an ngspice ASCII raw file, by name; of a name that
+    appears twice, the first."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    counts = {}
+    names = []
+    values = None
+    for index, line in enumerate(lines):
+        key, _, rest = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            counts[key] = int(rest)
+        elif key == "Variables" and "No. Variables" in counts:
+            for entry in lines[index + 1:index + 1 + counts["No. Variables"]]:
+                fields = entry.split("\t")
+                if len(fields) != 4:
+                    raise ValueError(f"{path}: garbled variable line {entry!r}")
+                names.append(fields[2])
+        elif key == "Values":
+            values = [float(entry.split("\t")[-1]) for entry in lines[index + 1:] if entry.strip()]
+            break
+    if values is None or len(counts) != 2 or len(names) != counts["No. Variables"]:
+        raise ValueError(f"{path}: no ASCII raw plot")
+    width, points = counts["No. Variables"], counts["No. Points"]
+    if len(values) != width * points or points < 2:
+        raise ValueError(f"{path}: {len(values)} values for {points} points of {width} vectors")
+    vectors = {}
+    for column, name in enumerate(names):
+        vectors.setdefault(name, values[column::width])
+    return vectors
+
+
+def device_label(generator):
+    """The device instance of a noise generator: n.xsense.xmf.nsg13_lv_pmos -> xsense.xmf, the
+    kit's inner device dropped; a bench element keeps its own name."""
+    parts = generator.split(".")
+    if len(parts) == 1:
+        return generator
+    if parts[0] == "n" and len(parts) > 2:
+        return ".".join(parts[1:-1])
+    return ".".join(parts[1:])
+
+
+def device_densities(vectors):
+    """(frequencies, {device: output noise density}) of a noise plot.
+
+    A generator onoise_NAME_SOURCE whose NAME is itself a generator is one source of that
+    device and is left out. The devices must add up to onoise_spectrum within 1%.
+    """
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise ValueError("not a noise plot")
+    generators = {name[len("onoise_"):] for name in vectors if name.startswith("onoise_")}
+    generators.discard("spectrum")
+    totals = [name for name in generators
+              if not any(name[:cut] in generators for cut in range(len(name)) if name[cut] == "_")]
+    powers = {}
+    for name in totals:
+        label = device_label(name)
+        squares = [d * d for d in vectors["onoise_" + name]]
+        powers[label] = [a + b for a, b in zip(powers.get(label, [0.0] * len(squares)), squares)]
+    for index, total in enumerate(vectors["onoise_spectrum"]):
+        summed = sum(power[index] for power in powers.values())
+        if abs(summed - total * total) > 0.01 * total * total:
+            raise ValueError(f"devices add up to {math.sqrt(summed):g}, the total is {total:g}")
+    return vectors["frequency"], {label: [math.sqrt(p) for p in power] for label, power in powers.items()}
+
+
+def noise_parts(stored, hold, compare, gm_s, impedance_ohm, transimpedance, integration_s):
+    """Noise power of X - XR at the strobe in V^2, by part and device.
+
+    stored, hold and compare are (frequencies, {device: density}) of the fine gates' difference
+    in the fine phase, and of X - XR with the hold engaged and with it open. The stored part
+    is the gates' noise over the whole band, which their switch and capacitor limit, times the
+    fine memory's gm; the hold's sampled noise stays on X - XR when the hold opens; the
+    compare part is the short-circuit current (X - XR over impedance_ohm, a list over the
+    compare plot's frequencies) in the band of an integration over integration_s. Currents
+    reach the strobe through transimpedance (V at the strobe per A into X).
+    """
+    if integration_s <= 0 or gm_s <= 0 or transimpedance <= 0:
+        raise ValueError("integration, gm and transimpedance must be positive")
+    compare_frequencies, compare_densities = compare
+    if len(impedance_ohm) != len(compare_frequencies):
+        raise ValueError("impedance and compare noise have different frequencies")
+    parts = {"stored": {}, "hold": {}, "compare": {}}
+    frequencies, densities = stored
+    for device, density in densities.items():
+        parts["stored"][device] = band_power(frequencies, density, NOISE_LOW_HZ, NOISE_HIGH_HZ) * (gm_s * transimpedance) ** 2
+    frequencies, densities = hold
+    for device, density in densities.items():
+        parts["hold"][device] = band_power(frequencies, density, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    for device, density in compare_densities.items():
+        current = [d / z for d, z in zip(density, impedance_ohm)]
+        parts["compare"][device] = (band_power(compare_frequencies, current, NOISE_LOW_HZ, 1 / (2 * integration_s))
+                                    * transimpedance ** 2)
+    return parts
+
+
+def noise_pct(power_v2, slope_v):
+    """rms of a power at the latch input in % of Rref, through the slope of X - XR per unit of
+    fuse resistance over Rref."""
+    if slope_v == 0:
+        raise ValueError("no slope")
+    return math.sqrt(power_v2) / abs(slope_v) * 100
+
+
+def largest_devices(parts, count):
+    """[(device, power summed over the parts, {part: power})], largest first."""
+    devices = {}
+    for part, powers in parts.items():
+        for device, power in powers.items():
+            devices.setdefault(device, {})[part] = power
+    ranked = sorted(devices.items(), key=lambda item: -sum(item[1].values()))
+    return [(device, sum(shares.values()), shares) for device, shares in ranked[:count]]
+
+
+def reference_noise(parts, resistors=REFERENCE_RESISTORS):
+    """Power of the reference resistors summed over the parts; rppd silent in .noise, or a
+    resistor missing from the stored part, raises, since the figure would then miss them."""
+    missing = [name for name in resistors if parts["stored"].get(name, 0) <= 0]
+    if missing:
+        raise ValueError("no noise from rppd " + ", ".join(missing))
+    return sum(parts[part].get(name, 0) for part in parts for name in resistors)
 
 
 # bounce and misread
@@ -152,6 +269,13 @@ def bounce_pct(window_shifts):
     if not window_shifts or any(not shifts for shifts in window_shifts.values()):
         raise ValueError("a window without shifts")
     return sum(max(abs(shift) for shift in shifts) for shifts in window_shifts.values())
+
+
+def bounce_with_mismatch_pct(nominal_pct, spread_pct):
+    """The nominal sample's summed shift plus three sigma of its spread over mismatch."""
+    if spread_pct < 0:
+        raise ValueError("a spread is never negative")
+    return nominal_pct + 3 * spread_pct
 
 
 def log10_tail(sigmas):
@@ -176,23 +300,24 @@ def misread_log10(bounce_shift_pct, sigma_pct):
 
 # block runs
 
-def mismatch_header(text, seed):
-    """The corner's header with the kit's mismatch sections and the given seed."""
-    lines = []
-    changed = 0
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:1] == [".lib"] and len(words) == 3 and re.search(r"corner(MOSlv|MOShv|RES|CAP|HBT)\.lib$", words[1]):
-            line = f".lib {words[1]} {words[2]}_mismatch"
-            changed += 1
-        elif words[:1] == [".option"] and "seed=" in line:
-            line = re.sub(r"seed=\d+", f"seed={seed}", line)
-        lines.append(line)
-    if changed == 0:
-        raise ValueError("the header names no kit section that has a mismatch variant")
-    if not any(f"seed={seed}" in line for line in lines):
-        lines.append(f".option seed={seed}")
-    return "\n".join(lines)
+mismatch_header = bounce_transfer.mismatch_header
+
+
+def seed_deck(text, balance_ua):
+    """The latch deck for a mismatch sample: its bisection over +-LATCH_SEED_SPAN_UA about
+    the nominal sample's balance, one run fewer for the half span, and no slope runs."""
+    low = (balance_ua - LATCH_SEED_SPAN_UA) * 1e-6
+    high = (balance_ua + LATCH_SEED_SPAN_UA) * 1e-6
+    changes = [("let low = -3e-6\nlet high = 3e-6\nlet slope_runs = 2\n",
+                f"let low = {low:.6g}\nlet high = {high:.6g}\nlet slope_runs = 0\n"),
+               ("while runs lt 8\n", "while runs lt 7\n"),
+               ("if (high lt 2.9e-6) and (low gt -2.9e-6)\n",
+                f"if (high lt {high - 0.1e-6:.6g}) and (low gt {low + 0.1e-6:.6g})\n")]
+    for old, new in changes:
+        if text.count(old) != 1:
+            raise ValueError(f"the latch deck has no single {old.strip()!r}")
+        text = text.replace(old, new)
+    return text
 
 
 class Runner:
@@ -203,10 +328,12 @@ class Runner:
         self.header = header
         self.netlist = netlist
 
-    def deck(self, path, header=None):
+    def text(self, path):
         # the sign-off netlist carries every cell, so a bench's own schematic includes go
-        text = (ROOT / path).read_text().replace(CELLS_INCLUDE, "* cells from the sign-off netlist")
-        return search.build(text, ROOT, header or self.header, self.netlist)
+        return (ROOT / path).read_text().replace(CELLS_INCLUDE, "* cells from the sign-off netlist")
+
+    def deck(self, path, header=None, text=None):
+        return search.build(text or self.text(path), ROOT, header or self.header, self.netlist)
 
     def run(self, name, text):
         folder = self.folder / name
@@ -214,37 +341,45 @@ class Runner:
         output, _ = spice_run.run(text, folder, name)
         return output, folder
 
-    def figures(self, name, path, names, header=None):
-        output, _ = self.run(name, self.deck(path, header))
+    def figures(self, name, path, names, header=None, text=None):
+        output, _ = self.run(name, self.deck(path, header, text))
         return readout.parse_figures(output, names)
 
 
-def read_table(path):
-    """Two columns (frequency, value) of an ngspice wrdata file."""
+def read_columns(path, count):
+    """Rows of count numbers from an ngspice wrdata file."""
     rows = []
     for line in pathlib.Path(path).read_text().split("\n"):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 2:
+        if len(words) != count:
             raise ValueError(f"{path}: garbled line {line!r}")
-        rows.append((float(words[0]), float(words[1])))
+        rows.append([float(word) for word in words])
     if not rows:
         raise ValueError(f"{path}: empty")
+    return rows
+
+
+def read_table(path):
+    """Two columns (frequency, value) of an ngspice wrdata file."""
+    rows = read_columns(path, 2)
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def noise_run(runner):
+    """Device densities of the three phases, the fine memories' gm and the impedance of X - XR."""
     output, folder = runner.run("noise", runner.deck("model/noise.sp"))
-    readout.parse_figures(output, ["noise_files"])
-    fine_f, fine_v = read_table(folder / "fine_noise.txt")
-    fine_fz, fine_z = read_table(folder / "fine_impedance.txt")
-    compare_f, compare_v = read_table(folder / "compare_noise.txt")
-    compare_fz, compare_z = read_table(folder / "compare_impedance.txt")
-    if fine_f != fine_fz or compare_f != compare_fz:
+    readout.parse_figures(output, ["noise_files", "fine_x_v", "held_x_v", "open_x_v"])
+    plots = {part: device_densities(read_raw(folder / f"{name}_noise.raw"))
+             for part, name in [("stored", "fine"), ("hold", "hold"), ("compare", "compare")]}
+    gm_rows = read_columns(folder / "fine_gm.txt", 4)
+    gm_s = (gm_rows[0][1] + gm_rows[0][3]) / 2
+    frequencies, impedance = read_table(folder / "compare_impedance.txt")
+    if len(frequencies) != len(plots["compare"][0]) or any(
+            abs(a - b) > 1e-6 * b for a, b in zip(frequencies, plots["compare"][0])):
         raise ValueError("noise and impedance frequencies differ")
-    return (sampled_current_ua(fine_f, fine_v, fine_z),
-            integrated_current_ua(compare_f, compare_v, compare_z))
+    return plots, gm_s, impedance
 
 
 def bounce_quiet(runner):
@@ -254,24 +389,12 @@ def bounce_quiet(runner):
 
 
 def bounce_run(runner, known, window, polarity, before_ns):
-    ends = [(window, polarity, before) for before in bounce_transfer.span(before_ns, window)]
-    text = bounce_transfer.deck_text(ends, True, known)
-    output, _ = runner.run(f"bounce_{window}_{polarity}", search.build(text, ROOT, runner.header, runner.netlist))
-    _, rows = bounce_transfer.shifts(output, window, polarity)
-    return rows[0]
+    return bounce_transfer.refine(known, window, polarity, before_ns, f"bounce_{window}_{polarity}",
+                                  ROOT, runner.folder, runner.header, runner.netlist)
 
 
-def worst_points(corner, path=ROOT / "model" / "bounce_worst.toml"):
-    """Grid positions of the worst shift for each window and polarity at the corner."""
-    table = tomllib.loads(pathlib.Path(path).read_text())
-    if corner not in table:
-        raise ValueError(f"{path} has no corner {corner}")
-    points = table[corner]
-    wanted = [(window, polarity) for window in bounce_transfer.EVENTS_NS for polarity in bounce_transfer.POLARITIES]
-    missing = [f"{w}_{p}" for w, p in wanted if f"{w}_{p}" not in points]
-    if missing:
-        raise ValueError(f"{path} [{corner}] lacks " + ", ".join(missing))
-    return {(w, p): float(points[f"{w}_{p}"]) for w, p in wanted}
+def worst_points(corner, path=bounce_transfer.TABLE):
+    return bounce_transfer.positions(corner, path)
 
 
 def main():
@@ -282,9 +405,11 @@ def main():
     points = worst_points(corner)
 
     jobs = {
-        "threshold": lambda: runner.figures("threshold", "benches/threshold.sp", ["error_pct"]),
+        "bounce_quiet": lambda: bounce_quiet(runner),
         "latch": lambda: runner.figures("latch", "model/latch_offset.sp",
-                                        ["rref_ohm", "istored_ua", "residual_pct", "offset_ua", "mv_per_ua"]),
+                                        ["rref_ohm", "istored_ua", "residual_pct", "balance_ua", "offset_ua",
+                                         "mv_per_ua", "integration_ns"]),
+        "threshold": lambda: runner.figures("threshold", "benches/threshold.sp", ["error_pct"]),
         "kick": lambda: runner.figures("kick", "model/reset_kick.sp",
                                        ["residual_a_pct", "residual_after_0_pct", "residual_after_1_pct"]),
         "column": lambda: runner.figures("column", "benches/column.sp", ["sns_at_lat_signed_uv"]),
@@ -292,33 +417,30 @@ def main():
                                           ["rref_ohm", "iref_ua", "column_off_na", "reference_off_na"]),
         "noise": lambda: noise_run(runner),
     }
+    for (window, polarity), before in points.items():
+        jobs[f"bounce_{window}_{polarity}"] = (lambda w=window, p=polarity, b=before: bounce_run(
+            runner, results["bounce_quiet"], w, p, b))
     if corner == "tt":
         header_text = pathlib.Path(header_path).read_text()
         for seed in LATCH_MISMATCH_SEEDS:
             sample_header = folder / f"header_seed{seed}.spice"
             sample_header.write_text(mismatch_header(header_text, seed))
             jobs[f"latch_seed{seed}"] = (lambda h=str(sample_header), s=seed: runner.figures(
-                f"latch_seed{s}", "model/latch_offset.sp", ["istored_ua", "offset_ua"], header=h))
+                f"latch_seed{s}", "model/latch_offset.sp", ["istored_ua", "offset_ua"], header=h,
+                text=seed_deck(runner.text("model/latch_offset.sp"), results["latch"]["balance_ua"])))
 
-    # the refinements need the quiet run's slope; a job that fails is reported, and the
-    # figures that need it are not printed
+    # one run at a time, in the order above, since the refinements need the quiet run and
+    # the seeded samples the nominal balance; a job that fails is reported, and the figures
+    # that need it are not printed
     results, failed = {}, {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        quiet = pool.submit(bounce_quiet, runner)
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        try:
-            known = quiet.result()
-            for (window, polarity), before in points.items():
-                futures[f"bounce_{window}_{polarity}"] = pool.submit(bounce_run, runner, known, window, polarity, before)
-        except (RuntimeError, ValueError) as error:
-            failed["bounce_quiet"] = error
-        for name, future in futures.items():
+        for name, job in jobs.items():
             try:
-                results[name] = future.result()
-            except (RuntimeError, ValueError) as error:
+                results[name] = pool.submit(job).result()
+            except (RuntimeError, ValueError, KeyError, OSError) as error:
                 failed[name] = error
     for name, error in failed.items():
-        print(f"model: run {name} failed: {error}")
+        print(f"model: run {name} failed: {error!r}")
 
     def have(*names):
         return all(name in results for name in names)
@@ -353,28 +475,49 @@ def main():
         print(f"latch_offset_sigma_run_pct = {spread(offsets):.4f}")
 
     noise_sigma = None
-    if have("noise", "latch"):
-        sampled_ua, compare_ua = results["noise"]
-        noise_sigma = quadrature(sampled_ua, compare_ua) / results["latch"]["istored_ua"] * 100
-        print(f"noise_sampled_ua = {sampled_ua:.5f}")
-        print(f"noise_compare_ua = {compare_ua:.5f}")
+    if have("noise", "latch", "bounce_quiet"):
+        plots, gm_s, impedance = results["noise"]
+        latch = results["latch"]
+        slope = results["bounce_quiet"][0]
+        parts = noise_parts(plots["stored"], plots["hold"], plots["compare"], gm_s, impedance,
+                            latch["mv_per_ua"] * 1e3, latch["integration_ns"] * 1e-9)
+        print(f"noise_gm_us = {gm_s * 1e6:.3f}")
+        print(f"noise_slope_mv_per_pct = {abs(slope) * 10:.4f}")
+        for part in NOISE_PARTS:
+            print(f"noise_{part}_pct = {noise_pct(sum(parts[part].values()), slope):.5f}")
+        print(f"noise_rppd_pct = {noise_pct(reference_noise(parts), slope):.5f}")
+        noise_sigma = noise_pct(sum(sum(powers.values()) for powers in parts.values()), slope)
         print(f"noise_sigma_pct = {noise_sigma:.5f}")
+        for device, power, shares in largest_devices(parts, NOISE_DEVICES_LISTED):
+            split = ", ".join(f"{part} {noise_pct(shares.get(part, 0), slope):.4f}" for part in NOISE_PARTS)
+            print(f"model: noise of {device}: {noise_pct(power, slope):.4f}% ({split})")
 
+    try:
+        mismatch_corner, mismatch_spread = bounce_transfer.mismatch_spread()
+    except (ValueError, OSError) as error:
+        print(f"model: {error}")
+        mismatch_spread = None
     bounces = [f"bounce_{window}_{polarity}" for window, polarity in points]
-    if have(*bounces) and noise_sigma is not None:
+    if have(*bounces) and noise_sigma is not None and mismatch_spread is not None:
         windows = {}
         for (window, polarity) in points:
             row = results[f"bounce_{window}_{polarity}"]
             windows.setdefault(window, []).append(row[4])
-            print(f"model: bounce {window} {polarity} worst {row[4]:+.3f}% at {row[2]:.2f} ns before")
-        bounce = bounce_pct(windows)
+            print(f"model: bounce {window} {polarity} worst {row[4]:+.3f}% at {row[2]:.2f} ns before "
+                  f"(latch input {row[3]:+.3f}%)")
+        nominal_bounce = bounce_pct(windows)
         for window, shifts in windows.items():
             print(f"bounce_{window}_pct = {max(abs(shift) for shift in shifts):.4f}")
+        print(f"bounce_nominal_pct = {nominal_bounce:.4f}")
+        print(f"bounce_mismatch_spread_pct = {mismatch_spread:.4f}")
+        print(f"model: bounce spread over seeded samples at {mismatch_corner}, from model/bounce_worst.toml")
+        bounce = bounce_with_mismatch_pct(nominal_bounce, mismatch_spread)
         print(f"bounce_pct = {bounce:.4f}")
         print(f"misread_log10 = {misread_log10(bounce, noise_sigma):.4f}")
     else:
         print("model: no misread probability, a bounce or noise run failed")
-    print("model: every figure above comes from the model, with its terms from block runs at the corner")
+    print("model: every figure above comes from the model, with its terms from block runs at the corner;"
+          " the noise is an estimate from .noise")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 haifuse latch offset on the sense path
 * The reference stays selected in every phase, so the memory holds what it stored and an
 * error current steps into X at the switch-over slot. The balance is the error at which DOUT
-* changes; the latch's own offset is that balance plus the memory's residual, both in the
+* changes. The residual is the main pair's less the replica's, since what both hold alike
+* cancels at the latch; the latch's own offset is the balance plus that residual, both in the
 * direction of current into X.
 .param bounce_vdd=0 bounce_vss=0 bounce_half=100n bounce_delay=0
 .param rf0=2k rf1=2k rf2=2k rf3=2k rf4=2k rf5=2k rf6=2k rf7=2k
@@ -18,7 +19,7 @@ rsel1 sel1 0 1k
 ierror vss x pwl(0 0 100n 0 100.5n {error})
 
 .control
-save vmem#branch v(dout) v(vdd) i(vrrtn) v(reftop) v(rrtn) v(x) v(xr) v(reset)
+save vmem#branch vmemr#branch v(dout) v(vdd) i(vrrtn) v(reftop) v(rrtn) v(x) v(xr) v(reset) v(hold_on)
 * Rref and the supply from the first point of a short transient: at slow a bare op can fail
 * where the transient's own operating point converges
 tran 0.5n 1n
@@ -31,6 +32,7 @@ destroy all
 let half = $supplyvalue / 2
 let low = -3e-6
 let high = 3e-6
+let slope_runs = 2
 let runs = 0
 let residual = 0
 let stored = 0
@@ -45,9 +47,11 @@ while runs lt 8
   meas tran level find v(dout) at=150n
   meas tran istored avg vmem#branch from=73.5n to=74.5n
   meas tran iheld avg vmem#branch from=98.5n to=99.5n
+  meas tran istored_replica avg vmemr#branch from=73.5n to=74.5n
+  meas tran iheld_replica avg vmemr#branch from=98.5n to=99.5n
   set levelvalue = "$&level"
   set storedvalue = "$&istored"
-  let difference = iheld - istored
+  let difference = (iheld - istored) - (iheld_replica - istored_replica)
   set residualvalue = "$&difference"
   setplot const
   destroy all
@@ -60,26 +64,31 @@ while runs lt 8
   end
 end
 
-* latch input against error current, X less XR at the strobe 1 uA either side
+* latch input against error current, X less XR at the strobe 1 uA either side, and the
+* integration from the hold's release to the strobe; a mismatch sample sets slope_runs to 0
 let balance = (low + high) / 2
 let input = vector(2)
+let integration = 0
 let index = 0
-while index lt 2
+while index lt slope_runs
   let trial = balance + (2 * index - 1) * 1e-6
   alterparam error = $&trial
   reset
   tran 0.5n 130n
+  meas tran release when v(hold_on)=$&half fall=1 td=124n
   meas tran strobe when v(reset)=$&half fall=1 td=125n
   meas tran xs find v(x) at=strobe
   meas tran ds find v(xr) at=strobe
   let difference = xs - ds
+  let window = strobe - release
   set inputvalue = "$&difference"
+  set windowvalue = "$&window"
   setplot const
   destroy all
   let input[index] = $inputvalue
+  let integration = $windowvalue
   let index = index + 1
 end
-let mv_per_ua = (input[1] - input[0]) / 2 * 1e3
 
 * a balance at an end of the span is no balance
 if (high lt 2.9e-6) and (low gt -2.9e-6)
@@ -92,7 +101,12 @@ if (high lt 2.9e-6) and (low gt -2.9e-6)
   echo "residual_pct = $&residual_pct"
   echo "balance_ua = $&balance_ua"
   echo "offset_ua = $&offset_ua"
-  echo "mv_per_ua = $&mv_per_ua"
+  if slope_runs gt 0
+    let mv_per_ua = (input[1] - input[0]) / 2 * 1e3
+    let integration_ns = integration * 1e9
+    echo "mv_per_ua = $&mv_per_ua"
+    echo "integration_ns = $&integration_ns"
+  end
 else
   echo "no balance within the search"
 end

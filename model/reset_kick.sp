@@ -2,7 +2,8 @@ haifuse latch reset at the fine sample
 * The reference stays selected in every phase. Bit A stores and holds with the latch in
 * reset, as bit 0 of a read does; it then decides on an error current of either sign that
 * steps into X at the switch-over and leaves before bit B. Bit B stores while the latch is
-* still regenerated and resets as PHF opens, as every later bit does.
+* still regenerated and resets as PHF opens, as every later bit does. Residuals are the main
+* pair's less the replica's.
 .param bounce_vdd=0 bounce_vss=0 bounce_half=100n bounce_delay=0
 .param rf0=2k rf1=2k rf2=2k rf3=2k rf4=2k rf5=2k rf6=2k rf7=2k
 .param rf8=2k rf9=2k rf10=2k rf11=2k rf12=2k rf13=2k rf14=2k rf15=2k
@@ -18,7 +19,7 @@ rsel1 sel1 0 1k
 ierror vss x pwl(0 0 100n 0 100.5n {error} 145n {error} 145.5n 0)
 
 .control
-save vmem#branch v(dout) v(vdd)
+save vmem#branch vmemr#branch v(dout) v(vdd)
 * the supply from the first point of a short transient: at slow a bare op can fail where the
 * transient's own operating point converges
 tran 0.5n 1n
@@ -42,9 +43,13 @@ foreach current -2e-6 2e-6
   meas tran held_a avg vmem#branch from=98.5n to=99.5n
   meas tran stored_b avg vmem#branch from=223.5n to=224.5n
   meas tran held_b avg vmem#branch from=248.5n to=249.5n
-  let value = (held_a - stored_a) / stored_a * 100
+  meas tran stored_ar avg vmemr#branch from=73.5n to=74.5n
+  meas tran held_ar avg vmemr#branch from=98.5n to=99.5n
+  meas tran stored_br avg vmemr#branch from=223.5n to=224.5n
+  meas tran held_br avg vmemr#branch from=248.5n to=249.5n
+  let value = ((held_a - stored_a) - (held_ar - stored_ar)) / stored_a * 100
   set avalue = "$&value"
-  let value = (held_b - stored_b) / stored_b * 100
+  let value = ((held_b - stored_b) - (held_br - stored_br)) / stored_b * 100
   set bvalue = "$&value"
   set decisionvalue = "$&decision"
   setplot const

@@ -76,22 +76,20 @@ def test_spread():
 
 # noise
 
+def decade_points(low, high, per_decade=20):
+    count = round(math.log10(high / low) * per_decade)
+    return [low * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
 def test_band_rms_of_a_flat_density():
-    frequencies = [1e6 * 10 ** (k / 20) for k in range(81)]
-    rms = model.band_rms(frequencies, [1e-8] * 81, 1e6, 1e10)
+    frequencies = decade_points(1e6, 1e10)
+    rms = model.band_rms(frequencies, [1e-8] * len(frequencies), 1e6, 1e10)
     assert rms == pytest.approx(1e-8 * math.sqrt(1e10 - 1e6), rel=1e-6)
 
 
 def test_band_rms_needs_points_in_the_band():
     with pytest.raises(ValueError):
         model.band_rms([1e6, 2e6], [1.0, 1.0], 1e9, 1e10)
-
-
-def test_compare_noise_is_density_over_impedance():
-    frequencies = [1e6 * 10 ** (k / 20) for k in range(81)]
-    current = model.integrated_current_ua(frequencies, [2e-8] * 81, [1e3] * 81)
-    band = [f for f in frequencies if f <= 1 / (2 * model.LATCH_INTEGRATION_S)]
-    assert current == pytest.approx(2e-11 * math.sqrt(band[-1] - 1e6) * 1e6, rel=1e-6)
 
 
 def test_read_table():
@@ -106,6 +104,79 @@ def test_read_table_fails_on_bad_files(name):
         model.read_table(CASES / name)
 
 
+def test_raw_plot_by_device():
+    frequencies, devices = model.device_densities(model.read_raw(CASES / "noise_good.raw"))
+    assert frequencies == [1e6, 1e8, 1e10]
+    # sources of a device are folded into it, a silent bench element stays at zero
+    assert sorted(devices) == ["rpkgvdd", "xbias.xr3", "xsense.xmf"]
+    assert devices["xsense.xmf"] == pytest.approx([3e-8] * 3)
+    assert devices["xbias.xr3"] == pytest.approx([4e-8] * 3)
+
+
+@pytest.mark.parametrize("name", ["noise_unbalanced.raw", "noise_garbled.raw", "table_good.txt", "absent.raw"])
+def test_bad_raw_plots_fail(name):
+    with pytest.raises((ValueError, FileNotFoundError)):
+        model.device_densities(model.read_raw(CASES / name))
+
+
+def test_device_labels():
+    assert model.device_label("n.xsense.xmf.nsg13_lv_pmos") == "xsense.xmf"
+    assert model.device_label("n.xbias.xmain.xm2.nsg13_lv_pmos") == "xbias.xmain.xm2"
+    assert model.device_label("rpkgvdd") == "rpkgvdd"
+
+
+def flat(frequencies, density):
+    return (frequencies, {"device": [density] * len(frequencies)})
+
+
+def test_noise_parts_known_answers():
+    wide = decade_points(1e6, 1e11)
+    narrow = sorted(decade_points(1e6, 1e9) + [2.5e8])
+    parts = model.noise_parts(flat(wide, 1e-8), flat(wide, 2e-8), flat(narrow, 1e-6),
+                              gm_s=1e-4, impedance_ohm=[1e4] * len(narrow), transimpedance=2e4,
+                              integration_s=2e-9)
+    # gate noise times gm into the transimpedance; the hold's sampled voltage as it is
+    assert parts["stored"]["device"] == pytest.approx((1e11 - 1e6) * 1e-16 * (1e-4 * 2e4) ** 2, rel=1e-6)
+    assert parts["hold"]["device"] == pytest.approx((1e11 - 1e6) * 4e-16, rel=1e-6)
+    # 1e-10 A per root hertz up to 1 / (2 x 2 ns)
+    assert parts["compare"]["device"] == pytest.approx((2.5e8 - 1e6) * 1e-20 * 4e8, rel=1e-6)
+
+
+def test_noise_parts_need_matching_impedance_and_a_window():
+    wide = decade_points(1e6, 1e11)
+    with pytest.raises(ValueError):
+        model.noise_parts(flat(wide, 1e-8), flat(wide, 1e-8), flat(wide, 1e-8), 1e-4, [1e4] * 3, 1e4, 2e-9)
+    with pytest.raises(ValueError):
+        model.noise_parts(flat(wide, 1e-8), flat(wide, 1e-8), flat(wide, 1e-8), 1e-4, [1e4] * len(wide), 1e4, 0)
+
+
+def test_noise_referred_through_the_slope():
+    # 1.16 V per unit of fuse over Rref is 11.6 mV per %, so 2.9 mV rms is 0.25%
+    assert model.noise_pct(2.9e-3 ** 2, 1.16) == pytest.approx(0.25)
+    assert model.noise_pct(2.9e-3 ** 2, -1.16) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        model.noise_pct(1e-6, 0)
+
+
+def test_largest_devices_in_either_order():
+    parts = {"stored": {"a": 1.0, "b": 4.0}, "hold": {"a": 2.0}, "compare": {"b": 0.5, "c": 9.0}}
+    assert [row[0] for row in model.largest_devices(parts, 2)] == ["c", "b"]
+    reordered = {"compare": {"c": 9.0, "b": 0.5}, "hold": {"a": 2.0}, "stored": {"b": 4.0, "a": 1.0}}
+    ranked = model.largest_devices(reordered, 3)
+    assert [row[0] for row in ranked] == ["c", "b", "a"]
+    assert ranked[1][1] == pytest.approx(4.5)
+    assert ranked[1][2] == {"stored": 4.0, "compare": 0.5}
+
+
+def test_silent_rppd_fails():
+    parts = {"stored": {"xbias.xr3": 1e-9, "xbias.xr6": 2e-9}, "hold": {"xbias.xr3": 1e-9}, "compare": {}}
+    assert model.reference_noise(parts) == pytest.approx(4e-9)
+    with pytest.raises(ValueError):
+        model.reference_noise({"stored": {"xbias.xr3": 1e-9, "xbias.xr6": 0.0}, "hold": {}, "compare": {}})
+    with pytest.raises(ValueError):
+        model.reference_noise({"stored": {"xbias.xr3": 1e-9}, "hold": {}, "compare": {}})
+
+
 # bounce
 
 def test_bounce_sums_the_worst_of_each_window_in_either_order():
@@ -116,6 +187,24 @@ def test_bounce_sums_the_worst_of_each_window_in_either_order():
 def test_bounce_needs_every_window():
     with pytest.raises(ValueError):
         model.bounce_pct({"phf": [1.0], "lat": []})
+
+
+def test_bounce_adds_three_sigma_of_mismatch():
+    assert model.bounce_with_mismatch_pct(0.5, 0.1) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        model.bounce_with_mismatch_pct(0.5, -0.1)
+
+
+def test_estimates_without_dout():
+    quiet, rows = bounce_transfer.shifts((CASES / "edge_output_estimates.txt").read_text(), "phf", "fall")
+    assert quiet == pytest.approx(-0.2245)
+    assert [row[2] for row in rows] == [1.0, 3.0, 5.0]
+    assert rows[1][3] == pytest.approx(0.1)
+    assert rows[1][4] is None
+    assert bounce_transfer.worst(rows, 3)[2] == 1.0
+    assert bounce_transfer.worst(list(reversed(rows)), 3)[2] == 1.0
+    with pytest.raises(ValueError):
+        bounce_transfer.worst(rows)
 
 
 def test_shifts_from_an_edge_search():
@@ -145,6 +234,8 @@ def test_preamble_keeps_negative_signs_apart():
     assert "compose edge_sign values (-1) (-1) (-1)" in text
     assert "compose edge_before values 1e-09 3e-09 3e-09" in text
     assert "let known = 1" in text
+    assert "let dout_each = 1" in text
+    assert "let dout_each = 0" in bounce_transfer.preamble([("lat", "fall", 1.0)], False, (0.1, 1.0, 0.2), False)
 
 
 def test_edges_need_the_quiet_run():
@@ -187,10 +278,35 @@ def test_collect_picks_the_worst_grid_point(tmp_path):
     assert "phf_fall = 1.0" in table
     assert "phf_rise = 3.0" in table
     assert "lat_fall = 1.0" in table
+    # refined DOUT: 5.6 before PHF opens and 2.3 before LAT
+    assert "bounce_pct = 7.9000" in table
     lines = (tmp_path / "tt.csv").read_text().split("\n")
     assert lines[0] == "window,polarity,edge_ns,shift_pct"
     assert "lat,rise,1.000,-1.9000" in lines
     assert len([line for line in lines if line.startswith("lat,rise,1.000")]) == 1
+
+
+def test_collect_reads_the_grid_on_the_estimate(tmp_path):
+    table = bounce_transfer.collect(CASES / "parts_estimate", tmp_path)
+    for entry in ["phf_fall = 3.0", "phf_rise = 1.0", "lat_fall = 47.0", "lat_rise = 1.0", "bounce_pct = 0.5000"]:
+        assert entry in table
+    lines = (tmp_path / "slow.csv").read_text().split("\n")
+    assert "phf,fall,3.000,0.2500" in lines
+    assert "phf,fall,3.400,0.3000" in lines
+
+
+def test_collect_takes_the_spread_of_the_samples(tmp_path):
+    table = bounce_transfer.collect(CASES / "parts_estimate", tmp_path, CASES / "mismatch")
+    (tmp_path / "table.toml").write_text(table)
+    # summed shifts 0.50, 0.55 and 0.55
+    assert "bounce_pct = [0.5000, 0.5500, 0.5500]" in table
+    assert bounce_transfer.mismatch_spread(tmp_path / "table.toml") == ("slow", pytest.approx(0.0289, abs=1e-4))
+    assert bounce_transfer.worst_corner(tmp_path / "table.toml") == "slow"
+
+
+def test_collect_fails_on_samples_of_two_corners(tmp_path):
+    with pytest.raises(ValueError):
+        bounce_transfer.collect(CASES / "parts_estimate", tmp_path, CASES / "mismatch_two_corners")
 
 
 def test_collect_fails_without_parts(tmp_path):
@@ -198,11 +314,43 @@ def test_collect_fails_without_parts(tmp_path):
         bounce_transfer.collect(tmp_path, tmp_path)
 
 
+def test_part_without_dout_on_a_refined_line_fails(tmp_path):
+    part = tmp_path / "tt.phf.fall.csv"
+    part.write_text(bounce_transfer.PART_HEADER + "\nphf,fall,1.000,,0.2000,1\n")
+    with pytest.raises(ValueError):
+        bounce_transfer.read_part(part)
+
+
+def test_window_sum_in_either_order():
+    shifts = {("phf", "fall"): 0.3, ("phf", "rise"): -0.4, ("lat", "fall"): 0.1, ("lat", "rise"): -0.05}
+    assert bounce_transfer.window_sum(shifts) == pytest.approx(0.5)
+    assert bounce_transfer.window_sum(dict(reversed(list(shifts.items())))) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        bounce_transfer.window_sum({("phf", "fall"): 0.3})
+
+
 def test_worst_points_need_every_window(tmp_path):
     with pytest.raises(ValueError):
         model.worst_points("tt", CASES / "worst_missing.toml")
     with pytest.raises(ValueError):
         model.worst_points("slow", CASES / "worst_missing.toml")
+
+
+def test_worst_corner_and_spread_of_a_table():
+    assert bounce_transfer.worst_corner(CASES / "table_with_mismatch.toml") == "slow"
+    assert bounce_transfer.mismatch_spread(CASES / "table_with_mismatch.toml") == ("slow", 0.1)
+    assert model.worst_points("tt", CASES / "table_with_mismatch.toml")[("lat", "rise")] == 1.0
+    with pytest.raises(ValueError):
+        bounce_transfer.mismatch_spread(CASES / "table_two_seeds.toml")
+    with pytest.raises(ValueError):
+        bounce_transfer.mismatch_spread(CASES / "worst_missing.toml")
+
+
+def test_stored_table_is_complete():
+    table = ROOT / "model" / "bounce_worst.toml"
+    for corner in ["tt", "slow", "fast"]:
+        assert len(model.worst_points(corner, table)) == 4
+    assert bounce_transfer.mismatch_spread(table)[0] in ["tt", "slow", "fast"]
 
 
 # headers
@@ -218,3 +366,17 @@ def test_mismatch_header():
 def test_mismatch_header_needs_kit_sections():
     with pytest.raises(ValueError):
         model.mismatch_header(".option seed=1\n.temp 27\n", 3)
+
+
+# latch deck of a mismatch sample
+
+def test_seed_deck_centres_the_span_on_the_balance():
+    text = model.seed_deck((ROOT / "model" / "latch_offset.sp").read_text(), 0.2)
+    assert "let low = -1.3e-06\nlet high = 1.7e-06\nlet slope_runs = 0" in text
+    assert "while runs lt 7" in text
+    assert "if (high lt 1.6e-06) and (low gt -1.2e-06)" in text
+
+
+def test_seed_deck_fails_on_another_deck():
+    with pytest.raises(ValueError):
+        model.seed_deck((ROOT / "model" / "noise.sp").read_text(), 0.2)

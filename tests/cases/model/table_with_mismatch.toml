@@ -1,0 +1,19 @@
+[slow]
+phf_fall = 3.0
+phf_rise = 1.0
+lat_fall = 47.0
+lat_rise = 1.0
+bounce_pct = 0.6
+
+[tt]
+phf_fall = 1.0
+phf_rise = 1.0
+lat_fall = 1.0
+lat_rise = 1.0
+bounce_pct = 0.4
+
+[mismatch]
+corner = "slow"
+seeds = [31, 32, 33]
+bounce_pct = [0.5, 0.6, 0.7]
+spread_pct = 0.1
