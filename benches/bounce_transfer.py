@@ -95,17 +95,20 @@ def quiet_run(text):
 
 
 def parse(text):
-    """quiet_pct and the list of (before_ns, event_ns, sign, estimate_pct, trip_pct), in the
-    order printed; trip_pct is None for an edge read on the estimate alone.
+    """quiet_pct, quiet_estimate_pct and the list of (before_ns, event_ns, sign, estimate_pct,
+    trip_pct), in the order printed; trip_pct is None for an edge read on the estimate alone.
 
-    Every edge line must parse; a missing quiet trip or an edge without a DOUT bracket raises.
+    Every edge line must parse; a missing quiet trip or estimate, or an edge without a DOUT
+    bracket, raises.
     """
-    quiet = None
+    quiet = quiet_estimate = None
     edges = []
     for line in text.split("\n"):
         words = line.split()
         if words[:2] == ["quiet_pct", "="]:
             quiet = float(words[2])
+        elif words[:2] == ["quiet_estimate_pct", "="]:
+            quiet_estimate = float(words[2])
         elif words[:1] == ["edge"]:
             if len(words) != 7:
                 raise ValueError(f"garbled edge line: {line!r}")
@@ -116,22 +119,23 @@ def parse(text):
             edges.append(tuple(float(word) for word in words[2:]) + (None,))
         elif line.startswith("no DOUT bracket"):
             raise ValueError(line.strip())
-    if quiet is None:
-        raise ValueError("no quiet trip point in the output")
-    return quiet, edges
+    if quiet is None or quiet_estimate is None:
+        raise ValueError("no quiet trip point or estimate in the output")
+    return quiet, quiet_estimate, edges
 
 
 def shifts(text, window, polarity):
-    """Rows of (window, polarity, before_ns, estimate shift, shift) from one run's output;
-    the shift is None where DOUT was not searched."""
-    quiet, edges = parse(text)
+    """Rows of (window, polarity, before_ns, estimate shift, shift) from one run's output; the
+    estimate's shift is against the quiet estimate and DOUT's against the quiet trip point,
+    and the shift is None where DOUT was not searched."""
+    quiet, quiet_estimate, edges = parse(text)
     event = EVENTS_NS[window]
     sign = POLARITIES[polarity]
     rows = []
     for before, event_ns, edge_sign, estimate, trip in edges:
         if abs(event_ns - event) > 1e-3 or int(edge_sign) != sign:
             raise ValueError(f"edge at {event_ns} ns, sign {edge_sign} is not of {window} {polarity}")
-        rows.append((window, polarity, before, estimate - quiet, None if trip is None else trip - quiet))
+        rows.append((window, polarity, before, estimate - quiet_estimate, None if trip is None else trip - quiet))
     return quiet, rows
 
 

@@ -11,7 +11,9 @@
 * The bit is bit A on column 0, from the operating point with the reference selected. The
 * estimate is the latch input (X against XR at the strobe) at the quiet estimate of the trip
 * point, over the quiet slope; its transients stop just after the strobe. Each DOUT search
-* starts half a bracket either side of the estimate. The deck prints quiet_pct, for each
+* starts half a bracket either side of the estimate moved by the quiet bit's difference
+* between DOUT and the estimate, which the latch's own offset sets in a mismatch sample. The
+* deck prints quiet_pct and quiet_estimate_pct, for each
 * edge searched by DOUT a line 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct>
 * <trip_pct>', and for each edge without it 'estimate <n> <before_ns> <event_ns> <sign>
 * <estimate_pct>'.
@@ -71,12 +73,16 @@ if known eq 0
   let quiet_estimate = probe[1] - signal[1] / slope
   echo "quiet_slope = $&slope"
   echo "quiet_estimate = $&quiet_estimate"
+  let trip_offset = 0
 else
   let slope = known_slope
   let quiet_estimate = known_estimate
   let quiet_pct = known_quiet
   echo "quiet_pct = $&quiet_pct"
+  let trip_offset = known_quiet / 100 + 1 - known_estimate
 end
+let quiet_estimate_pct = (quiet_estimate - 1) * 100
+echo "quiet_estimate_pct = $&quiet_estimate_pct"
 
 * jobs: job 0 is the quiet bit, then the edges; with golden set, the positions are searched
 * before the DOUT search of the worst one
@@ -213,8 +219,8 @@ while job lt jobs
 
   * DOUT search from half a bracket either side of the estimate, widened by doubling
   * steps where DOUT does not change across it, then halved down to the bracket
-  let low = estimate - bracket / 2
-  let high = estimate + bracket / 2
+  let low = estimate + trip_offset - bracket / 2
+  let high = estimate + trip_offset + bracket / 2
   let low_ok = 0
   let high_ok = 0
   let widen = bracket
@@ -281,6 +287,7 @@ while job lt jobs
   if job eq 0
     if found
       let quiet_pct = trip_pct
+      let trip_offset = (low + high) / 2 - estimate
       echo "quiet_pct = $&quiet_pct"
     else
       echo "no DOUT bracket for the quiet bit"

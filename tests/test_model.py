@@ -199,10 +199,10 @@ def test_estimates_without_dout():
     quiet, rows = bounce_transfer.shifts((CASES / "edge_output_estimates.txt").read_text(), "phf", "fall")
     assert quiet == pytest.approx(-0.2245)
     assert [row[2] for row in rows] == [1.0, 3.0, 5.0]
-    assert rows[1][3] == pytest.approx(0.1)
+    assert rows[0][3] == pytest.approx(0.05)
     assert rows[1][4] is None
-    assert bounce_transfer.worst(rows, 3)[2] == 1.0
-    assert bounce_transfer.worst(list(reversed(rows)), 3)[2] == 1.0
+    assert bounce_transfer.worst(rows, 3)[2] == 5.0
+    assert bounce_transfer.worst(list(reversed(rows)), 3)[2] == 5.0
     with pytest.raises(ValueError):
         bounce_transfer.worst(rows)
 
@@ -210,9 +210,16 @@ def test_estimates_without_dout():
 def test_shifts_from_an_edge_search():
     quiet, rows = bounce_transfer.shifts((CASES / "edge_output.txt").read_text(), "phf", "fall")
     assert quiet == pytest.approx(-0.375871)
-    assert rows[0] == ("phf", "fall", 1.0, pytest.approx(4.947361), pytest.approx(4.847361))
+    # the estimate against the quiet estimate, DOUT against the quiet trip point
+    assert rows[0] == ("phf", "fall", 1.0, pytest.approx(5.047361), pytest.approx(4.847361))
     assert bounce_transfer.worst(rows)[2] == 1.0
     assert bounce_transfer.worst(list(reversed(rows)))[2] == 1.0
+
+
+def test_shifts_need_the_quiet_estimate():
+    text = (CASES / "edge_output.txt").read_text().replace("quiet_estimate_pct = -0.475871\n", "")
+    with pytest.raises(ValueError):
+        bounce_transfer.shifts(text, "phf", "fall")
 
 
 def test_shifts_of_the_wrong_window_fail():
