@@ -96,7 +96,6 @@ bounce-sweep: rtl layout
 # the worst grid positions into model/bounce_worst.toml, which the model refines around; then
 # three seeded samples at the worst corner, whose spread the table takes as well.
 # BOUNCE_FLAGS=--schematic runs it on the schematics
-BOUNCE_JOBS ?= 8
 BOUNCE_FLAGS ?=
 BOUNCE_SEEDS = 31 32 33
 bounce-transfer: rtl layout
@@ -107,11 +106,11 @@ bounce-transfer: rtl layout
 	    bench=bounce_$${job%.*}_$$polarity; corner=$${job#*.}; \
 	    echo "signoff sim benches/sweeps.toml $$bench --corner $$corner $(BOUNCE_FLAGS) --out build/bounce/$$bench.$$corner > build/bounce/$$bench.$$corner.txt 2>&1"; \
 	  done; \
-	done | xargs -P $(BOUNCE_JOBS) -I{} sh -c '{}'
+	done | xargs -P $(JOBS) -I{} sh -c '{}'
 	$(PYTHON) benches/bounce_transfer.py collect --parts build/bounce/parts --out build/bounce
 	@corner=$$($(PYTHON) benches/bounce_transfer.py worst-corner); for seed in $(BOUNCE_SEEDS); do \
 	  echo "signoff sim benches/sweeps.toml bounce_sample_$$seed --corner $$corner $(BOUNCE_FLAGS) --out build/bounce/bounce_sample_$$seed.$$corner > build/bounce/bounce_sample_$$seed.$$corner.txt 2>&1"; \
-	done | xargs -P $(BOUNCE_JOBS) -I{} sh -c '{}'
+	done | xargs -P $(JOBS) -I{} sh -c '{}'
 	@cat build/bounce/*.txt | grep -v '^Not a sign-off'
 	$(PYTHON) benches/bounce_transfer.py collect --parts build/bounce/parts --mismatch build/bounce/mismatch --out build/bounce
 

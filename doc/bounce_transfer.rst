@@ -16,7 +16,7 @@ Method
 
 ``make bounce-transfer`` runs ``benches/bounce_transfer.py`` for each window and polarity at
 tt, slow and fast through ``benches/sweeps.toml``, and then three seeded mismatch samples at
-the corner with the largest summed shift. ``BOUNCE_JOBS`` sets how many runs go at once
+the corner with the largest summed shift. ``JOBS`` sets how many runs go at once
 (default 8), and ``BOUNCE_FLAGS=--schematic`` runs the schematics in place of the extracted
 cells. Every run is ``benches/edge_search.inc`` on bit A of the two-bit fixture (column 0,
 reference selected from the start, PHF opening at 75 ns and LAT rising at 125 ns):

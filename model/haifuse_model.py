@@ -253,6 +253,25 @@ def largest_devices(parts, count):
     return [(device, sum(shares.values()), shares) for device, shares in ranked[:count]]
 
 
+def block_label(device):
+    """The block that holds a device: its instance path less the device, bench elements under
+    "bench"; an extracted cell's devices are renumbered, so its fingers are told apart only
+    by block."""
+    return device.rpartition(".")[0] or "bench"
+
+
+def by_block(parts):
+    """The parts' powers summed by block."""
+    return {part: _summed(powers, block_label) for part, powers in parts.items()}
+
+
+def _summed(powers, label):
+    summed = {}
+    for device, power in powers.items():
+        summed[label(device)] = summed.get(label(device), 0) + power
+    return summed
+
+
 def reference_noise(parts, resistors=REFERENCE_RESISTORS):
     """Power of the reference resistors summed over the parts; rppd silent in .noise, or a
     resistor missing from the stored part, raises, since the figure would then miss them."""
@@ -488,9 +507,10 @@ def main():
         print(f"noise_rppd_pct = {noise_pct(reference_noise(parts), slope):.5f}")
         noise_sigma = noise_pct(sum(sum(powers.values()) for powers in parts.values()), slope)
         print(f"noise_sigma_pct = {noise_sigma:.5f}")
-        for device, power, shares in largest_devices(parts, NOISE_DEVICES_LISTED):
-            split = ", ".join(f"{part} {noise_pct(shares.get(part, 0), slope):.4f}" for part in NOISE_PARTS)
-            print(f"model: noise of {device}: {noise_pct(power, slope):.4f}% ({split})")
+        for kind, grouped in [("device", parts), ("block", by_block(parts))]:
+            for name, power, shares in largest_devices(grouped, NOISE_DEVICES_LISTED):
+                split = ", ".join(f"{part} {noise_pct(shares.get(part, 0), slope):.4f}" for part in NOISE_PARTS)
+                print(f"model: noise of {kind} {name}: {noise_pct(power, slope):.4f}% ({split})")
 
     try:
         mismatch_corner, mismatch_spread = bounce_transfer.mismatch_spread()

@@ -82,6 +82,8 @@ alter rfuse0 = $rrefvalue
 tran 0.5n 124n
 meas tran fine_gc find v(xsense.gc) at=74n
 meas tran fine_gcr find v(xsense.gcr) at=74n
+meas tran fine_x find v(x) at=74n
+meas tran fine_xr find v(xr) at=74n
 meas tran held_gc find v(xsense.gc) at=124n
 meas tran held_gcr find v(xsense.gcr) at=124n
 meas tran held_gf find v(xsense.gf) at=124n
@@ -90,6 +92,8 @@ meas tran held_x find v(x) at=124n
 meas tran held_xr find v(xr) at=124n
 set fine_gc = "$&fine_gc"
 set fine_gcr = "$&fine_gcr"
+set fine_x = "$&fine_x"
+set fine_xr = "$&fine_xr"
 set held_gc = "$&held_gc"
 set held_gcr = "$&held_gcr"
 set held_gf = "$&held_gf"
@@ -102,15 +106,21 @@ destroy all
 * every vector from here on, since a save list would empty the noise plots
 delete all
 
-* fine phase, the reference selected, each fine memory a diode and each coarse gate held
+* fine phase, the reference selected, each fine memory a diode and each coarse gate held;
+* X and XR are set as well, because the operating point can settle on X far below the
+* transient's level without them (seen on the extracted sense cell)
 alter @vphc[pwl] = [ 0 0 1 0 ]
 alter @vphf[pwl] = [ 0 $supplyvalue 1 $supplyvalue ]
 alter @vselref[pwl] = [ 0 $supplyvalue 1 $supplyvalue ]
 alter @vsel0[pwl] = [ 0 0 1 0 ]
 alter vlevelgc dc = $fine_gc
 alter vlevelgcr dc = $fine_gcr
+alter vlevelx dc = $fine_x
+alter vlevelxr dc = $fine_xr
 alter rlevelgc = 1
 alter rlevelgcr = 1
+alter rlevelx = 1
+alter rlevelxr = 1
 op
 let fine_x = v(x)
 echo "fine_x_v = $&fine_x"
@@ -126,6 +136,8 @@ alter vlevelgc dc = $held_gc
 alter vlevelgcr dc = $held_gcr
 alter vlevelgf dc = $held_gf
 alter vlevelgfr dc = $held_gfr
+alter vlevelx dc = $held_x
+alter vlevelxr dc = $held_xr
 alter rlevelgf = 1
 alter rlevelgfr = 1
 op
@@ -143,10 +155,6 @@ alter igater ac = 0
 
 * compare phase with the hold open, as the latch integrates, X and XR at their held levels
 alter @vlat[pwl] = [ 0 $supplyvalue 1 $supplyvalue ]
-alter vlevelx dc = $held_x
-alter vlevelxr dc = $held_xr
-alter rlevelx = 1
-alter rlevelxr = 1
 op
 let open_x = v(x)
 echo "open_x_v = $&open_x"

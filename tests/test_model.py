@@ -168,6 +168,15 @@ def test_largest_devices_in_either_order():
     assert ranked[1][2] == {"stored": 4.0, "compare": 0.5}
 
 
+def test_noise_by_block():
+    parts = {"stored": {"xsense.x26": 1.0, "xsense.x27": 2.0, "xbias.xmain.xm7": 4.0, "rpkgvdd": 0.5},
+             "hold": {"xsense.x26": 1.0}, "compare": {}}
+    blocks = model.by_block(parts)
+    assert blocks["stored"] == {"xsense": 3.0, "xbias.xmain": 4.0, "bench": 0.5}
+    assert blocks["hold"] == {"xsense": 1.0}
+    assert [row[0] for row in model.largest_devices(blocks, 2)] == ["xsense", "xbias.xmain"]
+
+
 def test_silent_rppd_fails():
     parts = {"stored": {"xbias.xr3": 1e-9, "xbias.xr6": 2e-9}, "hold": {"xbias.xr3": 1e-9}, "compare": {}}
     assert model.reference_noise(parts) == pytest.approx(4e-9)
