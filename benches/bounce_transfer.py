@@ -4,8 +4,9 @@ A window is the stretch before an event of the bit: PHF opening (the fine sample
 rising. An edge of either polarity is placed at offsets before the event. The grid is read on
 the latch input (X against XR at the strobe, over the quiet slope), and the worst grid point
 of each window and polarity is refined by a golden-section search on the same estimate, with
-the trip point searched on DOUT at the refined position. Shifts are against the quiet trip
-point of the same sample.
+the trip point searched on DOUT at the refined position as a check. Shifts are against the
+quiet bit of the same sample. The latch input is what the shift is taken from, because DOUT
+on the extracted latch decides erratically within about 0.2% of Rref of its balance.
 """
 
 import argparse
@@ -50,6 +51,8 @@ def preamble(edges, golden, known=None, dout_each=True, bracket=BRACKET, resolut
         raise ValueError("a golden search takes the two ends of one window and polarity")
     if known is None and edges:
         raise ValueError("edges need the quiet run's slope and estimate")
+    if len({polarity for _, polarity, _ in edges}) > 1:
+        raise ValueError("the edges of one deck share one polarity")
     befores = [f"{before * 1e-9:.6g}" for _, _, before in edges] or ["0"]
     events = [f"{EVENTS_NS[window] * 1e-9:.6g}" for window, _, _ in edges] or ["0"]
     signs = [str(POLARITIES[polarity]) for _, polarity, _ in edges] or ["0"]
@@ -198,10 +201,44 @@ def mismatch_header(text, seed):
     return "\n".join(lines)
 
 
+def split_circuit(deck, name):
+    """(driver, netlist) of a deck whose control blocks reload the circuit with snload.
+
+    The netlist holds every line outside the control blocks, with the title as a comment, so
+    that it reads both as an include and as a circuit file. The driver includes it as
+    NAME.cir and sets the control variable circuit to that name. A retry on a collapsed time
+    step changes the driver's integration method, which then holds until the snapshot.
+    """
+    title, _, body = deck.partition("\n")
+    netlist, controls = [f"* {title}"], []
+    inside = False
+    for line in body.split("\n"):
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        if inside:
+            controls.append(line)
+        elif word != ".end":
+            netlist.append(line)
+        if word == ".endc":
+            inside = False
+    if inside or not controls:
+        raise ValueError("a deck with an open or no control block")
+    driver = [title, f".include {name}.cir", ".control", f"set circuit = {name}.cir", ".endc"] + controls + [".end", ""]
+    return "\n".join(driver), "\n".join(netlist) + "\n"
+
+
+def run_split(deck, folder, name):
+    """Run a deck that reloads its circuit, with its netlist beside it."""
+    driver, netlist = split_circuit(deck, name)
+    (pathlib.Path(folder) / f"{name}.cir").write_text(netlist)
+    text, _ = spice_run.run(driver, folder, name)
+    return text
+
+
 def run(edges, golden, name, root, folder, header, netlist, known=None, dout_each=True):
     deck = search.build(deck_text(edges, golden, known, dout_each), root, header, netlist)
-    text, _ = spice_run.run(deck, folder, name)
-    return text
+    return run_split(deck, folder, name)
 
 
 def refine(known, window, polarity, before_ns, name, root, folder, header, netlist):
@@ -245,13 +282,13 @@ def read_part(path):
 
 
 def refined_shifts(rows, where):
-    """{(window, polarity): DOUT shift} of the refined rows, each window and polarity once."""
+    """{(window, polarity): latch-input shift} of the refined rows, each window and polarity once."""
     found = {}
-    for window, polarity, _, shift, _, refined in rows:
+    for window, polarity, _, _, estimate, refined in rows:
         if refined:
             if (window, polarity) in found:
                 raise ValueError(f"{where}: {window} {polarity} refined twice")
-            found[(window, polarity)] = shift
+            found[(window, polarity)] = estimate
     missing = [f"{w} {p}" for w in EVENTS_NS for p in POLARITIES if (w, p) not in found]
     if missing:
         raise ValueError(f"{where}: no refined point for " + ", ".join(missing))
@@ -259,10 +296,10 @@ def refined_shifts(rows, where):
 
 
 def collect(parts, out, mismatch=None):
-    """Merge part files CORNER.WINDOW.POLARITY.csv into out/CORNER.csv, and write the table
-    that the model refines around: the worst grid positions of each corner, read on the
-    estimate, and with mismatch, a folder of CORNER.seedN.csv, the spread of the summed
-    bounce over those samples."""
+    """Merge part files CORNER.WINDOW.POLARITY.csv into out/CORNER.csv (the latch-input shift
+    of every point), and write the table that the model refines around: the worst grid
+    positions of each corner, the summed shift of its refined points, and with mismatch, a
+    folder of CORNER.seedN.csv, the spread of the summed shift over those samples."""
     corners = {}
     for path in sorted(pathlib.Path(parts).glob("*.csv")):
         corner = path.name.split(".")[0]
@@ -281,7 +318,7 @@ def collect(parts, out, mismatch=None):
         for window, polarity, before, shift, estimate, refined in sorted(rows, key=lambda row: not row[5]):
             if (window, polarity, before) not in seen:
                 seen.add((window, polarity, before))
-                lines.append(f"{window},{polarity},{before:.3f},{estimate if shift is None else shift:.4f}")
+                lines.append(f"{window},{polarity},{before:.3f},{estimate:.4f}")
         (out / f"{corner}.csv").write_text("\n".join(lines) + "\n")
         table += ["", f"[{corner}]"]
         for window in EVENTS_NS:
@@ -361,7 +398,8 @@ def sweep(window, polarity, options, root, folder, header, netlist):
     print(f"grid_worst_estimate_pct = {worst_grid[3]:.6g}")
     if refined:
         print(f"worst_before_ns = {refined[0][2]:.6g}")
-        print(f"worst_pct = {refined[0][4]:.6g}")
+        print(f"worst_pct = {refined[0][3]:.6g}")
+        print(f"worst_dout_pct = {refined[0][4]:.6g}")
     if options.parts:
         part = pathlib.Path(options.parts) / f"{os.environ['SIGNOFF_CORNER']}.{window}.{polarity}.csv"
         part.parent.mkdir(parents=True, exist_ok=True)
@@ -382,7 +420,7 @@ def sample(seed, options, root, folder, header, netlist):
         print(f"edge {window} {polarity} {rows[-1][2]:.2f} ns before: estimate {rows[-1][3]:+.3f}%, "
               f"DOUT {rows[-1][4]:+.3f}%")
     print(f"quiet_pct = {known[2]:.6g}")
-    print(f"bounce_pct = {window_sum({row[:2]: row[4] for row in rows}):.6g}")
+    print(f"bounce_pct = {window_sum({row[:2]: row[3] for row in rows}):.6g}")
     if options.parts:
         part = pathlib.Path(options.parts) / f"{corner}.seed{seed}.csv"
         part.parent.mkdir(parents=True, exist_ok=True)

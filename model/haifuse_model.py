@@ -357,6 +357,8 @@ class Runner:
     def run(self, name, text):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
+        if "snload $circuit" in text:
+            return bounce_transfer.run_split(text, folder, name), folder
         output, _ = spice_run.run(text, folder, name)
         return output, folder
 
@@ -522,9 +524,9 @@ def main():
         windows = {}
         for (window, polarity) in points:
             row = results[f"bounce_{window}_{polarity}"]
-            windows.setdefault(window, []).append(row[4])
-            print(f"model: bounce {window} {polarity} worst {row[4]:+.3f}% at {row[2]:.2f} ns before "
-                  f"(latch input {row[3]:+.3f}%)")
+            windows.setdefault(window, []).append(row[3])
+            print(f"model: bounce {window} {polarity} worst {row[3]:+.3f}% at {row[2]:.2f} ns before "
+                  f"(DOUT {row[4]:+.3f}%)")
         nominal_bounce = bounce_pct(windows)
         for window, shifts in windows.items():
             print(f"bounce_{window}_pct = {max(abs(shift) for shift in shifts):.4f}")

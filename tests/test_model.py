@@ -294,21 +294,21 @@ def test_collect_picks_the_worst_grid_point(tmp_path):
     assert "phf_fall = 1.0" in table
     assert "phf_rise = 3.0" in table
     assert "lat_fall = 1.0" in table
-    # refined DOUT: 5.6 before PHF opens and 2.3 before LAT
-    assert "bounce_pct = 7.9000" in table
+    # refined latch input: 5.5 before PHF opens and 2.2 before LAT
+    assert "bounce_pct = 7.7000" in table
     lines = (tmp_path / "tt.csv").read_text().split("\n")
     assert lines[0] == "window,polarity,edge_ns,shift_pct"
-    assert "lat,rise,1.000,-1.9000" in lines
+    assert "lat,rise,1.000,-2.0000" in lines
     assert len([line for line in lines if line.startswith("lat,rise,1.000")]) == 1
 
 
 def test_collect_reads_the_grid_on_the_estimate(tmp_path):
     table = bounce_transfer.collect(CASES / "parts_estimate", tmp_path)
-    for entry in ["phf_fall = 3.0", "phf_rise = 1.0", "lat_fall = 47.0", "lat_rise = 1.0", "bounce_pct = 0.5000"]:
+    for entry in ["phf_fall = 3.0", "phf_rise = 1.0", "lat_fall = 47.0", "lat_rise = 1.0", "bounce_pct = 0.5700"]:
         assert entry in table
     lines = (tmp_path / "slow.csv").read_text().split("\n")
     assert "phf,fall,3.000,0.2500" in lines
-    assert "phf,fall,3.400,0.3000" in lines
+    assert "phf,fall,3.400,0.2600" in lines
 
 
 def test_collect_takes_the_spread_of_the_samples(tmp_path):
@@ -316,7 +316,7 @@ def test_collect_takes_the_spread_of_the_samples(tmp_path):
     (tmp_path / "table.toml").write_text(table)
     # summed shifts 0.50, 0.55 and 0.55
     assert "bounce_pct = [0.5000, 0.5500, 0.5500]" in table
-    assert bounce_transfer.mismatch_spread(tmp_path / "table.toml") == ("slow", pytest.approx(0.0289, abs=1e-4))
+    assert bounce_transfer.mismatch_spread(tmp_path / "table.toml") == ("fast", pytest.approx(0.0289, abs=1e-4))
     assert bounce_transfer.worst_corner(tmp_path / "table.toml") == "slow"
 
 
