@@ -201,44 +201,10 @@ def mismatch_header(text, seed):
     return "\n".join(lines)
 
 
-def split_circuit(deck, name):
-    """(driver, netlist) of a deck whose control blocks reload the circuit with snload.
-
-    The netlist holds every line outside the control blocks, with the title as a comment, so
-    that it reads both as an include and as a circuit file. The driver includes it as
-    NAME.cir and sets the control variable circuit to that name. A retry on a collapsed time
-    step changes the driver's integration method, which then holds until the snapshot.
-    """
-    title, _, body = deck.partition("\n")
-    netlist, controls = [f"* {title}"], []
-    inside = False
-    for line in body.split("\n"):
-        word = line.strip().lower()
-        if word == ".control":
-            inside = True
-        if inside:
-            controls.append(line)
-        elif word != ".end":
-            netlist.append(line)
-        if word == ".endc":
-            inside = False
-    if inside or not controls:
-        raise ValueError("a deck with an open or no control block")
-    driver = [title, f".include {name}.cir", ".control", f"set circuit = {name}.cir", ".endc"] + controls + [".end", ""]
-    return "\n".join(driver), "\n".join(netlist) + "\n"
-
-
-def run_split(deck, folder, name):
-    """Run a deck that reloads its circuit, with its netlist beside it."""
-    driver, netlist = split_circuit(deck, name)
-    (pathlib.Path(folder) / f"{name}.cir").write_text(netlist)
-    text, _ = spice_run.run(driver, folder, name)
-    return text
-
-
 def run(edges, golden, name, root, folder, header, netlist, known=None, dout_each=True):
     deck = search.build(deck_text(edges, golden, known, dout_each), root, header, netlist)
-    return run_split(deck, folder, name)
+    text, _ = spice_run.run(deck, folder, name)
+    return text
 
 
 def refine(known, window, polarity, before_ns, name, root, folder, header, netlist):

@@ -16,12 +16,7 @@
 * deck prints quiet_pct and quiet_estimate_pct, for each
 * edge searched by DOUT a line 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct>
 * <trip_pct>', and for each edge without it 'estimate <n> <before_ns> <event_ns> <sign>
-* <estimate_pct>'. The edges of one deck share one polarity.
-* Every transient of the deck is the same up to the switch-over (quiet bit) or up to 1 ns
-* before its earliest edge, so that stretch is simulated once and kept with snsave, and each
-* transient resumes from it. A reloaded circuit keeps none of the alters, so each transient
-* sets the fuses and the aggressor again. The deck also sets circuit, the name of a file
-* that holds its netlist alone.
+* <estimate_pct>'.
 
 
 .control
@@ -51,45 +46,6 @@ let testimate = 132n
 let tcapture = 148n
 let transients = 0
 
-* snapshots, the quiet one while the slope or the quiet trip point is still to be found
-if known eq 0
-  stop when time > 99.6n
-  tran 0.5n $&tstop
-  snsave quiet.snap
-  setplot const
-  destroy all
-end
-if edges gt 0
-  let first = 99.6n
-  let index = 0
-  while index lt edges
-    let start = edge_event[index] - edge_before[index] - 1n
-    if golden
-      let start = edge_event[0] - edge_before[1] - 1n
-    end
-    if start lt first
-      let first = start
-    end
-    let index = index + 1
-  end
-  let vddstep = edge_sign[0] * $amplitude_vdd
-  let vssstep = edge_sign[0] * $amplitude_vss
-  let vddfrom = -vddstep / 2
-  let vddto = vddstep / 2
-  let vssfrom = droop - vssstep / 2
-  let vssto = droop + vssstep / 2
-  alter @vaggvdd[pulse] = [ $&vddfrom $&vddto 1 0.5n 0.5n 1.9995u 4u ]
-  alter @vaggvss[pulse] = [ $&vssfrom $&vssto 1 0.5n 0.5n 1.9995u 4u ]
-  stop when time > $&first
-  tran 0.5n $&tstop
-  snsave edge.snap
-  setplot const
-  destroy all
-end
-* the deck's own circuit and the copy that snsave leaves
-remcirc
-remcirc
-
 * quiet slope of the latch input, secant over 0.98 and 1.02 Rref, unless the deck gives it
 if known eq 0
   let probe = vector(2)
@@ -99,11 +55,8 @@ if known eq 0
   let index = 0
   while index lt 2
     let rsearched = probe[index] * rref
-    snload $circuit quiet.snap
-    alter rfuse1 = $&other
     alter rfuse0 = $&rsearched
-    stop when time > $&testimate
-    resume
+    tran 0.5n $&testimate
     let transients = transients + 1
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
@@ -112,7 +65,6 @@ if known eq 0
     set signalvalue = "$&difference"
     setplot const
     destroy all
-    remcirc
     let signal[index] = $signalvalue
     let index = index + 1
   end
@@ -167,14 +119,11 @@ while job lt jobs
         let vddto = vddstep / 2
         let vssfrom = droop - vssstep / 2
         let vssto = droop + vssstep / 2
-        let rsearched = quiet_estimate * rref
-        snload $circuit edge.snap
         alter @vaggvdd[pulse] = [ $&vddfrom $&vddto $&delay 0.5n 0.5n 1.9995u 4u ]
         alter @vaggvss[pulse] = [ $&vssfrom $&vssto $&delay 0.5n 0.5n 1.9995u 4u ]
-        alter rfuse1 = $&other
+        let rsearched = quiet_estimate * rref
         alter rfuse0 = $&rsearched
-        stop when time > $&testimate
-        resume
+        tran 0.5n $&testimate
         meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
         meas tran xs find v(xdut.x) at=strobe
         meas tran ds find v(xdut.xr) at=strobe
@@ -182,7 +131,6 @@ while job lt jobs
         set signalvalue = "$&difference"
         setplot const
         destroy all
-        remcirc
         let transients = transients + 1
         let value = abs($signalvalue / slope)
         let position_ns = position * 1e9
@@ -239,7 +187,9 @@ while job lt jobs
 
   * the bit with this edge, or quiet for job 0. The edge is centred on the quiet supplies:
   * VDD steps from +50 to -50 mV and VSS from -25 to +25 mV (or the reverse), so the die
-  * never sees more than the plan's droop, and the step is held for 2 us.
+  * never sees more than the plan's droop, and the step is held for 2 us. The aggressor
+  * sources of the supply fixture are set in place, because a reset and a fresh operating
+  * point can leave the bias cell in its zero-current state (seen at slow).
   let delay = event - before
   let vddstep = sign * $amplitude_vdd
   let vssstep = sign * $amplitude_vss
@@ -247,16 +197,13 @@ while job lt jobs
   let vddto = vddstep / 2
   let vssfrom = droop - vssstep / 2
   let vssto = droop + vssstep / 2
+  alter @vaggvdd[pulse] = [ $&vddfrom $&vddto $&delay 0.5n 0.5n 1.9995u 4u ]
+  alter @vaggvss[pulse] = [ $&vssfrom $&vssto $&delay 0.5n 0.5n 1.9995u 4u ]
   let estimate = quiet_estimate
   if job gt 0
     let rsearched = quiet_estimate * rref
-    snload $circuit edge.snap
-    alter @vaggvdd[pulse] = [ $&vddfrom $&vddto $&delay 0.5n 0.5n 1.9995u 4u ]
-    alter @vaggvss[pulse] = [ $&vssfrom $&vssto $&delay 0.5n 0.5n 1.9995u 4u ]
-    alter rfuse1 = $&other
     alter rfuse0 = $&rsearched
-    stop when time > $&testimate
-    resume
+    tran 0.5n $&testimate
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
     meas tran ds find v(xdut.xr) at=strobe
@@ -264,7 +211,6 @@ while job lt jobs
     set signalvalue = "$&difference"
     setplot const
     destroy all
-    remcirc
     let transients = transients + 1
     let estimate = quiet_estimate - $signalvalue / slope
   end
@@ -297,22 +243,13 @@ while job lt jobs
       end
     end
     let rsearched = ratio * rref
-    if job eq 0
-      snload $circuit quiet.snap
-    else
-      snload $circuit edge.snap
-      alter @vaggvdd[pulse] = [ $&vddfrom $&vddto $&delay 0.5n 0.5n 1.9995u 4u ]
-      alter @vaggvss[pulse] = [ $&vssfrom $&vssto $&delay 0.5n 0.5n 1.9995u 4u ]
-    end
-    alter rfuse1 = $&other
     alter rfuse0 = $&rsearched
-    resume
+    tran 0.5n $&tstop
     let transients = transients + 1
     meas tran level find v(dout) at=$&tcapture
     set levelvalue = "$&level"
     setplot const
     destroy all
-    remcirc
     let reads_one = $levelvalue gt half
     if which eq 0
       if reads_one

@@ -357,8 +357,6 @@ class Runner:
     def run(self, name, text):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        if "snload $circuit" in text:
-            return bounce_transfer.run_split(text, folder, name), folder
         output, _ = spice_run.run(text, folder, name)
         return output, folder
 

@@ -4,12 +4,10 @@ haifuse latch offset on the sense path
 * changes. The residual is the main pair's less the replica's, since what both hold alike
 * cancels at the latch; the latch's own offset is the balance plus that residual, both in the
 * direction of current into X.
-* Every run up to 99.6 ns is the same, so it is simulated once and kept as a snapshot, and
-* each trial resumes from it with its own error current. The deck sets circuit, the name of
-* a file that holds its netlist alone, which the snapshot reloads.
 .param bounce_vdd=0 bounce_vss=0 bounce_half=100n bounce_delay=0
 .param rf0=2k rf1=2k rf2=2k rf3=2k rf4=2k rf5=2k rf6=2k rf7=2k
 .param rf8=2k rf9=2k rf10=2k rf11=2k rf12=2k rf13=2k rf14=2k rf15=2k
+.param error=0
 .include $ROOT/benches/fixture_supply.inc
 .include $ROOT/benches/fixture_column.inc
 .include $ROOT/benches/fixture_phases.inc
@@ -18,7 +16,7 @@ rselref selrefin selref 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 .include $ROOT/benches/fixture_sense_path.inc
-ierror vss x pwl(0 0 100n 0 100.5n 0)
+ierror vss x pwl(0 0 100n 0 100.5n {error})
 
 .control
 save vmem#branch vmemr#branch v(dout) v(vdd) i(vrrtn) v(reftop) v(rrtn) v(x) v(xr) v(reset) v(hold_on)
@@ -36,38 +34,29 @@ let low = -3e-6
 let high = 3e-6
 let slope_runs = 2
 let runs = 0
-
-* stored and held current of both pairs, then the snapshot before the error steps in
-reset
-stop when time > 99.6n
-tran 0.5n 151n
-meas tran istored avg vmem#branch from=73.5n to=74.5n
-meas tran iheld avg vmem#branch from=98.5n to=99.5n
-meas tran istored_replica avg vmemr#branch from=73.5n to=74.5n
-meas tran iheld_replica avg vmemr#branch from=98.5n to=99.5n
-let difference = (iheld - istored) - (iheld_replica - istored_replica)
-set storedvalue = "$&istored"
-set residualvalue = "$&difference"
-snsave latch.snap
-setplot const
-destroy all
-remcirc
-remcirc
-let stored = $storedvalue
-let residual = $residualvalue
+let residual = 0
+let stored = 0
 
 * balance by bisection on DOUT at capture
 while runs lt 8
   let runs = runs + 1
   let trial = (low + high) / 2
-  snload $circuit latch.snap
-  alter @ierror[pwl] = [ 0 0 100n 0 100.5n $&trial ]
-  resume
+  alterparam error = $&trial
+  reset
+  tran 0.5n 151n
   meas tran level find v(dout) at=150n
+  meas tran istored avg vmem#branch from=73.5n to=74.5n
+  meas tran iheld avg vmem#branch from=98.5n to=99.5n
+  meas tran istored_replica avg vmemr#branch from=73.5n to=74.5n
+  meas tran iheld_replica avg vmemr#branch from=98.5n to=99.5n
   set levelvalue = "$&level"
+  set storedvalue = "$&istored"
+  let difference = (iheld - istored) - (iheld_replica - istored_replica)
+  set residualvalue = "$&difference"
   setplot const
   destroy all
-  remcirc
+  let stored = $storedvalue
+  let residual = $residualvalue
   if $levelvalue gt half
     let high = trial
   else
@@ -83,9 +72,9 @@ let integration = 0
 let index = 0
 while index lt slope_runs
   let trial = balance + (2 * index - 1) * 1e-6
-  snload $circuit latch.snap
-  alter @ierror[pwl] = [ 0 0 100n 0 100.5n $&trial ]
-  resume
+  alterparam error = $&trial
+  reset
+  tran 0.5n 130n
   meas tran release when v(hold_on)=$&half fall=1 td=124n
   meas tran strobe when v(reset)=$&half fall=1 td=125n
   meas tran xs find v(x) at=strobe
@@ -96,7 +85,6 @@ while index lt slope_runs
   set windowvalue = "$&window"
   setplot const
   destroy all
-  remcirc
   let input[index] = $inputvalue
   let integration = $windowvalue
   let index = index + 1
