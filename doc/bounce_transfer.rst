@@ -67,3 +67,237 @@ summed shift over the seeded samples are written to ``model/bounce_worst.toml`` 
 ``benches/bounce_transfer.py collect``. The model repeats the four refinements around those
 positions at every corner, and adds three times the spread to the summed shift (DR27).
 ``build/bounce/CORNER.csv`` holds the curves that the datasheet plots.
+
+Results
+-------
+
+From one run of ``make bounce-transfer JOBS=3`` on the tree of commit 7a6fc0f, with the drawn
+sense cell, latch, clamp and select extracted and the bias cell and the two control cells as
+schematics. The corner runs took 21 minutes on three cores and the three seeded samples
+8 minutes more. No point failed. Shifts are in % of Rref, read on the latch
+input; "where" is the edge's start before the event, and DOUT is the check at that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window, polarity
+     - tt
+     - slow
+     - fast
+   * - before PHF opens, VDD falls
+     - -0.125 at 5.25 ns (DOUT -0.12)
+     - -0.223 at 10.03 ns (DOUT -0.12)
+     - -0.108 at 4.30 ns (DOUT -0.21)
+   * - before PHF opens, VDD rises
+     - -0.130 at 1.35 ns (DOUT -0.23)
+     - -0.080 at 1.31 ns (DOUT -0.08)
+     - -0.175 at 1.19 ns (DOUT -0.47)
+   * - before LAT, VDD falls
+     - +0.323 at 1.42 ns (DOUT +0.32)
+     - +0.207 at 1.56 ns (DOUT +0.31)
+     - +0.238 at 1.48 ns (DOUT +0.14)
+   * - before LAT, VDD rises
+     - -0.392 at 1.35 ns (DOUT -0.49)
+     - -0.248 at 2.17 ns (DOUT -0.15)
+     - -0.320 at 1.46 ns (DOUT -0.42)
+   * - worst before PHF plus worst before LAT
+     - 0.522
+     - 0.471
+     - 0.494
+   * - quiet estimate, quiet DOUT trip point
+     - -0.22, -0.02
+     - -0.17, -0.17
+     - -0.24, +0.26
+
+Each window stays within its budget of 0.4% at every corner, the window before LAT at tt by
+0.008%, and both together within 0.8%. Against the single-ended path of commit cc4bf8e
+(2.7 to 4.4% before PHF opens and 1.6 to 3.9% before LAT) the replica cancels 94 to 96% of
+the shift before PHF opens and 79 to 94% of that before LAT.
+
+Grid points, latch input in % of Rref, edge position in ns before the event:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window, polarity, corner
+     - 1
+     - 3
+     - 5
+     - 7
+     - 9
+     - 11
+     - 13
+     - 15
+   * - PHF, fall, tt
+     - +0.00
+     - -0.05
+     - -0.12
+     - -0.11
+     - -0.09
+     - -0.07
+     - -0.06
+     - -0.05
+   * - PHF, fall, slow
+     - -0.08
+     - -0.10
+     - -0.14
+     - -0.19
+     - -0.22
+     - -0.22
+     - -0.20
+     - -0.18
+   * - PHF, fall, fast
+     - +0.05
+     - -0.07
+     - -0.10
+     - -0.09
+     - -0.07
+     - -0.06
+     - -0.05
+     - -0.05
+   * - PHF, rise, tt
+     - -0.11
+     - +0.02
+     - +0.06
+     - +0.03
+     - +0.02
+     - +0.00
+     - -0.00
+     - -0.01
+   * - PHF, rise, slow
+     - -0.08
+     - -0.06
+     - -0.02
+     - +0.00
+     - +0.01
+     - +0.00
+     - -0.01
+     - -0.02
+   * - PHF, rise, fast
+     - -0.17
+     - +0.03
+     - +0.04
+     - +0.02
+     - +0.01
+     - -0.00
+     - -0.01
+     - -0.02
+   * - LAT, fall, tt
+     - +0.28
+     - +0.13
+     - +0.05
+     - +0.02
+     - -0.01
+     - -0.03
+     - -0.03
+     - -0.04
+   * - LAT, fall, slow
+     - +0.20
+     - +0.17
+     - +0.08
+     - +0.01
+     - -0.03
+     - -0.06
+     - -0.07
+     - -0.08
+   * - LAT, fall, fast
+     - +0.17
+     - +0.11
+     - +0.05
+     - +0.01
+     - -0.01
+     - -0.02
+     - -0.03
+     - -0.04
+   * - LAT, rise, tt
+     - -0.33
+     - -0.15
+     - -0.10
+     - -0.07
+     - -0.05
+     - -0.03
+     - -0.03
+     - -0.02
+   * - LAT, rise, slow
+     - -0.17
+     - -0.23
+     - -0.18
+     - -0.14
+     - -0.12
+     - -0.10
+     - -0.08
+     - -0.06
+   * - LAT, rise, fast
+     - -0.22
+     - -0.18
+     - -0.11
+     - -0.07
+     - -0.05
+     - -0.04
+     - -0.03
+     - -0.02
+
+From 19 to 47 ns before LAT the shift stays between -0.10 and -0.09% at slow (fall), -0.06
+and -0.04% (slow, rise), and within 0.06% of zero at tt and fast.
+
+Shape of the curves
+-------------------
+
+Before PHF opens the shift is at most 0.22%, and at tt and fast it peaks for an edge 1 to
+1.4 ns before PHF opens or 4 to 5 ns before it, where the single-ended path stored several
+percent. Before LAT every corner shows one peak, 1.3 to 2.2 ns before LAT, of opposite sign
+for the two polarities, which decays within about 5 ns.
+
+A probe of that peak (bit A at tt on the extracted cells, the fuse at Rref, one edge 1.35 ns
+before LAT, each node against a quiet run of the same deck, a scratch deck that is not
+committed) found X - XR moved by -3.7 mV (VDD falling) and +3.8 mV (VDD rising) at the
+strobe, about 0.35% of Rref. Of that, the two hold levels h and hr moved apart by only +0.4
+and -0.5 mV. X - XR was 3.5 mV and -3.3 mV off during the edge, within 0.7 and 0.2 mV when
+the hold opened, and gathered the rest in the 1.3 ns from the hold's release to the strobe,
+so the difference is current that reaches X and XR unequally after the edge, not a level
+that the holds store. The currents of the two columns and of the two memory pairs still
+differed from their quiet values by up to 0.5 uA at the release, and the probe did not tell
+the paths apart further.
+
+The supply's level, which the single-ended path stored as a plateau of 1 to
+2% before LAT, is down to 0.01 to 0.10%.
+
+Seeded samples
+--------------
+
+The three samples at tt, the corner with the largest summed shift, each refined around the
+grid positions of tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - before PHF opens (fall, rise)
+     - before LAT (fall, rise)
+     - summed
+     - quiet DOUT trip point
+   * - nominal
+     - -0.125, -0.130
+     - +0.323, -0.392
+     - 0.522
+     - -0.02
+   * - 31
+     - -0.053, -0.238
+     - +0.234, -0.317
+     - 0.555
+     - -0.02
+   * - 32
+     - -0.126, -0.121
+     - +0.287, -0.372
+     - 0.497
+     - -0.02
+   * - 33
+     - -0.110, -0.157
+     - +0.364, -0.413
+     - 0.570
+     - -0.27
+
+The spread (sample standard deviation) of the summed shift is 0.039%, so the model adds
+0.116% for three sigma. Seed 33 takes the window before LAT to 0.413%, over its budget of
+0.4%. Three samples give only a rough spread, whose 95% confidence interval runs from 0.5 to
+6.3 times the figure.

@@ -7,8 +7,8 @@ extracted, and combines them in the equations below. It reads no other bench's r
 the grid positions and the mismatch spread that ``make bounce-transfer`` stores in
 ``model/bounce_worst.toml``. Every figure that it prints comes from the model; the one
 transistor figure that it prints (``transistors_pct``) is the threshold bench's search, run
-by the model for the comparison. Its ngspice runs go one at a time, because sign-off runs its
-benches on every core.
+by the model for the comparison. Its ngspice runs go one at a time (``WORKERS``), because
+sign-off runs its benches on every core.
 
 Nominal threshold error
 -----------------------
@@ -104,7 +104,7 @@ difference X - XR at the strobe has three parts:
      - through the latch input's slope per uA
 
 T is the latch's integration, from the hold's release to the strobe, measured in
-``model/latch_offset.sp`` (1.30 ns at tt on the schematic). The lower limit of 1 MHz stands
+``model/latch_offset.sp`` (1.25 ns at tt, 1.75 ns at slow and 1.00 ns at fast). The lower limit of 1 MHz stands
 for the correlated double sampling of a memory that stores and compares 50 ns apart. The
 parts add in power, and the sum is referred to % of Rref through the slope of X - XR at the
 strobe against the fuse's resistance, which the model's quiet bounce run measures at the
@@ -118,8 +118,8 @@ new figure differs for four reasons. The stored part now takes the fine gate's o
 which its switch and capacitor limit, and so falls to about 0.10%. The noise of everything
 that is not shared (memories, op-amps, clamps, selects, Rref and RrefR) doubles in power with
 the second path. The compare part is taken with the hold open, as the latch integrates, over
-the measured 1.3 ns, which widens its band from 250 to 385 MHz. The hold's sampled noise is
-a new part.
+the measured integration, which widens its band from 250 MHz to 400 MHz at tt and 500 MHz
+at fast. The hold's sampled noise is a new part.
 
 Bounce transfer
 ---------------
@@ -144,3 +144,202 @@ margin of 2.5% of Rref, less the bounce shift. With the noise sigma,
    misread_log10 = log10 Q((2.5% - bounce shift) / sigma)
 
 where Q is the Gaussian upper tail, taken as the worse of the two fuses.
+
+Run time
+--------
+
+The model runs at every corner, and at tt it adds the six seeded latch samples. The times
+below are of the runs in the results, made at the same time on three cores while the machine
+ran other work. At tt they split into the quiet bounce run (0.9 min), the latch deck (1.6),
+the threshold bench's search (1.1), the reset kick (0.7), the column and leakage decks (0.4),
+the noise deck (0.3), the four bounce refinements (7.3, nine estimate transients and a DOUT
+search of two each) and the six seeded latch samples (7.7, seven transients each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow
+     - fast
+   * - run time (one ngspice run at a time)
+     - 20.0 min
+     - 14.3 min
+     - 15.1 min
+
+The aim of 10 minutes a corner is not met. The refinements to 0.1 ns with their DOUT checks
+and the seeded latch samples take 15 of the 20 minutes at tt, and a transient of the
+extracted read path takes about 10 s. Resuming every transient of a run from a snapshot of
+its common start (ngspice's ``snsave`` and ``snload``) took the latch deck from 121 to 53 s
+and gave the same balance to the last digit at tt, but at slow DOUT stayed at 0 for every
+fuse after the resume and at fast the quiet estimate moved by 2.8% of Rref, so it was taken
+out again. Sign-off's
+``minutes`` for the model must cover 20 minutes on a machine twice as slow, about 45.
+
+Results
+-------
+
+From ``signoff sim signoff/haifuse.toml model --corner CORNER`` at tt, slow and fast on the
+tree of this change, with the drawn sense cell, latch, clamp and select extracted and the
+bias and control cells as schematics, and the grid positions and the mismatch spread of the
+bounce transfer run of the same cells (the bounce transfer page). Every figure is the
+model's, except the transistors' trip point, which is the threshold bench's search run by
+the model. All in % of Rref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - column wire
+     - -0.250
+     - -0.230
+     - -0.272
+   * - S2I residual (main pair less replica)
+     - -0.000
+     - -0.002
+     - 0.000
+   * - latch reset at the fine sample
+     - -0.000
+     - +0.000
+     - -0.000
+   * - latch (hold release, kickback, offset)
+     - +0.245
+     - +0.060
+     - +0.358
+   * - loop settling at LAT
+     - +0.001
+     - -0.012
+     - +0.001
+   * - leakage change
+     - 0.000
+     - 0.000
+     - 0.000
+   * - nominal threshold error, sum
+     - -0.005
+     - -0.184
+     - +0.087
+   * - transistors, threshold bench's search
+     - -0.328
+     - -0.177
+     - +0.460
+   * - ``agreement_pct`` (row: at most 0.5)
+     - 0.324
+     - 0.007
+     - 0.373
+   * - latch offset sigma, from sizes
+     - 0.242
+     - 0.151
+     - 0.277
+   * - latch offset sigma, 6 seeded samples
+     - 0.181
+     -
+     -
+   * - noise, stored part (fine gm 131, 80 and 156 uS)
+     - 0.106
+     - 0.046
+     - 0.138
+   * - noise, hold's sampled part
+     - 0.101
+     - 0.106
+     - 0.105
+   * - noise, compare part
+     - 0.334
+     - 0.253
+     - 0.392
+   * - noise of X - XR, sigma (estimate from .noise; target 0.28)
+     - 0.364
+     - 0.279
+     - 0.429
+   * - of which Rref and RrefR (rppd)
+     - 0.056
+     - 0.044
+     - 0.062
+   * - bounce, worst before PHF opens (fall, rise)
+     - -0.125, -0.130
+     - -0.223, -0.080
+     - -0.108, -0.175
+   * - bounce, worst before LAT (fall, rise)
+     - +0.323, -0.392
+     - +0.207, -0.248
+     - +0.238, -0.320
+   * - bounce shift, both windows summed
+     - 0.522
+     - 0.471
+     - 0.494
+   * - bounce shift with three sigma of the seeded spread (0.039)
+     - 0.637
+     - 0.587
+     - 0.610
+   * - ``misread_log10`` (row: at most -9)
+     - -6.81
+     - -11.49
+     - -5.29
+
+The agreement row is met at every corner; the transistors' trip point comes from DOUT, which
+the extracted latch decides within a band of about 0.2% of Rref around balance (the bounce
+transfer page), and the largest gaps are at tt and fast, where the latch term is largest.
+The replica takes the S2I residual and the reset kick out of the threshold, as planned.
+
+The misread row is met at slow and not at tt and fast, and the bounce shift is not the
+reason: with every window within its budget and the seeded spread added, it leaves a margin
+of 1.86 to 1.91% of Rref. The noise is: 0.36% at tt and 0.43% at fast against the target of
+0.28%, so the margin is 5.1 sigma at tt and 4.4 sigma at fast. With the noise at 0.28% the
+row would be met at every corner (-10.8 at tt).
+
+The largest contributions by device and by block, in % of Rref at the latch input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - slow
+     - fast
+   * - output pmos of the main op-amp (``xbias.xmain.xm7``)
+     - 0.121
+     - 0.083
+     - 0.149
+   * - output pmos of the replica's op-amp (``xbias.xreplica.xm7``)
+     - 0.108
+     - 0.074
+     - 0.135
+   * - nulling resistor of the main op-amp, rppd (``xbias.xmain.xr1``)
+     - 0.092
+     - 0.067
+     - 0.101
+   * - output nmos of the main op-amp (``xbias.xmain.xm6``)
+     - 0.084
+     - 0.060
+     - 0.098
+   * - input pair of the main op-amp (``xbias.xmain.xm3``, ``xm2``)
+     - 0.083, 0.077
+     - 0.065, 0.061
+     - 0.099, 0.093
+   * - block: main op-amp
+     - 0.221
+     - 0.163
+     - 0.259
+   * - block: replica's op-amp
+     - 0.200
+     - 0.148
+     - 0.238
+   * - block: sense cell, both pairs and their switches
+     - 0.173
+     - 0.146
+     - 0.196
+   * - block: the two clamps
+     - 0.055, 0.051
+     - 0.035, 0.032
+     - 0.073, 0.068
+
+Most of the noise is the compare part, and most of that is the two op-amps' noise reaching
+the column currents above the loop's crossover, where the output stage and its compensation
+drive the clamp gate directly. The compare part's current density is nearly flat (about
+15 pA per root hertz for X - XR at tt) from 1 MHz to beyond the band, and 80% of its power
+lies between 100 and 400 MHz, so the figure is set by the latch's integration of 1.0 to
+1.75 ns. A longer integration, a filter on the clamp gates or quieter op-amp output stages
+would lower it; none was tried, because the circuits are outside the model's part of the
+work.

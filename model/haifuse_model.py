@@ -13,9 +13,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
-import re
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))

@@ -104,6 +104,15 @@ def test_read_table_fails_on_bad_files(name):
         model.read_table(CASES / name)
 
 
+def test_read_columns():
+    rows = model.read_columns(CASES / "gm_good.txt", 4)
+    assert rows[0] == [1e6, 1.2e-4, 1e6, 1.3e-4]
+    with pytest.raises(ValueError):
+        model.read_columns(CASES / "gm_garbled.txt", 4)
+    with pytest.raises(ValueError):
+        model.read_columns(CASES / "gm_good.txt", 2)
+
+
 def test_raw_plot_by_device():
     frequencies, devices = model.device_densities(model.read_raw(CASES / "noise_good.raw"))
     assert frequencies == [1e6, 1e8, 1e10]
