@@ -5,8 +5,8 @@ rising. An edge of either polarity is placed at offsets before the event. The gr
 the latch input (X against XR at the strobe, over the quiet slope), and the worst grid point
 of each window and polarity is refined by a golden-section search on the same estimate, with
 the trip point searched on DOUT at the refined position as a check. Shifts are against the
-quiet bit of the same sample. The latch input is what the shift is taken from, because DOUT
-on the extracted latch decides erratically within about 0.2% of Rref of its balance.
+quiet bit of the same sample. The shift is taken from the latch input, because a DOUT search
+also carries the latch's own balance and, near it, the odd decision of the wrong sign.
 """
 
 import argparse

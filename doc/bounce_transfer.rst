@@ -37,10 +37,11 @@ selected from the start, PHF opening at 75 ns and LAT rising at 125 ns):
 - A seeded sample (seeds 31, 32 and 33, the kit's mismatch sections) gets its own quiet run
   and the four refinements around the grid positions of its corner.
 
-The shift of a point is the estimate less the quiet estimate. The DOUT search at the refined
-point is a check. On the extracted latch DOUT does not change once at the trip point but
-decides erratically within about 2 mV of X - XR (0.2% of Rref) of balance, and the cause has
-not been probed. At tt with no edge, the fuse stepped by 0.03% of Rref read
+The shift of a point is the estimate less the quiet estimate, and the DOUT search at the
+refined point is a check. The two differ for two reasons. DOUT changes where X - XR at the
+strobe reaches the latch's own balance, not zero, and the extracted latch now and then
+decides a fuse step near that balance the wrong way. At tt with no edge, fuse steps of
+0.03 to 0.05% of Rref read
 
 .. list-table::
    :header-rows: 1
@@ -48,19 +49,21 @@ not been probed. At tt with no edge, the fuse stepped by 0.03% of Rref read
    * - X - XR at the strobe (mV)
      - -1.60 to +0.98
      - +1.30
-     - +1.62
-     - +2.27
+     - +1.62 to +2.48
+     - +2.91 to +4.83
    * - DOUT
      - 0
      - 1
      - 0
-     - 0
+     - 1
 
-so a DOUT search lands anywhere in that band, and a DOUT shift, the difference of two such
-searches, can be off by twice as much. The latch input has no such band and follows the fuse
-linearly (0.32 mV per 0.03% above), so the shift is taken from it. The difference between
-the two is a property of the threshold, which the threshold bench measures on DOUT, not of
-the bounce transfer.
+so the balance lies near +2.7 mV (0.25% of Rref), and one decision of 18 fell on the wrong
+side of it. A DOUT shift is the difference of two searches, each good to a bracket and open
+to such a stray decision, and it also carries any change of the latch's balance with the
+supply. At the refined points DOUT and the estimate differ by 0 to 0.3% (results below). The
+latch input follows the fuse linearly (0.43 mV per 0.04% above), so the shift is taken from
+it, and the latch's balance stays with the threshold, which the threshold bench measures on
+DOUT.
 
 The grid positions of each corner, the summed shift of each corner and the spread of the
 summed shift over the seeded samples are written to ``model/bounce_worst.toml`` by

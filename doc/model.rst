@@ -77,7 +77,9 @@ is an estimate from ``.noise``. ``model/noise.sp`` runs one bit on the reference
 0 at the measured Rref, reads the memory gates and X at the end of the fine phase and of the
 held compare, and then holds each phase at an operating point with DC phase levels. A gate
 that the real phase holds on its capacitor, and X with the hold open, is set to its level
-from the transient through 100 H, which is open from 1 MHz up. Both paths and both loops are
+from the transient through 100 H, which is open from 1 MHz up. X and XR are set the same way
+in every phase, because on the extracted sense cell the fine phase's operating point
+otherwise settled with X 0.3 V below its level in the transient. Both paths and both loops are
 in every analysis, so the noise of VREF, of the shared bias lines and of the supplies reaches
 X and XR alike and cancels, while the two op-amps' noise does not. The noise of the
 difference X - XR at the strobe has three parts:
@@ -108,14 +110,14 @@ T is the latch's integration, from the hold's release to the strobe, measured in
 for the correlated double sampling of a memory that stores and compares 50 ns apart. The
 parts add in power, and the sum is referred to % of Rref through the slope of X - XR at the
 strobe against the fuse's resistance, which the model's quiet bounce run measures at the
-corner. The model prints each part and the eight largest devices. The kit's rppd makes noise
+corner. The model prints each part and the eight largest devices and blocks. The kit's rppd makes noise
 in ``.noise`` (body thermal and 1/f noise, and the contacts' thermal noise); the model fails
 if Rref or RrefR is silent in the stored part, and prints their share (``noise_rppd_pct``).
 
 The landed estimate for the single-ended path was 0.22 to 0.28%, from X's voltage in the fine
 phase integrated to 10 GHz times X's conductance, and the held X over a 2 ns integration. The
 new figure differs for four reasons. The stored part now takes the fine gate's own band,
-which its switch and capacitor limit, and so falls to about 0.10%. The noise of everything
+which its switch and capacitor limit, and so falls to 0.05 to 0.14%. The noise of everything
 that is not shared (memories, op-amps, clamps, selects, Rref and RrefR) doubles in power with
 the second path. The compare part is taken with the hold open, as the latch integrates, over
 the measured integration, which widens its band from 250 MHz to 400 MHz at tt and 500 MHz
@@ -130,8 +132,10 @@ on the quiet supplies and held to the end of the bit, placed before PHF opens or
 At every corner the model runs the quiet bit (slope and DOUT trip point) and then, for each
 window and polarity, a golden-section search on the latch input over +-2 ns around the grid
 position that ``model/bounce_worst.toml`` stores for the corner, down to 0.1 ns, with DOUT
-searched to 0.1% of Rref at the position found. The nominal bounce shift is the worst
-magnitude of the window before PHF plus that of the window before LAT, because an aggressor
+searched to 0.1% of Rref at the position found. The shift is read on the latch input, and
+DOUT is printed beside it as a check (the bounce transfer page says why). The nominal bounce
+shift is the worst magnitude of the window before PHF plus that of the window before LAT,
+because an aggressor
 can place an edge in each within one bit. The bounce shift adds three times the spread of
 that sum over the seeded samples of the bounce transfer run (DR27), which the table stores.
 
@@ -278,9 +282,10 @@ the model. All in % of Rref.
      - -11.49
      - -5.29
 
-The agreement row is met at every corner; the transistors' trip point comes from DOUT, which
-the extracted latch decides within a band of about 0.2% of Rref around balance (the bounce
-transfer page), and the largest gaps are at tt and fast, where the latch term is largest.
+The agreement row is met at every corner. The largest gaps are at tt and fast, where the
+latch term is largest, and the transistors' trip point comes from a DOUT search, which the
+extracted latch can now and then decide the wrong way near its balance (the bounce transfer
+page).
 The replica takes the S2I residual and the reset kick out of the threshold, as planned.
 
 The misread row is met at slow and not at tt and fast, and the bounce shift is not the
