@@ -263,6 +263,11 @@ def test_preamble_keeps_negative_signs_apart():
     assert "let dout_each = 0" in bounce_transfer.preamble([("lat", "fall", 1.0)], False, (0.1, 1.0, 0.2), False)
 
 
+def test_edges_of_one_deck_share_a_polarity():
+    with pytest.raises(ValueError):
+        bounce_transfer.preamble([("lat", "rise", 1.0), ("lat", "fall", 3.0)], False, (0.1, 1.0, 0.2))
+
+
 def test_edges_need_the_quiet_run():
     with pytest.raises(ValueError):
         bounce_transfer.preamble([("phf", "rise", 1.0)], False)
