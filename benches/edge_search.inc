@@ -4,16 +4,20 @@
 * run, which is then not repeated; edges (how many, 0 for the quiet bit alone), and for each
 * edge its start before the event (edge_before, s), the event (edge_event, s from the bit's
 * start) and its polarity (edge_sign, 1 for VDD falling while VSS rises, -1 for the
-* reverse); golden is 0 to search DOUT at every edge, or 1 to search the edge's position
-* first, by golden section on the estimate between edge_before[0] and edge_before[1] with
-* edge_event[0] and edge_sign[0], down to resolution, and then DOUT at the worst position.
+* reverse); dout_each, 1 to search DOUT at every edge or 0 for the estimate alone; golden,
+* 1 to search the edge's position first, by golden section on the estimate between
+* edge_before[0] and edge_before[1] with edge_event[0] and edge_sign[0], down to resolution,
+* and then DOUT at the worst position.
 * The bit is bit A on column 0, from the operating point with the reference selected. The
-* estimate is the latch input (X against XR at the strobe) at the quiet estimate of
-* the trip point, over the quiet slope. Each DOUT search starts half a bracket either side
-* of the estimate. The deck prints quiet_pct, and for each edge searched by DOUT a line
-* 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct> <trip_pct>'.
+* estimate is the latch input (X against XR at the strobe) at the quiet estimate of the trip
+* point, over the quiet slope; its transients stop just after the strobe. Each DOUT search
+* starts half a bracket either side of the estimate moved by the quiet bit's difference
+* between DOUT and the estimate, which the latch's own offset sets in a mismatch sample. The
+* deck prints quiet_pct and quiet_estimate_pct, for each
+* edge searched by DOUT a line 'edge <n> <before_ns> <event_ns> <sign> <estimate_pct>
+* <trip_pct>', and for each edge without it 'estimate <n> <before_ns> <event_ns> <sign>
+* <estimate_pct>'.
 
-.option method=trap
 
 .control
 save v(dout) v(vdd) v(vssagg) v(xdut.x) v(xdut.xr) v(xdut.reset) v(xdut.reftop) v(rrtn) i(vrrtn)
@@ -38,6 +42,7 @@ let other = 0.5 * rref
 alter rfuse1 = $&other
 let tstop = 150n
 let tstrobe = 125n
+let testimate = 132n
 let tcapture = 148n
 let transients = 0
 
@@ -51,7 +56,7 @@ if known eq 0
   while index lt 2
     let rsearched = probe[index] * rref
     alter rfuse0 = $&rsearched
-    tran 0.5n $&tstop
+    tran 0.5n $&testimate
     let transients = transients + 1
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
@@ -67,12 +72,16 @@ if known eq 0
   let quiet_estimate = probe[1] - signal[1] / slope
   echo "quiet_slope = $&slope"
   echo "quiet_estimate = $&quiet_estimate"
+  let trip_offset = 0
 else
   let slope = known_slope
   let quiet_estimate = known_estimate
   let quiet_pct = known_quiet
   echo "quiet_pct = $&quiet_pct"
+  let trip_offset = known_quiet / 100 + 1 - known_estimate
 end
+let quiet_estimate_pct = (quiet_estimate - 1) * 100
+echo "quiet_estimate_pct = $&quiet_estimate_pct"
 
 * jobs: job 0 is the quiet bit, then the edges; with golden set, the positions are searched
 * before the DOUT search of the worst one
@@ -114,7 +123,7 @@ while job lt jobs
         alter @vaggvss[pulse] = [ $&vssfrom $&vssto $&delay 0.5n 0.5n 1.9995u 4u ]
         let rsearched = quiet_estimate * rref
         alter rfuse0 = $&rsearched
-        tran 0.5n $&tstop
+        tran 0.5n $&testimate
         meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
         meas tran xs find v(xdut.x) at=strobe
         meas tran ds find v(xdut.xr) at=strobe
@@ -194,7 +203,7 @@ while job lt jobs
   if job gt 0
     let rsearched = quiet_estimate * rref
     alter rfuse0 = $&rsearched
-    tran 0.5n $&tstop
+    tran 0.5n $&testimate
     meas tran strobe when v(xdut.reset)=$&half fall=1 td=$&tstrobe
     meas tran xs find v(xdut.x) at=strobe
     meas tran ds find v(xdut.xr) at=strobe
@@ -205,16 +214,17 @@ while job lt jobs
     let transients = transients + 1
     let estimate = quiet_estimate - $signalvalue / slope
   end
+  let searched = (job eq 0) or golden or dout_each
 
   * DOUT search from half a bracket either side of the estimate, widened by doubling
   * steps where DOUT does not change across it, then halved down to the bracket
-  let low = estimate - bracket / 2
-  let high = estimate + bracket / 2
+  let low = estimate + trip_offset - bracket / 2
+  let high = estimate + trip_offset + bracket / 2
   let low_ok = 0
   let high_ok = 0
   let widen = bracket
   let runs = 0
-  let searching = 1
+  let searching = searched
   while runs lt 14
     if searching eq 0
       break
@@ -276,6 +286,7 @@ while job lt jobs
   if job eq 0
     if found
       let quiet_pct = trip_pct
+      let trip_offset = (low + high) / 2 - estimate
       echo "quiet_pct = $&quiet_pct"
     else
       echo "no DOUT bracket for the quiet bit"
@@ -283,10 +294,14 @@ while job lt jobs
   else
     let before_ns = before * 1e9
     let event_ns = event * 1e9
+    if searched eq 0
+      echo "estimate $&job $&before_ns $&event_ns $&sign $&estimate_pct"
+    else
     if found
       echo "edge $&job $&before_ns $&event_ns $&sign $&estimate_pct $&trip_pct"
     else
       echo "no DOUT bracket for edge $&job $&before_ns $&event_ns $&sign"
+    end
     end
   end
   let job = job + 1
