@@ -31,17 +31,17 @@ rlat latin lat 1k
 let cases = 2
 let bracket = 0.0005
 let rref_at = 610e-9
+let first_select = 720e-9
 compose search_column values 0 1
 compose slot0 values 620e-9 770e-9
 compose other_fuse values 3 3
 compose other_dout values (-1) (-1)
+* gear, because at slow two of this search's trapezoidal transients stopped on a collapsed
+* time step
+set by_gear
 .endc
 
 .include $ROOT/benches/trip_search.inc
-
-* gear, because at slow two of this search's trapezoidal transients stop on a collapsed
-* time step, and the retry then repeats the whole search
-.option method=gear
 
 .control
 * a trip point not bracketed by DOUT prints no figure, so the row fails

@@ -51,9 +51,12 @@ echo "rref_ohm = $&rref"
 .end
 """
 
+# the run stops once DONE is nearly high, because Q15 changes on the same clock edge and
+# through the same bridge, so the word is read there; stop is only the limit
 READ_CONTROL = """
 .control
 save v(done) v(vdd) v(vss) {saves} i(vidd)
+stop when v(done) > {done_level}
 tran 0.5n {stop}
 meas tran done_at when v(done)=0.5 rise=1
 meas tran idd avg i(vidd) from={start} to=$&done_at
@@ -77,7 +80,7 @@ echo "vdd_end = $&vdd_end"
 """
 
 
-def read_deck(root, header, netlist, rref, aggressor, rerun_at=None):
+def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None):
     lines = ["haifuse 16-bit read", f".include {header}", f".include {netlist}"]
     lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in aggressor.items()))
     lines.append(".param " + " ".join(f"rf{k}={ratio * rref:.6g}"
@@ -94,7 +97,7 @@ def read_deck(root, header, netlist, rref, aggressor, rerun_at=None):
     measures = "\n".join(f"let q{k}_v = v(q{k})[length(v(q{k})) - 1]\necho \"q{k}_v = $&q{k}_v\""
                          for k in range(16))
     lines.append(READ_CONTROL.format(saves=saves, stop=STOP if rerun_at is None else RERUN_STOP,
-                                     start=START_EDGE,
+                                     done_level=f"{0.95 * vdd:.6g}", start=START_EDGE,
                                      first=FIRST_BIT, measures=measures))
     return "\n".join(lines)
 
@@ -116,6 +119,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     text, _ = spice_run.run(RREF_DECK.format(header=header, netlist=netlist), folder, "rref")
     rref = readout.parse_figures(text, ["rref_ohm"])["rref_ohm"]
@@ -129,7 +133,7 @@ def main():
     names += [f"q{k}_v" for k in range(16)]
     results = {}
     for name, aggressor in runs.items():
-        text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, rerun_at),
+        text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at),
                                       folder, name)
         figures = readout.parse_figures(text, names)
         bits = readout.word_from_levels([figures[f"q{k}_v"] for k in range(16)], figures["vdd_end"])

@@ -11,6 +11,7 @@ haifuse loop recovery threshold search
 let cases = 4
 let bracket = 0.0005
 let rref_at = 0
+let first_select = 100e-9
 compose search_column values 1 1 1 1
 compose slot0 values 150e-9 150e-9 150e-9 150e-9
 compose other_fuse values 0.5 500 0.005 3

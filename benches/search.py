@@ -46,7 +46,7 @@ def main():
     figures = readout.parse_figures(text, options.figures)
     for name in options.figures:
         print(f"{name} = {figures[name]:.6g}")
-    print(f"retries = {0 if retried is None else 1}")
+    print(f"retries = {spice_run.deck_retries(text) + (0 if retried is None else 1)}")
     if retried:
         print(f"integration retried with method={retried}", file=sys.stderr)
 

@@ -8,6 +8,7 @@ haifuse threshold search
 let cases = 1
 let bracket = 0.001
 let rref_at = 0
+let first_select = 100e-9
 compose search_column values 1 1
 compose slot0 values 150e-9 150e-9
 compose other_fuse values 0.5 0.5

@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from benches import search, spice_run
+from benches import read, search, spice_run
 
 
 def test_other_method_switches_the_last_choice():
@@ -57,3 +57,16 @@ def test_inline_missing_file_fails(tmp_path):
 def test_build_puts_header_after_title():
     deck = search.build("title line\nr1 a 0 1\n.end", pathlib.Path("/x"), "h.spice", "n.spice")
     assert deck.splitlines()[:3] == ["title line", ".include h.spice", ".include n.spice"]
+
+
+def test_read_stops_once_done_is_high(tmp_path):
+    (tmp_path / "benches").mkdir()
+    for fixture in ("fixture_supply.inc", "fixture_column.inc", "fixture_dut.inc", "fixture_sequencer.inc"):
+        (tmp_path / "benches" / fixture).write_text(f"* {fixture}\n")
+    deck = read.read_deck(tmp_path, "h.spice", "n.spice", 2000.0, read.QUIET, 1.08)
+    lines = deck.splitlines()
+    stop = lines.index("stop when v(done) > 1.026")
+    assert lines[stop + 1] == f"tran 0.5n {read.STOP}"
+    restart = read.read_deck(tmp_path, "h.spice", "n.spice", 2000.0, read.QUIET, 1.32, read.RERUN_AT)
+    assert "stop when v(done) > 1.254" in restart.splitlines()
+    assert f"tran 0.5n {read.RERUN_STOP}" in restart.splitlines()
