@@ -185,6 +185,10 @@ while finished eq 0
     let last = length(time) - 1
     if to_strobe
       let ended = (time[last] gt tend) and (v(xdut.reset)[last] lt half)
+      if (ended eq 0) and (time[last] gt tfinal - 1p)
+        echo "error: no strobe in the secant run at $&ratio"
+        quit 1
+      end
     else
       let ended = time[last] gt tend
     end

@@ -154,6 +154,14 @@ def test_search_timing_that_cannot_hold_fails(tmp_path, settings):
 
 
 @needs_ngspice
+def test_secant_run_without_a_strobe_fails(tmp_path):
+    text = toy_deck(THRESHOLD.format(rref_at=0, first_select=100e-9), circuit=".param strobe_at=400n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run_toy(tmp_path, text)
+    assert "error: no strobe in the secant run" in (tmp_path / "toy.log").read_text()
+
+
+@needs_ngspice
 def test_snapshot_continues_a_run_exactly(tmp_path):
     # the search relies on snload giving back the run that snsave left, at the corner's
     # temperature once altermod has set the devices up again, and on alter working on the
