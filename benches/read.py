@@ -51,12 +51,10 @@ echo "rref_ohm = $&rref"
 .end
 """
 
-# the run stops once DONE is nearly high, because Q15 changes on the same clock edge and
-# through the same bridge, so the word is read there; stop is only the limit
 READ_CONTROL = """
 .control
 save v(done) v(vdd) v(vss) {saves} i(vidd)
-stop when v(done) > {done_level}
+{stop_at_done}
 tran 0.5n {stop}
 meas tran done_at when v(done)=0.5 rise=1
 meas tran idd avg i(vidd) from={start} to=$&done_at
@@ -80,7 +78,12 @@ echo "vdd_end = $&vdd_end"
 """
 
 
-def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None):
+def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None, to_done=True):
+    """The read deck, which stops once DONE is nearly high unless to_done is false.
+
+    Q15 changes on the same clock edge as DONE and through the same bridge, so the word can
+    be read there.
+    """
     lines = ["haifuse 16-bit read", f".include {header}", f".include {netlist}"]
     lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in aggressor.items()))
     lines.append(".param " + " ".join(f"rf{k}={ratio * rref:.6g}"
@@ -96,8 +99,9 @@ def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None):
     saves = " ".join(f"v(q{k})" for k in range(16))
     measures = "\n".join(f"let q{k}_v = v(q{k})[length(v(q{k})) - 1]\necho \"q{k}_v = $&q{k}_v\""
                          for k in range(16))
+    stop_at_done = f"stop when v(done) > {0.95 * vdd:.6g}" if to_done else ""
     lines.append(READ_CONTROL.format(saves=saves, stop=STOP if rerun_at is None else RERUN_STOP,
-                                     done_level=f"{0.95 * vdd:.6g}", start=START_EDGE,
+                                     stop_at_done=stop_at_done, start=START_EDGE,
                                      first=FIRST_BIT, measures=measures))
     return "\n".join(lines)
 
@@ -133,8 +137,10 @@ def main():
     names += [f"q{k}_v" for k in range(16)]
     results = {}
     for name, aggressor in runs.items():
-        text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at),
-                                      folder, name)
+        # the square aggressor's run prints the bounce from the first bit to its end
+        to_done = not (options.bounce and name == "read")
+        text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at,
+                                                to_done), folder, name)
         figures = readout.parse_figures(text, names)
         bits = readout.word_from_levels([figures[f"q{k}_v"] for k in range(16)], figures["vdd_end"])
         results[name] = (figures, bits, retried)

@@ -70,3 +70,6 @@ def test_read_stops_once_done_is_high(tmp_path):
     restart = read.read_deck(tmp_path, "h.spice", "n.spice", 2000.0, read.QUIET, 1.32, read.RERUN_AT)
     assert "stop when v(done) > 1.254" in restart.splitlines()
     assert f"tran 0.5n {read.RERUN_STOP}" in restart.splitlines()
+    whole = read.read_deck(tmp_path, "h.spice", "n.spice", 2000.0, read.BOUNCE, 1.2, to_done=False)
+    assert not [line for line in whole.splitlines() if line.startswith("stop")]
+    assert f"tran 0.5n {read.STOP}" in whole.splitlines()
