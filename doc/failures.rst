@@ -54,9 +54,10 @@ with a larger minimum breakpoint spacing, and a read that was reset in the middl
 too, so neither power-down nor the circuit was the cause. 3.22475 us is the start of the 64th
 falling edge of the bench clock, whose rise time plus pulse width was exactly half its period,
 and there the pulse source and the event scheduling of the bridges placed two breakpoints one
-ulp apart. The clock's pulse width is now 24.49 ns instead of 24.5 ns, and the read now runs to
-3.4 us, 300 ns after DONE. A read that is reset in bit 3 and started again runs to 4.4 us and
-reads the right word (the ``restart`` bench).
+ulp apart. The clock's pulse width is now 24.49 ns instead of 24.5 ns. The read now stops
+when DONE is high, and 3.4 us, 300 ns after DONE, is only its limit. A read that is reset in
+bit 3 and started again has a limit of 4.4 us and reads the right word (the ``restart``
+bench).
 
 Time step collapsed at a phase edge
 -----------------------------------
@@ -82,6 +83,16 @@ from the start, which gave the same figures as the retry (``bit0_pct`` +0.14427%
 ``bit1_pct`` +0.39427%) in 423 s instead of 913 s. A shunt of 1e12 Ohm on every
 node was tried as well and taken out again, because with it the latch bench's operating point
 failed at slow by every stepping method.
+
+The trip-point searches now rerun a collapsed transient themselves, because each of their
+transients continues from a run saved before the searched column is selected
+(``benches/trip_search.inc``) and a rerun of the whole search would repeat all of them. The
+transient that collapsed is run once more from time 0 with the other method. When it was the
+saved run, the transients after it continue from the rerun and so keep its method. The deck
+prints a line that begins with ``retry:`` before each rerun, and ``benches/spice_run.py``
+fails a run that has more collapses than such lines, which is a rerun that collapsed as well,
+and never runs such a deck again as a whole. The deck method stays as it was: trapezoidal
+for the threshold and recovery searches and gear for the first-bit search.
 
 Late loop recovery at slow
 --------------------------

@@ -145,3 +145,31 @@ integration error of the strobe and the regeneration then decides its bracket. A
 difference of two DOUT figures to about two. The same accuracy holds for the first-bit row
 (``bit0_shift_pct`` is 0.30% at slow against 0.3%), the recovery row and the model's
 agreement, whose transistor side is this search.
+
+The searches continue each transient from a run that was saved before the searched column is
+selected (``doc/run_time.rst``), and such a transient takes a slightly different step sequence
+from one run from time 0. On the same ten mismatch samples at each corner, with schematic
+cells, ``secant_pct`` moved by at most 0.006% and ``held_pct`` by at most 0.0004%, and
+``error_pct`` moved by one bracket in two samples at tt, two at fast and none at slow. The
+mean and 3 sigma of the ten samples moved by less than a bracket:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``error_pct``, ten samples
+     - tt
+     - slow
+     - fast
+   * - from time 0, mean and 3 sigma
+     - -0.246, 0.433
+     - -0.250, 0.425
+     - -0.221, 0.455
+   * - from the saved run, mean and 3 sigma
+     - -0.268, 0.401
+     - -0.250, 0.428
+     - -0.220, 0.473
+
+The two kinds of search differ by as much as two decks do. Before this change the threshold
+deck put the nominal sample's trip point at -0.325% at tt and the recovery deck put the same
+trip point, after the same 0.5 Rref bit, at -0.175%, because the two decks probe different
+resistances on the way. Both now find -0.322%.

@@ -106,4 +106,4 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 | `benches/` | ngspice decks and fixtures (supply and package, fuse column, VREF source, sequencer in d_cosim), the shared trip-point search, the command benches `read.py` and `search.py`, and the configurations of the runs outside CI |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | Python tests of the bench measurements, the sequencer's testbench and the planted faults |
-| `doc/` | datasheet and its plots (`datasheet_plots.py` makes them), design review, design failures, model, bounce transfer, threshold split, crossings, layout pictures |
+| `doc/` | datasheet and its plots (`datasheet_plots.py` makes them), design review, design failures, model, bounce transfer, threshold split, crossings, run time of the searches and reads, layout pictures |
