@@ -42,7 +42,7 @@ XDH HOLD_OFF HOLD_ON VDD VSS haifuse_latch_ctl_drv
 
 * strobe delay
 XRS lat_b ls VSS rppd w=0.5u l=20u                       $ 10 kOhm
-XCS ls VSS cap_cmim w=10u l=10u                          $ 150 fF, so about 1.5 ns of integration
+XCS ls VSS cap_cmim w=15.5u l=15.5u                      $ 360 fF, 2.4 ns (fast) to 4 ns of integration, which averages the op-amps' noise above 100 MHz
 XIS1 ls ls_b VDD VSS haifuse_latch_ctl_inv
 XGS ls_b ENI RESET VDD VSS haifuse_latch_ctl_nand2
 
