@@ -2,31 +2,32 @@
 
 haifuse is the 16-bit eFuse read path of an IHP SG13G2 automotive sensor-interface chip. It reads each fuse against one on-die rppd reference of 2 kOhm with a two-step switched-current (S2I) memory. For every bit the memory first stores the reference current, then the same shared clamp and the same memory transistors carry the fuse current, and only the difference reaches a regenerative current-input latch. The trip point is set by the ratio of fuse to reference, so to first order it does not depend on device matching, supply or temperature.
 
+A replica path stores and compares in the same phases as the main path: a second memory pair on a second clamp, driven by its own op-amp across a reference resistor RrefR that is never switched. The latch compares the main memory's drain X against the replica's drain XR, so what a supply edge, the loop or the switches do to both paths cancels at the latch.
+
 ```
-                                  VDD
-                          haifuse_sense (S2I)          haifuse_latch
-                          coarse Mc + fine Mf, PMOS    pseudo-differential hold,
-                                  |                    regenerative, DOUT
-                                  X -------------------------+
-                                  |
- VREF, EN --> haifuse_bias --AOUT=G--> haifuse_clamp (drain X, gate G, source S)
-              op-amp (+ VREF, - SNS)                  |
-              Rref 2k rppd, VBF       S --+-----------+---- ... ----+       force
-                 REFTOP  RRTN             |           |             |
-                   |                 haifuse_select  select 0  ... select 15
-                   +---------------- (reference)      |             |
-                                          SNS --------+---- ... ----+       sense
-                                                    FUSE0  ...   FUSE15
+                                  VDD                                   VDD
+                     haifuse_sense: main pair Mc + Mf    replica pair Mcr + Mfr (same phase lines)
+                                  |                                      |
+                                  X ------> haifuse_latch <------------- XR
+                                  |         regenerative, DOUT           |
+ VREF, EN --> haifuse_bias --AOUT--> haifuse_clamp (main)     AOUTR --> haifuse_clamp (replica)
+              two op-amps:       |                                       |
+              + VREF, - SNS      S --+---------+--- ... ---+             SR, loaded as S
+              + VREF, - SNSR         |         |           |             |
+              Rref, RrefR, VBF  haifuse_select select 0 ... select 15   haifuse_select (EN)
+              REFTOP RRTN       (reference)    |           |             |  SNSR, loaded as SNS
+              RREPTOP RREPRTN        SNS ------+--- ... ---+           RrefR (RREPTOP, RREPRTN)
+                                           FUSE0 ...  FUSE15
  rtl/haifuse_seq.sv: EN SELREF SEL[15:0] PHC PHF LAT, captures DOUT into Q[15:0], raises DONE
 ```
 
-The op-amp forces VREF (0.2 V) across whichever resistor is selected, sensing it through a sense switch that carries no current, so the on-resistance of the force switch and the clamp's Vgs sit inside the loop. The latch holds the memory drain at its fine-phase voltage through the compare, so both memories see the same drain bias in both halves of a bit.
+Each op-amp forces VREF (0.2 V) across its resistor, sensing it through a sense switch that carries no current, so the on-resistance of the force switch and the clamp's Vgs sit inside the loop. The main loop regulates whichever of Rref and the 16 fuses is selected, and the replica loop regulates RrefR, whose select EN turns on. Both op-amps share VREF and their bias lines. The latch holds X and XR at two copies of the VBF level until the compare, and then integrates their difference for 2.4 to 4 ns before it regenerates.
 
 ## Drawn and schematic cells
 
 The clamp, one column select, the sense cell and the latch are drawn, each by a short KLayout script in `layout/` that places the kit's PCells and draws the wires between them (`make layout`, into `build/gds/`). The scripts share the kit's set-up, the layer table and the small drawing helpers in `layout/kit.py`. Each passes signoff's DRC and LVS, and every row of `signoff/haifuse.toml` simulates their extracted netlists (parasitic capacitance). The sense cell's four memories share one row of 3 um fingers with dummy ends, in an order that is its own mirror image, so the main and the replica memory of each kind have one centroid. The replica pair's capacitors and switches are the mirror image of the main pair's about that row, and the phase lines reach both pairs from the same risers. The latch's input pair and its two hold-level copies are common-centroid, and X and XR are routed alike from two mirrored hold switches. The clamp and the select switches have dummy ends. Pictures: `doc/layout_haifuse_*.png` (made by `layout/png.py`).
 
-The bias cell and the control logic of the sense cell and the latch stay schematic. The control logic is two leaf cells of its own, `haifuse_sense_ctl` (phase drivers and their non-overlap) and `haifuse_latch_ctl` (enable, hold, strobe and output), with estimated wire loads of 3 fF on each of their outputs; the drawn blocks take their switch drives from them as ports. The estimated loads of the wires between blocks (column bus S 60 fF, SNS 40 fF, X 15 fF, clamp gate 10 fF, VBF 10 fF) stay in `spice/haifuse_top.spice`.
+The bias cell and the control logic of the sense cell and the latch stay schematic. The control logic is two leaf cells of its own, `haifuse_sense_ctl` (phase drivers and their non-overlap) and `haifuse_latch_ctl` (enable, hold, strobe and output), with estimated wire loads of 3 fF on each of their outputs; the drawn blocks take their switch drives from them as ports. The estimated loads of the wires between blocks (column bus S 60 fF, SNS 40 fF, X 15 fF, clamp gate 10 fF, the same again on the replica's lines, VBF 10 fF) stay in `spice/haifuse_top.spice`. The replica's column carries copies of the main column's loads in `haifuse_bias`: its own 10 uA sink, one off force switch and one off sense switch of 16 times the width, and 100 fF for a fuse's pin and wire.
 
 ## Results
 
