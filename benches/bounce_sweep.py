@@ -80,6 +80,20 @@ def deck(pattern, rref, half_s, delays):
               "  alterparam bounce_delay = $&delay",
               "  reset",
               f"  tran 0.5n {stop:g}n",
+              # a collapsed time step ends the run early; it is run once more by trap
+              "  let last = length(time) - 1",
+              f"  if time[last] lt {stop - 0.001:g}n",
+              "    echo \"retry: time step collapsed in run $&run, run again by trap\"",
+              # reset reads the header's options again, so the method is set after it
+              "    reset",
+              "    option method=trap",
+              f"    tran 0.5n {stop:g}n",
+              "    let last = length(time) - 1",
+              f"    if time[last] lt {stop - 0.001:g}n",
+              "      echo \"error: time step collapsed by both methods in run $&run\"",
+              "      quit 1",
+              "    end",
+              "  end",
               "  let dieswing = v(vdd) - v(vss)",
               "  let bit = 0",
               f"  foreach capture {captures}",
@@ -145,7 +159,7 @@ def main():
     print(f"rref_ohm = {rref:.2f}")
     print(f"reads = {DELAYS * len(PATTERN)}")
     print(f"bit_errors = {len(wrong)}")
-    print(f"retries = {0 if retried is None else 1}")
+    print(f"retries = {len(spice_run.DECK_RETRY.findall(text)) + (retried is not None)}")
 
 
 def read_rref_body():
