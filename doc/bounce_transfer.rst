@@ -304,3 +304,21 @@ The spread (sample standard deviation) of the summed shift is 0.039%, so the mod
 0.116% for three sigma. Seed 33 takes the window before LAT to 0.413%, over its budget of
 0.4%. Three samples give only a rough spread, whose 95% confidence interval runs from 0.5 to
 6.3 times the figure.
+
+Reads under square aggressors
+-----------------------------
+
+``make bounce-sweep`` reads a run of nine bits (0.5, 0.95, 1.05, 3, 0.95, 1.05 Rref, an open
+fuse of 500 Rref, 0.95 and 1.05 Rref) under the specification's bounce as a square aggressor,
+100 mV on VDD and 50 mV on VSS in opposite directions with 0.5 ns edges. Each half period is
+run at eight delays spread over one period, so that the aggressor's edges fall at every phase
+of the bits, and each bit is read on DOUT at its capture. The half periods of 8.03, 16.01,
+31.7, 50.3 and 79.9 ns are chosen off the bit's 150 ns, so that the edges walk through the
+bits. The configuration is ``benches/sweeps.toml``.
+
+The run of commit 1159047 (the 360 fF strobe delay), with the clamp, select, sense cell and
+latch extracted and the bias and control cells as schematics, read every bit right: 72 reads
+in each of the 15 runs, no misread at tt, slow or fast. A transient whose time step collapsed
+was run once more by the trapezoidal rule inside the deck (``retries`` 1 in the five tt runs
+and in the 50.3 ns run at fast). The 31.7 ns run at tt had first stopped on such a collapse
+and was repeated after that rerun went in (commit 17952de).

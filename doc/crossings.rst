@@ -67,8 +67,10 @@ Corners
 Results
 -------
 
-The figures come from ``make crossings`` on the design of this commit (bias cell with its
-decoupled op-amp bias), drawn cells extracted.
+The figures come from ``make crossings``, with the drawn cells extracted. The start-up, loop,
+column and sense cell runs are of the circuits of commit 0676ea4 (the redrawn sense cell and
+latch), and the latch runs of commit 1159047, which changed only the strobe delay of the
+latch control to 360 fF. The circuits of this commit are those of 1159047.
 
 .. list-table::
    :header-rows: 1
@@ -78,92 +80,89 @@ decoupled op-amp bias), drawn cells extracted.
      - Phase margin, reference to 3 Rref (deg)
      - Phase margin, open fuse (deg)
      - Column settling (ns)
-     - S2I residual (%)
+     - S2I residual of the main pair, and main less replica (%)
      - Latch decision (ns), with its balance point (uA)
    * - ss_cold_high
-     - 92.0
+     - 56.2
      - 74.7
-     - 56.9
-     - 7.3
-     - -0.003
-     - 3.99 (+0.22)
+     - 56.6
+     - 7.4
+     - -0.013 (+0.000)
+     - 5.66 (+0.10)
    * - ss_hot_low
-     - 144.3
+     - 168.6
      - 70.5
-     - 52.3
-     - 16.1
-     - -0.151
-     - 4.14 (+0.42)
+     - 51.9
+     - 16.3
+     - -0.165 (+0.000)
+     - 6.08 (+0.13)
    * - ff_cold_high
-     - 88.0
+     - 36.2
      - 75.4
-     - 57.1
-     - 6.8
-     - +0.053
-     - 3.12 (+0.21)
-   * - ff_hot_low
-     - 131.3
-     - 71.7
-     - 54.2
-     - 11.6
-     - +0.160
-     - 2.93 (+0.10)
-   * - tt_wcs
-     - 65.2
-     - 75.1
-     - 57.2
-     - 11.0
-     - +0.044
-     - 3.97 (+0.16)
-   * - tt_bcs
-     - 67.4
-     - 69.5
-     - 51.1
-     - 8.3
-     - -0.013
-     - 3.22 (+0.30)
-   * - ss_cold_low_bcs_droop
-     - 77.9
-     - 64.4
-     - 53.2
-     - 13.4
-     - -0.511 (missed)
-     - 8.79 (+2.28)
-   * - ff_hot_high_wcs_droop
-     - 108.1
-     - 74.6
      - 56.9
+     - 6.9
+     - +0.063 (+0.000)
+     - 4.72 (+0.12)
+   * - ff_hot_low
+     - 155.5
+     - 71.6
+     - 53.8
+     - 11.6
+     - +0.161 (-0.000)
+     - 4.71 (+0.16)
+   * - tt_wcs
+     - 94.7
+     - 75.1
+     - 56.9
+     - 11.2
+     - +0.041 (+0.000)
+     - 6.01 (+0.10)
+   * - tt_bcs
+     - 92.5
+     - 69.5
+     - 50.8
+     - 8.4
+     - -0.019 (+0.000)
+     - 4.64 (+0.14)
+   * - ss_cold_low_bcs_droop
+     - 100.2
+     - 64.5
+     - 52.9
+     - 13.9
+     - -0.529 (+0.004) (missed)
+     - 7.42 (+0.09)
+   * - ff_hot_high_wcs_droop
+     - 134.7
+     - 74.5
+     - 56.7
      - 11.9
-     - +0.256
-     - 3.01 (+0.01)
+     - +0.257 (+0.000)
+     - 5.05 (+0.14)
 
 The limits that the sign-off holds these figures to at its own corners are 500 ns for start-up,
 55 degrees for the phase margin (reference to 3 Rref), 25 ns for column settling, +-0.4% for
 the S2I residual and 12.5 ns for the latch decision. The open fuse has no row.
 
-The read of the 16-bit pattern gave the right word, with 60 cycles, at ss, 125 C, 1.08 V
-(331.4 uA), at ff, -40 C, 1.32 V (348.6 uA) and at the headroom case (213.4 uA).
+The read of the 16-bit pattern and the threshold bench at the headroom case were run again on
+commit e2abed7, whose circuits are those of 1159047. The read gave the right word, with 60
+cycles, at ss, 125 C, 1.08 V (550.3 uA), at ff, -40 C, 1.32 V (573.5 uA) and at the headroom
+case (391.6 uA).
 
 Misses
 ------
 
-The misses are at the headroom case, ss, -40 C, 1.005 V across the die with bcs passives,
-where the reference draws 124 uA and X sits at 0.46 V in the fine phase.
+The one miss is at the headroom case, ss, -40 C, 1.005 V across the die with bcs passives,
+where the reference draws 123 uA and X sits at 0.47 V in the fine phase. The S2I residual of
+the main pair is -0.53% of the stored current against the +-0.4% that the sense cell's row
+holds at the sign-off corners. X rises by 17 mV from the fine phase to the compare phase in
+the sense bench, and the memories' output conductance turns the step into current.
 
-- The S2I residual is -0.51% of the stored current against +-0.4%. X rises by 18 mV from the
-  fine phase to the compare phase in the sense bench, and the memories' output conductance
-  turns the step into current.
-- The threshold bench's nominal sample trips at +2.11% of Rref (secant +2.01%, held balance
-  +1.97%), with X 64 mV higher in the compare phase than in the fine phase. It is within the
-  +-2.5% row on the nominal sample, but a mismatch spread like slow's (about 0.23% at 1
-  sigma) would take mean + 3 sigma past it. The latch bench's balance point, +2.28 uA, is the
-  same offset seen from the latch's side; its decision time there is 8.79 ns.
+The replica pair takes the same step and holds -0.53% as well, so the residual of the main
+pair against the replica is +0.004%, and the threshold bench's nominal sample there trips at
+-0.18% of Rref (secant -0.38%, held balance -0.52%). On the single-ended design the same
+sample tripped at +2.11%, because the latch compared X with a fixed hold level. The latch's
+balance point there is +0.09 uA and its decision time 7.42 ns.
 
-All three come from one cause: the latch holds X at a copy of the fine memory at the VBF
-current, not at the voltage X had when PHF opened, and at this corner the two differ most
-(``doc/threshold_split.rst``). The latch bench first searched its balance over +-2 uA only, found
-none and printed no figure; it now searches +-6 uA and prints no figure when the balance
-lies at an end of the search.
-
-The case stays listed in ``signoff/pending`` (``crossing_headroom``) until the hold level
-follows X's fine-phase voltage.
+The case stays listed in ``signoff/pending`` (``crossing_headroom``), because the main pair's
+own residual misses the sense cell's limit there. The threshold no longer follows that
+residual, because the replica holds the same one.

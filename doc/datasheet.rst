@@ -9,6 +9,11 @@ reaches a regenerative current-input latch. The trip point is set by the ratio o
 reference, so to first order it does not depend on device matching, supply or temperature,
 and no trim is needed. A fuse above Rref reads 1 (programmed).
 
+A replica path stores and compares in the same phases: a second memory pair on its own clamp,
+driven by its own op-amp across a copy of Rref (RrefR) that EN keeps selected. The latch
+compares the main memory's drain X with the replica's drain XR, so what a supply edge, the
+loop or the switches do to both paths reaches the latch in common mode.
+
 The read path is a macro (``haifuse_top``) driven by a SystemVerilog sequencer
 (``haifuse_seq``), which steps the phases of every bit, collects the 16 bits into a word and
 raises DONE within 64 cycles of a 20 MHz clock.
@@ -18,27 +23,29 @@ Block diagram
 
 ::
 
-                                      VDD
-                              haifuse_sense (S2I)          haifuse_latch
-                              coarse Mc + fine Mf, PMOS    pseudo-differential hold,
-                                      |                    regenerative, DOUT
-                                      X -------------------------+
-                                      |
-     VREF, EN --> haifuse_bias --AOUT=G--> haifuse_clamp (drain X, gate G, source S)
-                  op-amp (+ VREF, - SNS)                  |
-                  Rref 2k rppd, VBF       S --+-----------+---- ... ----+       force
-                     REFTOP  RRTN             |           |             |
-                       |                 haifuse_select  select 0  ... select 15
-                       +---------------- (reference)      |             |
-                                              SNS --------+---- ... ----+       sense
-                                                        FUSE0  ...   FUSE15
+                                  VDD                                   VDD
+                     haifuse_sense: main pair Mc + Mf    replica pair Mcr + Mfr (same phase lines)
+                                  |                                      |
+                                  X ------> haifuse_latch <------------- XR
+                                  |         regenerative, DOUT           |
+     VREF, EN --> haifuse_bias --AOUT--> haifuse_clamp (main)   AOUTR --> haifuse_clamp (replica)
+                  two op-amps:       |                                   |
+                  + VREF, - SNS      S --+---------+--- ... ---+         SR, loaded as S
+                  + VREF, - SNSR         |         |           |         |
+                  Rref, RrefR, VBF  haifuse_select select 0 ... select 15   haifuse_select (EN)
+                  REFTOP RRTN       (reference)    |           |         |  SNSR, loaded as SNS
+                  RREPTOP RREPRTN        SNS ------+--- ... ---+         RrefR
+                                                FUSE0 ...  FUSE15
      haifuse_seq: EN SELREF SEL[15:0] PHC PHF LAT, captures DOUT into Q[15:0], raises DONE
 
-The bias op-amp forces VREF across whichever resistor is selected, through the clamp that
+The main op-amp forces VREF across whichever resistor is selected, through the clamp that
 the reference and all fuses share. It senses the resistor through a sense switch that
 carries no current, so the clamp's Vgs and the force switch's on-resistance lie inside the
-loop. The latch holds the memory node X near its fine-phase voltage until the compare, so
-both memories see the same drain bias in both halves of a bit.
+loop. The replica's op-amp does the same across RrefR, on the same VREF and bias lines, and
+the replica's column carries copies of the main column's sink and loads. The latch holds X
+and XR near their fine-phase voltage until the compare, each with its own copy of the hold
+level, so the memories see the same drain bias in both halves of a bit, and then integrates
+X - XR for 2.4 to 4 ns before it regenerates.
 
 Pins
 ----
@@ -70,6 +77,9 @@ has its own input buffer.
      - analog
      - return of the reference resistor, joined to the fuse-return line so that the
        reference and the fuses return alike
+   * - RREPRTN
+     - analog
+     - return of the replica's resistor RrefR, joined to the fuse-return line like RRTN
    * - FUSE0 to FUSE15
      - analog
      - fuse k lies between FUSEk and the fuse-return line
@@ -268,7 +278,7 @@ both clock edges. The slot lengths therefore follow the clock's duty cycle.
 The plot below shows one marginal bit at tt from a transient of the extracted core, with
 the phases from sources that follow the sequencer's slots. Bit A (0.5 Rref) precedes bit B,
 which is simulated once at 1.05 Rref and once at 0.95 Rref. From the switch-over in slot 4
-the hold keeps X near the latch's dummy input while the error current flows. When LAT
+the hold keeps X near XR while the error current flows. When LAT
 rises the hold lets go and the latch decides, and DOUT rises for the 1.05 Rref fuse about
 4 ns later.
 
@@ -277,8 +287,9 @@ rises the hold lets go and the latch decides, and DOUT rises for the 1.05 Rref f
 Power-down
 ----------
 
-With EN low the op-amp and its bias are switched off, the clamp gate is pulled to VSS, VBF
-is parked at VDD and the latch is held in reset, so DOUT is low. The sequencer drops EN
+With EN low both op-amps and their bias are switched off, both clamp gates are pulled to
+VSS, the column sinks are cut, VBF is parked at VDD and the latch is held in reset, so DOUT
+is low. The sequencer drops EN
 when a read ends. After EN rises, the bias loop settles within 94.6 ns at every sign-off
 corner, well inside the 12-cycle wait.
 

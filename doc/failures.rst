@@ -94,6 +94,10 @@ fails a run that has more collapses than such lines, which is a rerun that colla
 and never runs such a deck again as a whole. The deck method stays as it was: trapezoidal
 for the threshold and recovery searches and gear for the first-bit search.
 
+The bounce sweep's deck runs its eight delays in one ngspice process, and at tt one of them
+collapsed, which stopped the 31.7 ns sweep. Its deck now runs a collapsed delay once more by
+the trapezoidal rule after a reset, before it reads the bits, and prints a ``retry:`` line.
+
 Late loop recovery at slow
 --------------------------
 
@@ -270,6 +274,15 @@ first ns after a 150 mV step of the supply, make the bias lines' levels independ
 supply, and hold X at its fine-phase voltage against VDD at every supply. None of these was
 tried.
 
+The replica path is the fix that was built. Every cause above is the same in a path that is
+built and biased alike, so a second memory pair stores the reference in the same phases
+through its own op-amp, clamp and select, and the latch compares X against the replica's
+drain XR instead of a fixed level. ``make bounce-transfer`` on commit 1159047, with the drawn
+cells extracted, measured the worst window before PHF opens at 0.156, 0.182 and 0.175% of
+Rref and the one before LAT at 0.305, 0.219 and 0.288% at tt, slow and fast, within the plan's
+0.4% each, and three seeded samples at fast spread the sum by 0.007% (the bounce transfer
+page). The misread row is met with these figures (the model page).
+
 Blown fuse read 0 under a slow aggressor
 ----------------------------------------
 
@@ -303,3 +316,35 @@ column bus floats up and reverse-biases its clamp. That brought the sense cell's
 at 10 uA in both paths alike. The rest is the off current of the memories through the off
 force switches and of the two op-amps' output and tail devices, and the stretch row stays
 unmet.
+
+Noise of X - XR over a short integration
+----------------------------------------
+
+The first model run of the replica path (commit 71d1ae7, drawn cells extracted) put the noise
+of X - XR at 0.364, 0.279 and 0.429% of Rref at tt, slow and fast against the plan's 0.28%,
+and ``misread_log10`` at -6.8 and -5.3 at tt and fast.
+
+Cause. Most of it is the two op-amps' output devices, which reach the column currents above
+the loop's crossover. Its density at the latch input is nearly flat from 1 MHz to past 1 GHz,
+so what the latch sees is set by how long it integrates X - XR between the hold's release and
+its regeneration. The strobe delay of the latch control (150 fF on ``XCS``) gave 1.0 to
+1.75 ns.
+
+Fix. ``XCS`` is 360 fF (15.5 um square MIM), and the latch integrates for 2.4 ns at fast to
+about 4 ns at slow. The model at fast then gave 0.279% (``signoff sim signoff/haifuse.toml
+model --corner fast`` on commit e2abed7, extracted). 450 fF brought tt to 0.207%, but the
+latch's decision at the bounce's lowest supply at slow rose to 11.09 ns against its 12.5 ns
+row (``latch_low``, bias and control cells as schematics), so 360 fF was kept, which gives 9.78 ns there.
+The latch bench's decision times with the extracted latch are 5.27, 8.42 and 3.74 ns at tt,
+slow and fast.
+
+Model stopped before the strobe at slow
+---------------------------------------
+
+The model's latch deck reads X - XR at the strobe in two runs 1 uA either side of the
+balance, and those runs ended at 130 ns. With the longer strobe delay the strobe comes 5.4 ns
+after LAT at slow (130.4 ns), so both measures found nothing. The deck printed a slope of
+500 mV per uA and an integration of 0 ns, and the model stopped on its own check of the
+integration, so the sign-off run had no ``model_agreement`` or ``misread_log10`` at slow and
+failed. The runs now end at 140 ns, and the deck quits with an error when it finds no hold
+release or strobe.

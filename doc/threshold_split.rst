@@ -12,9 +12,10 @@ How each line is measured
 The threshold bench (``benches/threshold.sp`` through ``benches/search.py``) searches the
 trip point of bit B after a 0.5 Rref bit, and on the way prints three figures:
 
-- ``held_pct``: where X balances against the latch's dummy input just before LAT, while the
-  hold still holds both. It carries every term that sets the memory current against the fuse
-  current: the column wire, the S2I residual, the loop's settling, leakage and the hold level.
+- ``held_pct``: where X balances against the replica's XR just before LAT, while the hold
+  still holds both. It carries every term that sets the main memory's current against the
+  fuse current and is not the same in the replica: the column wire, the S2I residual of the
+  main pair against the replica's, the loop's settling, leakage and the hold levels.
 - ``secant_pct``: the same balance at the strobe, after the hold has let go, so it adds the
   release and kickback of the hold switches.
 - ``error_pct``: where DOUT changes, so it adds the latch's own offset and the DOUT bracket of
@@ -25,23 +26,24 @@ The lines inside the held balance come from the block benches and from arithmeti
 - Column wire: the 5 Ohm of fuse-column wire between the fuse pin, where the select senses,
   and the fuse body is outside the loop, so the trip point moves by -5 Ohm / Rref.
 - S2I residual: ``sense_cell`` in ``signoff/haifuse_sense.toml`` measures the error of the held
-  current against the stored one at the corner's reference current. A memory that holds r%
-  more than it stored trips at r% less resistance, so the line is minus the residual.
-- Rest: the held balance less the two lines above. It holds the hold level against X's
-  fine-phase voltage (the memories' output conductance turns that step into current), the
+  current against the stored one at the corner's reference current, for the main pair and
+  the replica pair, and prints their difference (``pair_residual_pct``). A main pair that
+  holds r% more than the replica trips at r% less resistance, so the line is minus that
+  difference. The row of the sense cell is held to the main pair's own residual.
+- Rest: the held balance less the two lines above. It holds the hold levels against X's and
+  XR's fine-phase voltages (the memories' output conductance turns a step into current), the
   loop's settling at LAT and the change of leakage between the two halves of a bit. The
-  column bench (``signoff/haifuse_column.toml``) puts the loop's settling at LAT at 1.7 uV
-  (tt), 19 uV (slow) and 2.9 uV (fast) on SNS, under 0.01% of VREF, and the off-select leakage is the same in both halves,
-  so the rest is mostly the hold level.
+  column bench (``signoff/haifuse_column.toml``) puts SNS at LAT 1.1, -20.6 and 2.6 uV from
+  its final level at tt, slow and fast, at most 0.01% of VREF, and the off-select leakage is
+  the same in both halves, so the rest is mostly the hold levels.
 
 Split of the nominal sample
 ---------------------------
 
-The figures come from ``make threshold-split`` (the threshold bench on the nominal sample),
-the residual from ``signoff run signoff/haifuse_sense.toml``, SNS at LAT from
-``signoff run signoff/haifuse_column.toml`` and Rref from the same runs,
-all with the drawn clamp, select, sense cell and latch extracted and the bias cell and the
-control cells as schematics, on the design of this commit.
+The figures come from ``make threshold-split`` (the threshold bench on the nominal sample) on
+commit 1159047, the residuals from ``signoff run signoff/haifuse_sense.toml`` and Rref from
+the same runs, all with the drawn clamp, select, sense cell and latch extracted and the bias
+cell and the control cells as schematics. The circuits of this commit are those of 1159047.
 
 .. list-table::
    :header-rows: 1
@@ -58,33 +60,33 @@ control cells as schematics, on the design of this commit.
      - -0.25
      - -0.23
      - -0.27
-   * - S2I residual, minus ``sense_cell.residual_pct``
-     - -0.01
-     - +0.27
-     - -0.24
-   * - Rest: hold level against X, loop settling, leakage
-     - +0.06
-     - +0.43
-     - -0.04
+   * - S2I residual, minus ``sense_cell.pair_residual_pct``
+     - +0.00
+     - +0.00
+     - +0.00
+   * - Rest: hold levels against X and XR, loop settling, leakage
+     - +0.03
+     - +0.12
+     - +0.02
    * - Held balance, ``held_pct``
-     - -0.20
-     - +0.47
-     - -0.55
+     - -0.22
+     - -0.11
+     - -0.25
    * - Release and kickback of the hold, ``secant_pct`` less ``held_pct``
-     - +0.07
-     - -0.04
-     - +0.10
+     - -0.00
+     - -0.08
+     - +0.01
    * - Latch offset and bracket, ``error_pct`` less ``secant_pct``
-     - +0.30
+     - -0.10
      - 0.00
      - +0.10
    * - Trip point, ``error_pct``
-     - +0.17
-     - +0.44
-     - -0.35
+     - -0.32
+     - -0.19
+     - -0.13
    * - X in the fine phase and in the compare phase (V)
      - 0.677, 0.688
-     - 0.525, 0.562
+     - 0.524, 0.562
      - 0.835, 0.835
 
 The mean of the mismatch run (30 samples a corner) is in the README's table; it differs from
@@ -95,17 +97,18 @@ The term that was removed
 
 In the landed design before this split, the release of the hold was the largest term,
 +0.35 to +0.6% of Rref. Its transmission gate (2 um nmos, 4 um pmos) left about 1.3 fC on each
-side when it opened at LAT; X lost that charge through the memories and the clamp within the
-strobe delay and the dummy kept it (``doc/failures.rst``, "Offset from the release of the
-latch's hold"). The pmos is now 2.4 um, which balances the two devices' charge over the X
-range, and the line is now -0.04 to +0.10%.
+side when it opened at LAT. X lost that charge through the memories and the clamp within the
+strobe delay, and the dummy input of that design kept it (``doc/failures.rst``, "Offset from
+the release of the latch's hold"). The pmos is now 2.4 um, which balances the two devices'
+charge over the X range, and the line is now -0.08 to +0.01%.
 
-At slow the largest line is now the rest, +0.43%, and X is 37 mV higher in the compare phase
-than in the fine phase. The hold level is a copy of the fine memory at the VBF current, not
-the voltage that X had when PHF opened, so any difference between the two reaches the
-memories' output conductance. The same line is about +1.9% at the headroom crossing
-(``doc/crossings.rst``). A hold level that follows X's own fine-phase voltage is the next
-step; it is not built, and this run did not split the rest further.
+On the single-ended design the largest line at slow was the rest, +0.43%, because the hold
+level is a copy of the fine memory at the VBF current and not the voltage that X had when
+PHF opened, and the memories' output conductance turned the difference into current. The
+replica is held by its own copy of the same level and takes the same step, so the rest is
+now +0.03 to +0.12%, with X still 38 mV higher in the compare phase than in the fine phase at
+slow. At the headroom crossing the nominal sample now trips at -0.18% of Rref, where it
+tripped at +2.11% before (``doc/crossings.rst``).
 
 Accuracy of the DOUT search
 ---------------------------
@@ -113,8 +116,8 @@ Accuracy of the DOUT search
 The last line, ``error_pct`` less ``secant_pct``, is partly numerical. The threshold deck of the
 nominal sample at tt was run again with other simulator tolerances, all by gear, which is the
 method that the sign-off run of this sample fell back to after its trapezoidal run collapsed
-(copies of the deck with the sign-off header changed, not committed, on the design of this
-commit):
+(copies of the deck with the sign-off header changed, not committed, on the single-ended
+design of commit af14223):
 
 .. list-table::
    :header-rows: 1

@@ -74,9 +74,16 @@ while index lt slope_runs
   let trial = balance + (2 * index - 1) * 1e-6
   alterparam error = $&trial
   reset
-  tran 0.5n 130n
+  * the strobe comes 5.4 ns after LAT at slow; a measure that finds nothing keeps the zero
+  let release = 0
+  let strobe = 0
+  tran 0.5n 140n
   meas tran release when v(hold_on)=$&half fall=1 td=124n
   meas tran strobe when v(reset)=$&half fall=1 td=125n
+  if (release eq 0) or (strobe le release)
+    echo "error: no hold release and strobe in the slope run"
+    quit 1
+  end
   meas tran xs find v(x) at=strobe
   meas tran ds find v(xr) at=strobe
   let difference = xs - ds
