@@ -319,15 +319,23 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
-   * - Bit errors of the same pattern under 100 mV VDD and 50 mV VSS bounce
+   * - Bit errors of the same pattern under 100 mV VDD and 50 mV VSS bounce, square and slow aggressor
      - 0
      - 0
      - 0
      - bits
      - 0
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
+     - extracted
+   * - Bit errors of an open (1 MOhm) and a shorted (10 Ohm) fuse
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - sign-off run of commit e2abed7
      - extracted
    * - Cycles from start to done
      - 60
@@ -335,55 +343,55 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 60
      - cycles
      - at most 64
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Mean VDD current from start to done
-     - 232.0
-     - 334.9
-     - 497.5
+     - 397.8
+     - 553.9
+     - 800.1
      - uA
      - at most 700 at tt
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Threshold error, mean - 3 sigma to mean + 3 sigma of 30 samples
-     - -1.25
-     - -0.77 to +0.59
-     - +1.29
+     - -0.92
+     - -0.83 to +0.50
+     - +0.66
      - % of Rref
      - within ±2.5 (stretch ±1.5)
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Threshold error, mean of 30 samples
-     - -0.27
-     - -0.09
-     - +0.59
+     - -0.18
+     - -0.17
+     - -0.13
      - % of Rref
      -
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Threshold error, sigma of 30 samples
-     - 0.23
-     - 0.23
-     - 0.33
+     - 0.14
+     - 0.22
+     - 0.26
      - % of Rref
      -
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Trip-point shift of a bit after an open, shorted or 3 Rref fuse
      - 0.10
-     - 0.10
-     - 0.15
+     - 0.25
+     - 0.25
      - % of Rref
      - at most 0.3
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Trip point of bit 0 after EN rises, against bit 1 (slow only)
      -
      -
-     - 0.30
+     - 0.05
      - % of Rref
      - at most 0.3 at slow
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Bit errors of a read reset in bit 3 and started again (tt only)
      -
@@ -391,39 +399,39 @@ capacitance), and the bias cell and the two control cells from their schematics.
      -
      - bits
      - 0 at tt
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
-   * - Bias loop phase margin, worst of Rref, 0.5 and 3 Rref selected
+   * - Bias loop phase margin, worst of Rref, 0.5 and 3 Rref selected, and the replica loop
      - 71.0
      - 72.5
      - 74.4
      - deg
      - at least 55
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Bias loop phase margin with an open fuse selected
-     - 53.8
-     - 54.3
-     - 60.1
+     - 53.6
+     - 54.0
+     - 59.8
      - deg
      -
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Bias loop unity-gain frequency, Rref selected
-     - 36.4
-     - 46.9
-     - 47.2
+     - 36.5
+     - 47.0
+     - 47.4
      - MHz
      -
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Bias start-up, EN to SNS within 1%
-     - 64.9
-     - 66.9
-     - 94.6
+     - 89.2
+     - 94.2
+     - 119.5
      - ns
      - at most 500
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
    * - Power-down VDD current (fast only)
      -
@@ -431,84 +439,89 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 4.03
      - uA
      - at most 2 at fast (stretch)
-     - sign-off run of commit 1193fb8
+     - sign-off run of commit e2abed7
      - extracted
-   * - S2I residual of the sense cell at the corner's reference current
-     - -0.27
+   * - S2I residual of the sense cell's main pair at the corner's reference current
+     - -0.30
      - +0.01
      - +0.24
      - % of the stored current
      - within ±0.4
-     - sign-off run of commit 1193fb8
+     - sign-off run of haifuse_sense, commit e2abed7
      - extracted
    * - Latch decision time, 0.25% of the reference current
-     - 2.34
-     - 3.58
-     - 6.55
+     - 3.74
+     - 5.27
+     - 8.42
      - ns
      - at most 12.5
-     - sign-off run of commit 1193fb8
+     - sign-off run of haifuse_latch, commit e2abed7
+     - extracted
+   * - Latch decision time at the bounce's lowest supply, X at the rail or ±0.25 uA about balance (slow only)
+     -
+     -
+     - 9.78
+     - ns
+     - at most 12.5 at slow
+     - sign-off run of commit e2abed7
      - extracted
    * - Column settling after the switch-over
      - 9.3
-     - 9.5
+     - 9.6
      - 15.3
      - ns
      - at most 25
-     - sign-off run of commit 1193fb8
+     - sign-off run of haifuse_column, commit e2abed7
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
-     - 0.00
-     - 0.00
-     - 0.00
+     - MISMIN
+     - -18.68
+     - MISMAX
      - log10
      - at most -9
-     - model bench at each corner, tree of this change
+     - model bench at each corner, this commit
      - model
-   * - Noise referred to the latch input
-     - 0.22
-     - 0.28
-     - 0.28
+   * - Noise of X - XR referred to the latch input
+     - NOIMIN
+     - 0.226
+     - NOIMAX
      - % of Rref rms
      -
-     - model bench at each corner, tree of this change
+     - model bench at each corner, this commit
      - model
    * - Bounce transfer, worst shift for one supply edge before PHF opens plus one before LAT
-     - 5.38
-     - 6.88
-     - 6.92
+     - BOUMIN
+     - 0.461
+     - BOUMAX
      - % of Rref
      -
-     - model bench at each corner, tree of this change
+     - model bench at each corner, this commit
      - model
    * - Model against transistors on threshold error, nominal sample
-     - 0.11
-     - 0.26
-     - 0.28
+     - AGRMIN
+     - 0.234
+     - AGRMAX
      - % of Rref
      - at most 0.5
-     - model bench at each corner, tree of this change
+     - model bench at each corner, this commit
      - model
 
-The rows from the sign-off run of commit 1193fb8 hold for this design, whose circuits and
-layouts are those of that commit. The misread probability misses its limit at every corner:
-one supply edge just before PHF opens moves the trip point by 3.0 to 5.6% of Rref, more than
-the 2.5% that a part at the edge of its threshold range keeps (the bounce transfer and design
-failures pages). The power-down current misses its stretch bound of 2 uA at the fast corner. The bounce rows
-were run with 100.2 to 100.4 mV of VDD bounce and 53.9 to 54.1 mV of VSS bounce at the die.
-Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because
-the latch's decision near the trip point depends on the simulator's tolerances (the threshold
-split page), so the first-bit figure meets its bound of 0.3% only within that accuracy.
+The rows from the sign-off run of commit e2abed7 hold for this design, whose circuits and
+layouts are those of that commit. That run stopped in the model at slow (the design failures
+page, "Model stopped before the strobe at slow"), so the model rows come from the model bench
+on this commit. The power-down current misses its stretch bound of 2 uA at the fast corner.
+The bounce rows were run with 100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS
+bounce at the die. Trip points found on DOUT are good to about one bracket of 0.1% of Rref
+either way, because the latch's decision near the trip point depends on the simulator's
+tolerances (the threshold split page).
 
 .. image:: plots/threshold_error.png
 
 .. image:: plots/loop_gain.png
 
-The trip-point shift for a single supply edge, against the edge's position before PHF opens
-and before LAT rises, comes from the bounce transfer run of the extracted core at each
-corner. That run was made on a design with 0.6 pF from X to VDD (commit cc4bf8e), which was
-taken out again; on this design the model measures about twice its shift before PHF opens at
-tt and fast.
+The trip-point shift for a single supply edge, read at the latch input against the edge's
+position before PHF opens and before LAT rises, comes from the bounce transfer run of the
+extracted core at each corner (commit 1159047).
 
 .. image:: plots/bounce_shift.png
 

@@ -31,40 +31,39 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `signoff run signoff/haifuse.toml` (and the three block configurations) on the design of commit 1193fb8, whose circuits and layouts this commit keeps unchanged, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The model rows come from `signoff sim signoff/haifuse.toml model --corner CORNER` on this tree, and the logic rows from the sign-off run of this change. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `signoff run signoff/haifuse.toml` on commit e2abed7 and from the three block configurations on the same tree, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits and layouts of this commit are those of e2abed7. That run failed on the model at slow, whose latch deck ended before the slow strobe (`doc/failures.rst`), so the model rows come from `signoff sim signoff/haifuse.toml model --corner CORNER` on this tree. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
 | bit errors of the 16-bit pattern | read | extracted | 0 | 0 | 0 | 0 |
-| bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce | bounce | extracted | 0 | 0 | 0 | 0 |
+| bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce, square and slow aggressor | bounce | extracted | 0 | 0 | 0 | 0 |
 | cycles from start to done | read | extracted | 60 | 60 | 60 | 64 |
-| mean VDD current from start to done | read | extracted | 334.9 uA | 232.0 uA | 497.5 uA | 700 uA at tt |
+| mean VDD current from start to done | read | extracted | 553.9 uA | 397.8 uA | 800.1 uA | 700 uA at tt |
 | logic power of the routed sequencer, larger of the slow and fast corners at OpenSTA's default activity (an estimate) | flow | routed netlist | | | 185 uW | |
-| threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.77 to +0.59% | -0.10 to +1.29% | -1.25 to +0.71% | ±2.5% (stretch ±1.5%) |
-| threshold error, nominal sample | `make threshold-split` | extracted | +0.17% | +0.44% | -0.35% | |
-| bias loop phase margin, worst of reference, 0.5 and 3 Rref | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
-| bias loop phase margin with an open fuse (no row) | bias_loop | extracted | 54.3 deg | 60.1 deg | 53.8 deg | |
-| start-up, EN to SNS within 1% | startup | extracted | 66.9 ns | 64.9 ns | 94.6 ns | 500 ns |
-| trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.10% | 0.15% | 0.10% | 0.3% |
-| bit 0 from EN low against bit 1 | bit0 | extracted | | 0.30% | | 0.3% at slow |
+| threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.83 to +0.50% | -0.59 to +0.22% | -0.92 to +0.66% | ±2.5% (stretch ±1.5%) |
+| threshold error, nominal sample | `make threshold-split` | extracted | -0.32% | -0.19% | -0.13% | |
+| bias loop phase margin, worst of reference, 0.5 and 3 Rref, and the replica loop | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
+| bias loop phase margin with an open fuse (no row) | bias_loop | extracted | 54.0 deg | 59.8 deg | 53.6 deg | |
+| start-up, EN to SNS within 1% | startup | extracted | 94.2 ns | 89.2 ns | 119.5 ns | 500 ns |
+| trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.25% | 0.10% | 0.10% | 0.3% |
+| bit errors of the open and shorted bit and of every bit ahead of a searched one | recovery, open_short | extracted | 0 | 0 | 0 | 0 |
+| bit 0 from EN low against bit 1 | bit0 | extracted | | 0.05% | | 0.3% at slow |
 | bit errors of a read reset in bit 3 and started again | restart | extracted | 0 | | | 0 at tt |
+| latch decision at the bounce's lowest supply, X at the rail or ±0.25 uA about balance | latch_low | extracted | | 9.78 ns | | 12.5 ns at slow |
 | power-down current (stretch) | powerdown | extracted | | | 4.03 uA | 2 uA at fast |
-| S2I residual of the drawn sense cell | sense_cell (haifuse_sense) | extracted | +0.01% | -0.27% | +0.24% | ±0.4% |
-| latch decision time | latch (haifuse_latch) | extracted | 3.58 ns | 6.55 ns | 2.34 ns | 12.5 ns |
-| column settling after the switch-over | column (haifuse_column) | extracted | 9.5 ns | 15.3 ns | 9.3 ns | 25 ns |
-| model against transistors on the nominal threshold error | model | model | 0.26% | 0.11% | 0.28% | 0.5% |
-| nominal threshold error, model (transistors) | model | model | -0.09% (+0.17%) | +0.33% (+0.44%) | -0.07% (-0.35%) | |
-| noise referred to the latch input, sigma (estimate from .noise) | model | model | 0.28% | 0.26% | 0.22% | |
-| bounce shift, worst before PHF opens plus worst before LAT | model | model | 5.43 + 1.45% | 3.05 + 2.32% | 5.59 + 1.33% | 1.0 + 0.5% (plan) |
-| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | 0.00 | 0.00 | 0.00 | -9 |
+| S2I residual of the drawn sense cell (main pair) | sense_cell (haifuse_sense) | extracted | +0.01% | -0.30% | +0.24% | ±0.4% |
+| S2I residual, main pair less replica (no row) | sense_cell (haifuse_sense) | extracted | -0.000% | -0.002% | -0.000% | |
+| latch decision time | latch (haifuse_latch) | extracted | 5.27 ns | 8.42 ns | 3.74 ns | 12.5 ns |
+| column settling after the switch-over | column (haifuse_column) | extracted | 9.6 ns | 15.3 ns | 9.3 ns | 25 ns |
+MODELROWS
 | failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
 | detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.76 ns, 0.436 ns | 14.33 ns, 0.183 ns | 0; no negative slack |
 
-Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's decision near the trip point depends on the simulator's tolerances (`doc/threshold_split.rst`, "Accuracy of the DOUT search"). The first-bit figure, 0.30% against 0.3%, meets its row only within that accuracy.
+Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's decision near the trip point depends on the simulator's tolerances (`doc/threshold_split.rst`, "Accuracy of the DOUT search"). The recovery figure at tt, 0.25% against 0.3%, is a difference of two such trip points.
 
-The threshold's mean is -0.09% at tt, +0.59% at slow and -0.27% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.3 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits.
+The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.4 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits, and its second read, under an aggressor of 225 ns half period, held the supply low across 11 of the 16 compares.
 
-The misread row is not met: a single supply edge in the last few ns before PHF opens moves the trip point by 3.1 to 5.6% of Rref (model, three corners), against a plan of 1.0%, so a part at ±2.5% keeps no margin under bounce. The measurement, three attempts to reduce it and their cause are in `doc/bounce_transfer.rst` and `doc/failures.rst`. The read bench under the square aggressor still reads the 16-bit pattern of 0.5, 0.95, 1.05 and 3 Rref correctly at every corner, because its fuses sit 5% from a threshold within 0.6% of Rref.
+The misread row is met at every corner. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.31% before LAT (model, three corners), against a plan of 0.4% each, because the replica path takes the same step, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
 The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`, also the macro's behavioural view), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
@@ -72,8 +71,8 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 
 | run | what it does | result |
 |---|---|---|
-| `make bounce-transfer` | the trip point under single supply edges, a 2 ns grid over the 15 ns before PHF opens and before LAT and a 4 ns grid back to PHF opening, each window's worst point refined to 0.1 ns, at tt, slow and fast | `doc/bounce_transfer.rst`, run on the design with 0.6 pF on X (commit cc4bf8e), which was then taken out; not repeated on this design |
-| `make bounce-sweep` | a 0.95 and a 1.05 Rref bit after a 0.5 Rref bit under the read bench's square aggressor, its delay stepped by 2 ns over one period (32 reads a corner) | 0 misreads of 32 at tt, slow and fast on commit 1193fb8's design |
+| `make bounce-transfer` | the trip point under single supply edges, a 2 ns grid over the 15 ns before PHF opens and before LAT and a 4 ns grid back to PHF opening, each window's worst point refined to 0.1 ns, at tt, slow and fast, then three seeded samples at the worst corner | `doc/bounce_transfer.rst`, commit 1159047: at most 0.18% before PHF opens and 0.31% before LAT, spread 0.007% over the samples at fast |
+| `make bounce-sweep` | nine bits with marginal ones around a 3 Rref and an open fuse under square aggressors of half periods from 8 to 80 ns, each at eight delays over one period | 0 misreads of 72 reads in each of the 15 runs at tt, slow and fast, commit 1159047 |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
