@@ -48,6 +48,7 @@ LATCH_SEED_SPAN_UA = 1.5
 
 WORKERS = 1
 CELLS_INCLUDE = ".include $ROOT/benches/fixture_cells.inc"
+GEAR_LINE = "let gear_first = 1\n"
 
 
 # nominal threshold error, one term a line, % of Rref
@@ -327,7 +328,7 @@ def seed_deck(text, balance_ua):
     high = (balance_ua + LATCH_SEED_SPAN_UA) * 1e-6
     changes = [("let low = -3e-6\nlet high = 3e-6\nlet slope_runs = 2\n",
                 f"let low = {low:.6g}\nlet high = {high:.6g}\nlet slope_runs = 0\n"),
-               ("while runs lt 8\n", "while runs lt 7\n"),
+               ("let bisections = 8\n", "let bisections = 7\n"),
                ("if (high lt 2.9e-6) and (low gt -2.9e-6)\n",
                 f"if (high lt {high - 0.1e-6:.6g}) and (low gt {low + 0.1e-6:.6g})\n")]
     for old, new in changes:
@@ -335,6 +336,16 @@ def seed_deck(text, balance_ua):
             raise ValueError(f"the latch deck has no single {old.strip()!r}")
         text = text.replace(old, new)
     return text
+
+
+def with_method(deck, method):
+    """A deck that continues saved runs is told the header's integration method, which it
+    leaves for the other one when a run collapses."""
+    if GEAR_LINE not in deck:
+        return deck
+    if deck.count(GEAR_LINE) != 1:
+        raise ValueError("the deck sets gear_first more than once")
+    return deck.replace(GEAR_LINE, f"let gear_first = {1 if method == 'gear' else 0}\n")
 
 
 class Runner:
@@ -350,7 +361,8 @@ class Runner:
         return (ROOT / path).read_text().replace(CELLS_INCLUDE, "* cells from the sign-off netlist")
 
     def deck(self, path, header=None, text=None):
-        return search.build(text or self.text(path), ROOT, header or self.header, self.netlist)
+        deck = search.build(text or self.text(path), ROOT, header or self.header, self.netlist)
+        return with_method(deck, spice_run.current_method(deck))
 
     def run(self, name, text):
         folder = self.folder / name
@@ -400,8 +412,8 @@ def noise_run(runner):
 
 
 def bounce_quiet(runner):
-    text = bounce_transfer.deck_text([], False)
-    output, _ = runner.run("bounce_quiet", search.build(text, ROOT, runner.header, runner.netlist))
+    deck = bounce_transfer.build([], False, ROOT, runner.header, runner.netlist)
+    output, _ = runner.run("bounce_quiet", deck)
     return bounce_transfer.quiet_run(output)
 
 

@@ -1,5 +1,7 @@
 import math
 import pathlib
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -9,8 +11,13 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import bounce_transfer  # noqa: E402
 import haifuse_model as model  # noqa: E402
+import readout  # noqa: E402
+import search  # noqa: E402
+import spice_run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # probability
@@ -403,10 +410,127 @@ def test_mismatch_header_needs_kit_sections():
 def test_seed_deck_centres_the_span_on_the_balance():
     text = model.seed_deck((ROOT / "model" / "latch_offset.sp").read_text(), 0.2)
     assert "let low = -1.3e-06\nlet high = 1.7e-06\nlet slope_runs = 0" in text
-    assert "while runs lt 7" in text
+    assert "let bisections = 7\n" in text
     assert "if (high lt 1.6e-06) and (low gt -1.2e-06)" in text
 
 
 def test_seed_deck_fails_on_another_deck():
     with pytest.raises(ValueError):
         model.seed_deck((ROOT / "model" / "noise.sp").read_text(), 0.2)
+
+
+# edge search on the stand-in path
+
+def toy_edges(tmp_path, name, edges, golden, known=None, circuit="", control=""):
+    (tmp_path / "header.spice").write_text("* corner\n.option method=gear reltol=1e-4\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    text = bounce_transfer.deck_text(edges, golden, known).replace(
+        ".include $ROOT/benches/fixture_twobit.inc", ".include $ROOT/tests/cases/model/toy_twobit.inc\n" + circuit)
+    text = text.replace(".include $ROOT/benches/edge_search.inc",
+                        f".control\n{control}\n.endc\n.include $ROOT/benches/edge_search.inc")
+    deck = search.build(text, ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    output, retried = spice_run.run(deck, tmp_path, name)
+    assert retried is None
+    return output
+
+
+TOY_KNOWN = (1.2, 0.998, 0.0)
+
+
+@needs_ngspice
+def test_quiet_edge_search_on_the_stand_in(tmp_path):
+    output = toy_edges(tmp_path, "quiet", [], False)
+    slope, estimate, quiet = bounce_transfer.quiet_run(output)
+    # 12 mV for 1% of Rref, balance at 0.998 and DOUT at 1.000 Rref
+    assert slope == pytest.approx(1.2, rel=1e-3)
+    assert estimate == pytest.approx(0.998, abs=1e-5)
+    assert abs(quiet) <= 0.05
+    assert "retried = 0" in output
+
+
+@needs_ngspice
+@pytest.mark.parametrize("polarity, sign", [("fall", 1), ("rise", -1)])
+def test_golden_search_finds_the_known_worst_edge(tmp_path, polarity, sign):
+    output = toy_edges(tmp_path, "golden", [("phf", polarity, 0.0), ("phf", polarity, 3.0)], True, TOY_KNOWN)
+    _, rows = bounce_transfer.shifts(output, "phf", polarity)
+    (_, _, before, estimate, dout), = rows
+    # the peak is 1.2 ns before PHF opens, 40 mV of 12 mV a % less the ramp's smoothing
+    assert before == pytest.approx(1.2, abs=0.1)
+    assert sign * estimate == pytest.approx(3.25, abs=0.05)
+    assert abs(dout - estimate) <= 0.1
+    # nine golden-section runs and two DOUT runs, all continued from the shared run
+    assert "transients = 11" in output
+    assert "retried = 0" in output
+
+
+@needs_ngspice
+def test_collapsed_shared_run_is_rerun_in_the_deck(tmp_path):
+    clean = toy_edges(tmp_path, "clean", [("phf", "fall", 0.0), ("phf", "fall", 3.0)], True, TOY_KNOWN)
+    collapsed = toy_edges(tmp_path, "collapse", [("phf", "fall", 0.0), ("phf", "fall", 3.0)], True, TOY_KNOWN,
+                          circuit=".param collapse_at=50n", control="alter rtriggerpath = 1")
+    assert collapsed.count(spice_run.COLLAPSE) == 1
+    assert spice_run.deck_retries(collapsed) == 1
+    assert "run again by trap" in collapsed
+    assert bounce_transfer.shifts(collapsed, "phf", "fall")[1][0][3] == pytest.approx(
+        bounce_transfer.shifts(clean, "phf", "fall")[1][0][3], abs=0.01)
+
+
+@needs_ngspice
+def test_collapse_of_the_edge_search_by_both_methods_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="both methods"):
+        toy_edges(tmp_path, "collapse", [("phf", "fall", 0.0), ("phf", "fall", 3.0)], True, TOY_KNOWN,
+                  circuit=".param collapse_at=50n rtrigger=1")
+    assert not list(tmp_path.glob("collapse_*.sp")), "the deck is never run again whole"
+
+
+def test_build_takes_the_headers_method(tmp_path):
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    for method, flag in [("gear", 1), ("trap", 0)]:
+        (tmp_path / "header.spice").write_text(f"* corner\n.option seed=1 method={method}\n")
+        deck = bounce_transfer.build([], False, ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+        assert deck.count("let gear_first =") == 1
+        assert f"let gear_first = {flag}\n" in deck
+
+
+def test_with_method_sets_the_latch_decks_method():
+    deck = model.search.build((ROOT / "model" / "latch_offset.sp").read_text(), ROOT, "h.spice", "n.spice")
+    assert "let gear_first = 0\n" in model.with_method(deck, "trap")
+    assert "let gear_first = 1\n" in model.with_method(deck, "gear")
+    # ngspice integrates by trap where no option names a method
+    assert "let gear_first = 0\n" in model.with_method(deck, None)
+    assert model.with_method("t\nop\n", "trap") == "t\nop\n"
+    with pytest.raises(ValueError):
+        model.with_method(deck + model.GEAR_LINE, "gear")
+
+
+@needs_ngspice
+def test_error_current_is_set_again_after_snload(tmp_path):
+    # the latch deck continues each trial from a run saved before the error current steps in,
+    # and sets the step on the loaded circuit
+    circuit = "step\nierror 0 a pwl(0 0 10n 0 10.5n 0)\nr1 a 0 1k\nc1 a 0 1p\n"
+    (tmp_path / "step.cir").write_text(circuit + ".end\n")
+    reload = "setplot const\nremcirc\ndestroy all\nsnload step.cir step.snap\n"
+    end = 'meas tran at20 find v(a) at=20n\necho "{name} = $&at20"\n'
+    alter = "alter @ierror[pwl] = [ 0 0 10n 0 10.5n {current} ]\n"
+    (tmp_path / "step.sp").write_text(circuit + ".control\nstop when time > 9n\ntran 0.1n 30n\n"
+                                      + "snsave step.snap\n" + reload + alter.format(current="1m")
+                                      + "resume\n" + end.format(name="positive")
+                                      + reload + alter.format(current="-2m") + "resume\n"
+                                      + end.format(name="negative") + ".endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True)
+    figures = readout.parse_figures(result.stdout, ["positive", "negative"])
+    assert figures["positive"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["negative"] == pytest.approx(-2.0, abs=1e-3)
+
+
+@needs_ngspice
+def test_golden_search_before_lat_continues_from_the_select(tmp_path):
+    # edges after the select: every run continues from the one saved before the select, and
+    # the stand-in sees no edge there
+    output = toy_edges(tmp_path, "lat", [("lat", "rise", 0.0), ("lat", "rise", 3.0)], True, TOY_KNOWN)
+    (_, _, before, estimate, dout), = bounce_transfer.shifts(output, "lat", "rise")[1]
+    assert 0.0 <= before <= 3.0
+    assert abs(estimate) < 0.01
+    assert abs(dout) <= 0.1
+    assert output.count("Snapshot saved") == 1
+    assert "transients = 11" in output
