@@ -40,8 +40,8 @@ selected from the start, PHF opening at 75 ns and LAT rising at 125 ns):
 The shift of a point is the estimate less the quiet estimate, and the DOUT search at the
 refined point is a check. The two differ for two reasons. DOUT changes where X - XR at the
 strobe reaches the latch's own balance, not zero, and the extracted latch now and then
-decides a fuse step near that balance the wrong way. At tt with no edge, fuse steps of
-0.03 to 0.05% of Rref read
+decides a fuse step near that balance the wrong way. On the design before the longer strobe
+delay (commit 7a6fc0f), at tt with no edge, fuse steps of 0.03 to 0.05% of Rref read
 
 .. list-table::
    :header-rows: 1
@@ -57,13 +57,17 @@ decides a fuse step near that balance the wrong way. At tt with no edge, fuse st
      - 0
      - 1
 
-so the balance lies near +2.7 mV (0.25% of Rref), and one decision of 18 fell on the wrong
-side of it. A DOUT shift is the difference of two searches, each good to a bracket and open
-to such a stray decision, and it also carries any change of the latch's balance with the
-supply. At the refined points DOUT and the estimate differ by 0 to 0.3% (results below). The
-latch input follows the fuse linearly (0.43 mV per 0.04% above), so the shift is taken from
-it, and the latch's balance stays with the threshold, which the threshold bench measures on
-DOUT.
+so the balance lay near +2.7 mV (0.25% of Rref), and one decision of 18 fell on the wrong
+side of it. That scan was not repeated on this design. A DOUT shift is the difference of two
+searches, each good to a bracket and open to such a stray decision, and it also carries any
+change of the latch's balance with the supply. At the refined points of this design DOUT and
+the estimate differ by 0 to 0.2% (results below). The latch input follows the fuse linearly,
+so the shift is taken from it, and the latch's balance stays with the threshold, which the
+threshold bench measures on DOUT.
+
+Every transient of one run continues from a run saved 1 ns before the column is selected or
+before the run's earliest edge, whichever comes first (``doc/run_time.rst``, "Model"), except
+the quiet run's two slope transients, which run from time 0.
 
 The grid positions of each corner, the summed shift of each corner and the spread of the
 summed shift over the seeded samples are written to ``model/bounce_worst.toml`` by
@@ -74,11 +78,12 @@ positions at every corner, and adds three times the spread to the summed shift (
 Results
 -------
 
-From one run of ``make bounce-transfer JOBS=3`` on the tree of commit 7a6fc0f, with the drawn
-sense cell, latch, clamp and select extracted and the bias cell and the two control cells as
-schematics. The corner runs took 21 minutes on three cores and the three seeded samples
-8 minutes more. No point failed. Shifts are in % of Rref, read on the latch
-input; "where" is the edge's start before the event, and DOUT is the check at that point.
+From one run of ``make bounce-transfer`` on the tree of commit 1159047, the design with the
+longer strobe delay (the latch integrates for 2.4 to 4 ns), with the drawn sense cell, latch,
+clamp and select extracted and the bias cell and the two control cells as schematics. Its
+tables are ``build/bounce/*.txt``, ``build/bounce/CORNER.csv`` and ``model/bounce_worst.toml``.
+No point failed. Shifts are in % of Rref, read on the latch input; "where" is the edge's
+start before the event, and DOUT is the check at that point.
 
 .. list-table::
    :header-rows: 1
@@ -88,34 +93,34 @@ input; "where" is the edge's start before the event, and DOUT is the check at th
      - slow
      - fast
    * - before PHF opens, VDD falls
-     - -0.125 at 5.25 ns (DOUT -0.12)
-     - -0.223 at 10.03 ns (DOUT -0.12)
-     - -0.108 at 4.30 ns (DOUT -0.21)
+     - -0.119 at 5.25 ns (DOUT +0.08)
+     - -0.182 at 9.61 ns (DOUT -0.08)
+     - -0.112 at 4.39 ns (DOUT -0.11)
    * - before PHF opens, VDD rises
-     - -0.130 at 1.35 ns (DOUT -0.23)
-     - -0.080 at 1.31 ns (DOUT -0.08)
-     - -0.175 at 1.19 ns (DOUT -0.47)
+     - -0.156 at 1.31 ns (DOUT -0.06)
+     - -0.098 at 1.42 ns (DOUT -0.10)
+     - -0.175 at 1.19 ns (DOUT -0.28)
    * - before LAT, VDD falls
-     - +0.323 at 1.42 ns (DOUT +0.32)
-     - +0.207 at 1.56 ns (DOUT +0.31)
-     - +0.238 at 1.48 ns (DOUT +0.14)
+     - +0.204 at 1.15 ns (DOUT +0.30)
+     - +0.129 at 0.54 ns (DOUT +0.23)
+     - +0.195 at 1.21 ns (DOUT +0.19)
    * - before LAT, VDD rises
-     - -0.392 at 1.35 ns (DOUT -0.49)
-     - -0.248 at 2.17 ns (DOUT -0.15)
-     - -0.320 at 1.46 ns (DOUT -0.42)
+     - -0.305 at 1.15 ns (DOUT -0.10)
+     - -0.219 at 1.81 ns (DOUT -0.12)
+     - -0.288 at 1.21 ns (DOUT -0.29)
    * - worst before PHF plus worst before LAT
-     - 0.522
-     - 0.471
-     - 0.494
+     - 0.461
+     - 0.401
+     - 0.463
    * - quiet estimate, quiet DOUT trip point
-     - -0.22, -0.02
-     - -0.17, -0.17
-     - -0.24, +0.26
+     - -0.22, -0.22
+     - -0.18, -0.18
+     - -0.23, -0.03
 
-Each window stays within its budget of 0.4% at every corner, the window before LAT at tt by
-0.008%, and both together within 0.8%. Against the single-ended path of commit cc4bf8e
-(2.7 to 4.4% before PHF opens and 1.6 to 3.9% before LAT) the replica cancels 94 to 96% of
-the shift before PHF opens and 79 to 94% of that before LAT.
+Each window stays within its budget of 0.4% at every corner, by at least 0.095%, and both
+together within 0.8%. The summed shift is largest at fast, which is therefore the corner of
+the seeded samples. Against the single-ended path of commit cc4bf8e (2.7 to 4.4% before PHF
+opens and 1.6 to 3.9% before LAT) the replica leaves 0.16 to 0.18% and 0.22 to 0.30%.
 
 Grid points, latch input in % of Rref, edge position in ns before the event:
 
@@ -132,144 +137,146 @@ Grid points, latch input in % of Rref, edge position in ns before the event:
      - 13
      - 15
    * - PHF, fall, tt
-     - +0.00
+     - +0.01
      - -0.05
      - -0.12
      - -0.11
-     - -0.09
+     - -0.08
      - -0.07
-     - -0.06
+     - -0.05
      - -0.05
    * - PHF, fall, slow
+     - -0.06
      - -0.08
-     - -0.10
-     - -0.14
-     - -0.19
-     - -0.22
-     - -0.22
-     - -0.20
+     - -0.12
+     - -0.16
      - -0.18
+     - -0.18
+     - -0.16
+     - -0.13
    * - PHF, fall, fast
-     - +0.05
-     - -0.07
-     - -0.10
+     - +0.04
+     - -0.08
+     - -0.11
      - -0.09
      - -0.07
      - -0.06
      - -0.05
      - -0.05
    * - PHF, rise, tt
-     - -0.11
-     - +0.02
-     - +0.06
+     - -0.14
+     - +0.01
+     - +0.05
      - +0.03
-     - +0.02
-     - +0.00
+     - +0.01
      - -0.00
      - -0.01
-   * - PHF, rise, slow
-     - -0.08
-     - -0.06
      - -0.02
-     - +0.00
+   * - PHF, rise, slow
+     - -0.10
+     - -0.08
+     - -0.03
+     - -0.00
      - +0.01
-     - +0.00
-     - -0.01
+     - +0.01
+     - -0.00
      - -0.02
    * - PHF, rise, fast
      - -0.17
-     - +0.03
+     - +0.02
      - +0.04
      - +0.02
-     - +0.01
-     - -0.00
+     - +0.00
+     - -0.01
      - -0.01
      - -0.02
    * - LAT, fall, tt
-     - +0.28
-     - +0.13
-     - +0.05
+     - +0.20
+     - +0.08
      - +0.02
-     - -0.01
-     - -0.03
+     - -0.00
+     - -0.02
      - -0.03
      - -0.04
+     - -0.04
    * - LAT, fall, slow
-     - +0.20
-     - +0.17
-     - +0.08
-     - +0.01
-     - -0.03
+     - +0.12
+     - +0.07
+     - +0.02
+     - -0.02
+     - -0.04
      - -0.06
      - -0.07
      - -0.08
    * - LAT, fall, fast
-     - +0.17
-     - +0.11
-     - +0.05
-     - +0.01
-     - -0.01
+     - +0.19
+     - +0.08
+     - +0.02
+     - -0.00
      - -0.02
      - -0.03
      - -0.04
+     - -0.04
    * - LAT, rise, tt
-     - -0.33
-     - -0.15
-     - -0.10
-     - -0.07
+     - -0.30
+     - -0.13
+     - -0.09
+     - -0.06
      - -0.05
+     - -0.04
      - -0.03
      - -0.03
-     - -0.02
    * - LAT, rise, slow
-     - -0.17
-     - -0.23
-     - -0.18
-     - -0.14
+     - -0.20
+     - -0.20
+     - -0.15
      - -0.12
      - -0.10
      - -0.08
      - -0.06
-   * - LAT, rise, fast
-     - -0.22
-     - -0.18
-     - -0.11
-     - -0.07
      - -0.05
+   * - LAT, rise, fast
+     - -0.28
+     - -0.15
+     - -0.09
+     - -0.06
      - -0.04
      - -0.03
-     - -0.02
+     - -0.03
+     - -0.03
 
-From 19 to 47 ns before LAT the shift stays between -0.10 and -0.09% at slow (fall), -0.06
-and -0.04% (slow, rise), and within 0.06% of zero at tt and fast.
+From 19 to 47 ns before LAT the shift stays between -0.083 and -0.078% at slow (fall), -0.057
+and -0.036% (slow, rise), and within 0.051% of zero at tt and fast.
 
 Shape of the curves
 -------------------
 
-Before PHF opens the shift is at most 0.22%, and at tt and fast it peaks for an edge 1 to
-1.4 ns before PHF opens or 4 to 5 ns before it, where the single-ended path stored several
-percent. Before LAT every corner shows one peak, 1.3 to 2.2 ns before LAT, of opposite sign
-for the two polarities, which decays within about 5 ns.
+Before PHF opens the shift is at most 0.18%. At tt and fast it peaks for an edge 1.2 to 1.3
+ns before PHF opens (VDD rising) or 4.4 to 5.3 ns before it (VDD falling), where the
+single-ended path stored several percent, and at slow the falling edge peaks 9 to 11 ns
+before. Before LAT every corner shows one peak, 0.5 to 1.8 ns before LAT, of opposite sign
+for the two polarities, which decays within about 5 ns at tt and fast and more slowly at slow.
 
-A probe of that peak (bit A at tt on the extracted cells, the fuse at Rref, one edge 1.35 ns
-before LAT, each node against a quiet run of the same deck, a scratch deck that is not
-committed) found X - XR moved by -3.7 mV (VDD falling) and +3.8 mV (VDD rising) at the
-strobe, about 0.35% of Rref. Of that, the two hold levels h and hr moved apart by only +0.4
-and -0.5 mV. X - XR was 3.5 mV and -3.3 mV off during the edge, within 0.7 and 0.2 mV when
-the hold opened, and gathered the rest in the 1.3 ns from the hold's release to the strobe,
-so the difference is current that reaches X and XR unequally after the edge, not a level
-that the holds store. The currents of the two columns and of the two memory pairs still
-differed from their quiet values by up to 0.5 uA at the release, and the probe did not tell
-the paths apart further.
+A probe of that peak on the design before the longer strobe delay (bit A at tt on the
+extracted cells, the fuse at Rref, one edge 1.35 ns before LAT, each node against a quiet run
+of the same deck, a scratch deck that is not committed) found X - XR moved by -3.7 mV (VDD
+falling) and +3.8 mV (VDD rising) at the strobe, about 0.35% of Rref. Of that, the two hold
+levels h and hr moved apart by only +0.4 and -0.5 mV. X - XR was 3.5 mV and -3.3 mV off during
+the edge, within 0.7 and 0.2 mV when the hold opened, and gathered the rest in the 1.3 ns from
+the hold's release to the strobe, so the difference is current that reaches X and XR
+unequally after the edge, not a level that the holds store. With the longer integration the
+peak before LAT is 0.20 to 0.30% at tt and fast against 0.24 to 0.39% before. The probe was
+not repeated.
 
-The supply's level, which the single-ended path stored as a plateau of 1 to
-2% before LAT, is down to 0.01 to 0.10%.
+The supply's level, which the single-ended path stored as a plateau of 1 to 2% before LAT,
+is down to 0.02 to 0.08%.
 
 Seeded samples
 --------------
 
-The three samples at tt, the corner with the largest summed shift, each refined around the
-grid positions of tt:
+The three samples at fast, the corner with the largest summed shift, each refined around
+the grid positions of fast (``build/bounce/bounce_sample_3N.fast.txt`` and
+``build/bounce/mismatch``):
 
 .. list-table::
    :header-rows: 1
@@ -280,27 +287,27 @@ grid positions of tt:
      - summed
      - quiet DOUT trip point
    * - nominal
-     - -0.125, -0.130
-     - +0.323, -0.392
-     - 0.522
-     - -0.02
+     - -0.112, -0.175
+     - +0.195, -0.288
+     - 0.463
+     - -0.03
    * - 31
-     - -0.053, -0.238
-     - +0.234, -0.317
-     - 0.555
-     - -0.02
+     - -0.118, -0.228
+     - +0.160, -0.248
+     - 0.476
+     - -0.16
    * - 32
-     - -0.126, -0.121
-     - +0.287, -0.372
-     - 0.497
-     - -0.02
+     - -0.120, -0.170
+     - +0.205, -0.294
+     - 0.463
+     - -0.16
    * - 33
-     - -0.110, -0.157
-     - +0.364, -0.413
-     - 0.570
-     - -0.27
+     - -0.162, -0.147
+     - +0.225, -0.313
+     - 0.475
+     - -0.13
 
-The spread (sample standard deviation) of the summed shift is 0.039%, so the model adds
-0.116% for three sigma. Seed 33 takes the window before LAT to 0.413%, over its budget of
-0.4%. Three samples give only a rough spread, whose 95% confidence interval runs from 0.5 to
-6.3 times the figure.
+The spread (sample standard deviation) of the summed shift is 0.0070%, so the model adds
+0.021% for three sigma. Every window of every sample stays within its budget of 0.4%. Three
+samples give only a rough spread, whose 95% confidence interval runs from 0.5 to 6.3 times the
+figure.

@@ -106,7 +106,7 @@ difference X - XR at the strobe has three parts:
      - through the latch input's slope per uA
 
 T is the latch's integration, from the hold's release to the strobe, measured in
-``model/latch_offset.sp`` (1.25 ns at tt, 1.75 ns at slow and 1.00 ns at fast). The lower limit of 1 MHz stands
+``model/latch_offset.sp`` (3.01 ns at tt, 4.24 ns at slow and 2.41 ns at fast). The lower limit of 1 MHz stands
 for the correlated double sampling of a memory that stores and compares 50 ns apart. The
 parts add in power, and the sum is referred to % of Rref through the slope of X - XR at the
 strobe against the fuse's resistance, which the model's quiet bounce run measures at the
@@ -114,14 +114,24 @@ corner. The model prints each part and the eight largest devices and blocks. The
 in ``.noise`` (body thermal and 1/f noise, and the contacts' thermal noise); the model fails
 if Rref or RrefR is silent in the stored part, and prints their share (``noise_rppd_pct``).
 
-The landed estimate for the single-ended path was 0.22 to 0.28%, from X's voltage in the fine
+Since the strobe delay went to 360 fF, the latch integrates for 2.4 to 4.2 ns, and the noise
+of X - XR is 0.226% at tt, 0.179% at slow and 0.279% at fast. With the integration of 1.0 to
+1.75 ns before, the same estimate gave 0.36% at tt and 0.43% at fast (0.28% at slow). The
+compare part falls to 0.56 to 0.59 of its earlier value, a little below the square root of the
+ratio of the two integrations (0.64), because its current density is nearly flat across the
+band and the band ends at 1/(2 T). The hold's part falls to 0.63 to 0.81 of its earlier value,
+because it is a voltage on X - XR and the slope of X - XR against the fuse grows with the
+integration (16.2 mV per % at tt), while the stored part, a current like the compare part but
+over its own band, stays as it was.
+
+The first estimate, for the single-ended path, was 0.22 to 0.28%, from X's voltage in the fine
 phase integrated to 10 GHz times X's conductance, and the held X over a 2 ns integration. The
-new figure differs for four reasons. The stored part now takes the fine gate's own band,
-which its switch and capacitor limit, and so falls to 0.05 to 0.14%. The noise of everything
-that is not shared (memories, op-amps, clamps, selects, Rref and RrefR) doubles in power with
-the second path. The compare part is taken with the hold open, as the latch integrates, over
-the measured integration, which widens its band from 250 MHz to 400 MHz at tt and 500 MHz
-at fast. The hold's sampled noise is a new part.
+present figure lands in the same range for different reasons. The stored part takes the fine
+gate's own band, which its switch and capacitor limit, and so is 0.05 to 0.14%. The noise of
+everything that is not shared (memories, op-amps, clamps, selects, Rref and RrefR) doubles in
+power with the second path. The compare part is taken with the hold open, as the latch
+integrates, over the measured integration, which sets its band at 120 to 210 MHz. The hold's
+sampled noise is a part of its own.
 
 Bounce transfer
 ---------------
@@ -152,43 +162,105 @@ where Q is the Gaussian upper tail, taken as the worse of the two fuses.
 Run time
 --------
 
-The model runs at every corner, and at tt it adds the six seeded latch samples. The times
-below are of the runs in the results, made at the same time on three cores while the machine
-ran other work. At tt they split into the quiet bounce run (0.9 min), the latch deck (1.6),
-the threshold bench's search (1.1), the reset kick (0.7), the column and leakage decks (0.4),
-the noise deck (0.3), the four bounce refinements (7.3, nine estimate transients and a DOUT
-search of two each) and the six seeded latch samples (7.7, seven transients each).
+The model runs at every corner, one ngspice run at a time, and at tt it adds the six seeded
+latch samples. The edge decks and the latch deck continue each transient from a run saved
+before the column is selected or before the deck's earliest edge (``doc/run_time.rst``,
+"Model"). The table gives seconds of wall time for each run of
+``signoff sim signoff/haifuse.toml model --corner CORNER -j 1`` on the extracted cells. The
+runs before the change are of commit e2abed7, at tt while sign-off started on six cores and at
+slow with sign-off on six cores, and those after it ran two at a time with one or two other
+runs on the machine.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - tt
-     - slow
-     - fast
-   * - run time (one ngspice run at a time)
-     - 20.0 min
-     - 14.3 min
-     - 15.1 min
+   * - Run
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+   * - quiet bounce run
+     - 45
+     - 47
+     - 42
+     - 47
+   * - latch deck
+     - 105
+     - 51
+     - 125
+     - 49
+   * - threshold bench's search
+     - 27
+     - 30
+     - 31
+     - 28
+   * - reset kick
+     - 45
+     - 49
+     - 41
+     - 46
+   * - column and leakage
+     - 25
+     - 29
+     - 20
+     - 32
+   * - noise
+     - 30
+     - 27
+     - 32
+     - 37
+   * - refinement before PHF opens, VDD falls
+     - 175
+     - 94
+     - 111
+     - 79
+   * - refinement before PHF opens, VDD rises
+     - 146
+     - 81
+     - 118
+     - 67
+   * - refinement before LAT, VDD falls
+     - 144
+     - 58
+     - 119
+     - 53
+   * - refinement before LAT, VDD rises
+     - 145
+     - 63
+     - 115
+     - 56
+   * - six seeded latch samples
+     - 611
+     - 199
+     -
+     -
+   * - model, total
+     - 1498
+     - 728
+     - 754
+     - 494
 
-The aim of 10 minutes a corner is not met. The refinements to 0.1 ns with their DOUT checks
-and the seeded latch samples take 15 of the 20 minutes at tt, and a transient of the
-extracted read path takes about 10 s. Resuming every transient of a run from a snapshot of
-its common start (ngspice's ``snsave`` and ``snload``) took the latch deck from 121 to 53 s
-and gave the same balance to the last digit at tt, but at slow DOUT stayed at 0 for every
-fuse after the resume and at fast the quiet estimate moved by 2.8% of Rref, so it was taken
-out again. Sign-off's
-``minutes`` for the model must cover 20 minutes on a machine twice as slow, about 45.
+At fast the model took 872 s before and 505 s after. At tt the bounce refinements take
+40 to 55% of their time before, the latch deck half and the seeded samples a third. Of what is
+left, every continued transient spends about 1.3 s in ``snload``, which reads the kit's
+libraries and the netlist again, and a seeded sample still runs seven trials. The aim of 10
+minutes a corner is met at slow (8.2 minutes) and fast (8.4), and missed at tt (12.1), where
+the seeded samples alone take 3.3 minutes. Sign-off's ``minutes`` for the model is 40, three
+times the time at tt.
+
+The slow run before the change failed: its latch deck ran the two slope trials to 130 ns, and
+at slow the strobe comes at 130.4 ns, so the integration and the latch input's slope were not
+measured and the noise stopped the model. The continued slope trials run to the strobe.
 
 Results
 -------
 
-From ``signoff sim signoff/haifuse.toml model --corner CORNER`` at tt, slow and fast on the
-tree of this change, with the drawn sense cell, latch, clamp and select extracted and the
-bias and control cells as schematics, and the grid positions and the mismatch spread of the
-bounce transfer run of the same cells (the bounce transfer page). Every figure is the
-model's, except the transistors' trip point, which is the threshold bench's search run by
-the model. All in % of Rref.
+From ``signoff sim signoff/haifuse.toml model --corner CORNER -j 1`` at tt, slow and fast on
+the tree of this change, whose circuits are those of commit 1159047, with the drawn sense
+cell, latch, clamp and select extracted and the bias and control cells as schematics, and the
+grid positions and the mismatch spread of the bounce transfer run of the same cells (the
+bounce transfer page). Every figure is the model's, except the transistors' trip point, which
+is the threshold bench's search run by the model. All in % of Rref.
 
 .. list-table::
    :header-rows: 1
@@ -204,15 +276,15 @@ the model. All in % of Rref.
    * - S2I residual (main pair less replica)
      - -0.000
      - -0.002
-     - 0.000
+     - -0.000
    * - latch reset at the fine sample
      - -0.000
      - +0.000
      - -0.000
    * - latch (hold release, kickback, offset)
-     - +0.245
-     - +0.060
-     - +0.358
+     - +0.160
+     - +0.083
+     - +0.126
    * - loop settling at LAT
      - +0.001
      - -0.012
@@ -222,79 +294,80 @@ the model. All in % of Rref.
      - 0.000
      - 0.000
    * - nominal threshold error, sum
-     - -0.005
-     - -0.184
-     - +0.087
+     - -0.090
+     - -0.160
+     - -0.146
    * - transistors, threshold bench's search
-     - -0.328
-     - -0.177
-     - +0.460
+     - -0.324
+     - -0.185
+     - -0.135
    * - ``agreement_pct`` (row: at most 0.5)
-     - 0.324
-     - 0.007
-     - 0.373
+     - 0.234
+     - 0.025
+     - 0.011
    * - latch offset sigma, from sizes
-     - 0.242
-     - 0.151
-     - 0.277
+     - 0.160
+     - 0.123
+     - 0.174
    * - latch offset sigma, 6 seeded samples
-     - 0.181
+     - 0.123
      -
      -
+   * - latch integration T (ns)
+     - 3.01
+     - 4.24
+     - 2.41
    * - noise, stored part (fine gm 131, 80 and 156 uS)
-     - 0.106
+     - 0.105
      - 0.046
      - 0.138
    * - noise, hold's sampled part
-     - 0.101
-     - 0.106
-     - 0.105
+     - 0.066
+     - 0.086
+     - 0.066
    * - noise, compare part
-     - 0.334
-     - 0.253
-     - 0.392
+     - 0.188
+     - 0.150
+     - 0.233
    * - noise of X - XR, sigma (estimate from .noise; target 0.28)
-     - 0.364
+     - 0.226
+     - 0.179
      - 0.279
-     - 0.429
    * - of which Rref and RrefR (rppd)
-     - 0.056
-     - 0.044
-     - 0.062
+     - 0.043
+     - 0.031
+     - 0.051
    * - bounce, worst before PHF opens (fall, rise)
-     - -0.125, -0.130
-     - -0.223, -0.080
-     - -0.108, -0.175
+     - -0.119, -0.156
+     - -0.182, -0.098
+     - -0.112, -0.176
    * - bounce, worst before LAT (fall, rise)
-     - +0.323, -0.392
-     - +0.207, -0.248
-     - +0.238, -0.320
-   * - bounce shift, both windows summed
-     - 0.522
-     - 0.471
-     - 0.494
-   * - bounce shift with three sigma of the seeded spread (0.039)
-     - 0.637
-     - 0.587
-     - 0.610
+     - +0.204, -0.305
+     - +0.129, -0.219
+     - +0.195, -0.288
+   * - bounce shift, both windows summed (budget 0.8, each window 0.4)
+     - 0.461
+     - 0.401
+     - 0.464
+   * - bounce shift with three sigma of the seeded spread (0.0070)
+     - 0.482
+     - 0.422
+     - 0.485
    * - ``misread_log10`` (row: at most -9)
-     - -6.81
-     - -11.49
-     - -5.29
+     - -18.68
+     - -30.82
+     - -12.61
 
-The agreement row is met at every corner. The largest gaps are at tt and fast, where the
-latch term is largest, and the transistors' trip point comes from a DOUT search, which the
-extracted latch can now and then decide the wrong way near its balance (the bounce transfer
-page).
-The replica takes the S2I residual and the reset kick out of the threshold, as planned.
+Every budget is met at every corner: each window within 0.4% (at most 0.305%, before LAT at
+tt), both windows within 0.8% (at most 0.464%, 0.485% with the seeded spread), the noise of X -
+XR within 0.28% (0.279% at fast), ``misread_log10`` at most -9 (-12.61 at fast) and the
+agreement within 0.5% (0.234% at tt). The agreement is widest at tt, where the latch term is
+largest and the transistors' trip point comes from a DOUT search, which the extracted latch
+can now and then decide the wrong way near its balance (the bounce transfer page). The replica
+takes the S2I residual and the reset kick out of the threshold, as planned.
 
-The misread row is met at slow and not at tt and fast, and the bounce shift is not the
-reason: with every window within its budget and the seeded spread added, it leaves a margin
-of 1.86 to 1.91% of Rref. The noise is: 0.36% at tt and 0.43% at fast against the target of
-0.28%, so the margin is 5.1 sigma at tt and 4.4 sigma at fast. With the noise at 0.28% the
-row would be met at every corner (-10.8 at tt).
-
-The largest contributions by device and by block, in % of Rref at the latch input:
+The largest contributions to the noise by device and by block, in % of Rref at the latch
+input:
 
 .. list-table::
    :header-rows: 1
@@ -303,48 +376,42 @@ The largest contributions by device and by block, in % of Rref at the latch inpu
      - tt
      - slow
      - fast
-   * - output pmos of the main op-amp (``xbias.xmain.xm7``)
-     - 0.121
-     - 0.083
-     - 0.149
-   * - output pmos of the replica's op-amp (``xbias.xreplica.xm7``)
-     - 0.108
-     - 0.074
-     - 0.135
-   * - nulling resistor of the main op-amp, rppd (``xbias.xmain.xr1``)
-     - 0.092
-     - 0.067
-     - 0.101
-   * - output nmos of the main op-amp (``xbias.xmain.xm6``)
-     - 0.084
-     - 0.060
-     - 0.098
    * - input pair of the main op-amp (``xbias.xmain.xm3``, ``xm2``)
-     - 0.083, 0.077
-     - 0.065, 0.061
-     - 0.099, 0.093
+     - 0.065, 0.064
+     - 0.051, 0.050
+     - 0.083, 0.081
+   * - input pair of the replica's op-amp (``xbias.xreplica.xm3``, ``xm2``)
+     - 0.062, 0.061
+     - 0.049, 0.049
+     - 0.078, 0.078
+   * - output pmos of the main op-amp (``xbias.xmain.xm7``)
+     - 0.049
+     - 0.036
+     - 0.068
+   * - output pmos of the replica's op-amp (``xbias.xreplica.xm7``)
+     - 0.045
+     - 0.033
+     - 0.062
    * - block: main op-amp
-     - 0.221
-     - 0.163
-     - 0.259
+     - 0.129
+     - 0.100
+     - 0.165
    * - block: replica's op-amp
-     - 0.200
-     - 0.148
-     - 0.238
+     - 0.122
+     - 0.095
+     - 0.154
    * - block: sense cell, both pairs and their switches
-     - 0.173
-     - 0.146
-     - 0.196
+     - 0.118
+     - 0.099
+     - 0.135
    * - block: the two clamps
-     - 0.055, 0.051
-     - 0.035, 0.032
-     - 0.073, 0.068
+     - 0.023, 0.022
+     - 0.016, under 0.016
+     - 0.034, 0.031
 
 Most of the noise is the compare part, and most of that is the two op-amps' noise reaching
-the column currents above the loop's crossover, where the output stage and its compensation
-drive the clamp gate directly. The compare part's current density is nearly flat (about
-15 pA per root hertz for X - XR at tt) from 1 MHz to beyond the band, and 80% of its power
-lies between 100 and 400 MHz, so the figure is set by the latch's integration of 1.0 to
-1.75 ns. A longer integration, a filter on the clamp gates or quieter op-amp output stages
-would lower it; none was tried, because the circuits are outside the model's part of the
-work.
+the column currents above the loop's crossover. Their input pairs now lead, ahead of the output
+pmos that led with the shorter integration. The margin to the target at fast is
+0.001%, so a longer integration, a filter on the clamp gates or quieter op-amps would be the
+next steps if the noise has to fall further; none was tried, because the circuits are outside
+the model's part of the work.

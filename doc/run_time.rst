@@ -53,6 +53,71 @@ of them at the phase edges of the 16 bits, so stopping at DONE saves little. The
 rule took a fifth fewer time points, but it changed ``idd_mean_ua`` at slow and fast in its
 last printed digit, so the reads still integrate by gear.
 
+Model
+-----
+
+The model's edge decks (``benches/edge_search.inc``, the quiet bounce run and the four
+refinements) and its latch deck (``model/latch_offset.sp``, nominal and seeded) continue their
+transients from a saved run in the same way. In an edge deck every transient runs alike until
+column 0 is selected 100 ns into bit A or until the deck's earliest edge, whichever comes
+first, with the aggressor at its level before the edge, so the deck saves one run 1 ns before
+that point. The quiet run's two slope transients still run from time 0, because the noise is
+referred through that slope and a continued run moved it by 0.01%. In the latch deck the error
+current steps in at 100 ns. The first trial runs from time 0, is saved at 99 ns and goes on to
+its capture, so it alone holds the stored and held currents, and every later trial continues
+from it. Both decks handle the traps above as the search does. The aggressor sources and the
+error current (``alter @ierror[pwl]``) are set again after each load, the integration method
+of the header reaches the deck as ``gear_first`` for the rerun by the other one, and the saved
+vectors are listed on a ``.save`` line in the circuit, because the circuit that ``snload``
+sources would otherwise save every node. Each load reads the kit's libraries and the netlist
+again, which takes about 1.3 s, as long as a continued transient from the select to the strobe.
+
+The model's run time is given on the model page. Its figures with continued transients
+against those of the same commit's model with every transient from time 0 (e2abed7, the
+model page's runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest change, tt
+     - slow
+     - fast
+     - Allowed
+   * - refined latch-input shift, four a corner
+     - 0.0001%
+     - 0.0002%
+     - 0.0008%
+     - 0.02% of Rref
+   * - latch balance, nominal and at tt the six seeded samples
+     - 0
+     - 0
+     - 0
+     - 0.03 uA
+   * - latch offset (balance plus residual)
+     - 0.0043 uA (seed 11)
+     - 0
+     - 0
+     -
+   * - DOUT trip point, quiet and at the four refined points
+     - 0.0001%
+     - 0.0002%
+     - 0.1% (quiet), 0.099% (before PHF, VDD rising), else 0.0002%
+     - one bracket, 0.1%
+   * - every term, the noise by part and the agreement
+     - 0
+     - 0
+     - 0
+     - none
+
+Seed 11 collapsed by gear in one trial. Before, its whole deck was run again by trap, and now
+that trial alone is run again from time 0 by trap, which also reads the residual again. The two
+trap runs differ in the residual by 0.0043 uA, which was not looked into further. The slow run
+before the change printed no noise, for the reason given on the model page. The seeded bounce
+sample ``signoff sim benches/sweeps.toml bounce_sample_31 --corner fast`` gives a summed shift
+of 0.47564% against 0.47565% in ``build/bounce/bounce_sample_31.fast.txt``, with its quiet DOUT
+trip point one bracket lower (-0.260% against -0.160%).
+
 Measured run time
 -----------------
 
