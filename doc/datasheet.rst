@@ -474,33 +474,33 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - sign-off run of haifuse_column, commit e2abed7
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
-     - MISMIN
+     - -30.82
      - -18.68
-     - MISMAX
+     - -12.61
      - log10
      - at most -9
      - model bench at each corner, this commit
      - model
    * - Noise of X - XR referred to the latch input
-     - NOIMIN
+     - 0.179
      - 0.226
-     - NOIMAX
+     - 0.279
      - % of Rref rms
      -
      - model bench at each corner, this commit
      - model
    * - Bounce transfer, worst shift for one supply edge before PHF opens plus one before LAT
-     - BOUMIN
+     - 0.401
      - 0.461
-     - BOUMAX
+     - 0.464
      - % of Rref
      -
      - model bench at each corner, this commit
      - model
    * - Model against transistors on threshold error, nominal sample
-     - AGRMIN
+     - 0.011
      - 0.234
-     - AGRMAX
+     - 0.234
      - % of Rref
      - at most 0.5
      - model bench at each corner, this commit

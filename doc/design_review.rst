@@ -411,7 +411,7 @@ for faults in that change. DR30 came from a read under bounce in the same review
 
 What the covering runs measured, with the drawn cells extracted: the open and shorted bits
 read right at every corner (DR23), and the planted shared gate is caught. The noise of X - XR
-is 0.226, SLOWNOISE and 0.279% of Rref at tt, slow and fast (DR24, model), so the longer
+is 0.226, 0.179 and 0.279% of Rref at tt, slow and fast (DR24, model), so the longer
 strobe delay of the latch control was needed to bring fast within 0.28% (the design
 failures page, "Noise of X - XR over a short integration"). The three seeded samples of the
 bounce transfer at fast spread the summed shift by 0.007%, which the model adds three times

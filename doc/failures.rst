@@ -346,5 +346,6 @@ balance, and those runs ended at 130 ns. With the longer strobe delay the strobe
 after LAT at slow (130.4 ns), so both measures found nothing. The deck printed a slope of
 500 mV per uA and an integration of 0 ns, and the model stopped on its own check of the
 integration, so the sign-off run had no ``model_agreement`` or ``misread_log10`` at slow and
-failed. The runs now end at 140 ns, and the deck quits with an error when it finds no hold
-release or strobe.
+failed. The same wrong slope gave a latch offset sigma of 0.006% instead of 0.12%, with no
+error. The slope runs now stop at the strobe itself, and the deck quits with an error when it
+finds no hold release or strobe.

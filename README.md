@@ -55,7 +55,12 @@ The figures below come from `signoff run signoff/haifuse.toml` on commit e2abed7
 | S2I residual, main pair less replica (no row) | sense_cell (haifuse_sense) | extracted | -0.000% | -0.002% | -0.000% | |
 | latch decision time | latch (haifuse_latch) | extracted | 5.27 ns | 8.42 ns | 3.74 ns | 12.5 ns |
 | column settling after the switch-over | column (haifuse_column) | extracted | 9.6 ns | 15.3 ns | 9.3 ns | 25 ns |
-MODELROWS
+| model against transistors on the nominal threshold error | model | model | 0.23% | 0.03% | 0.01% | 0.5% |
+| nominal threshold error, model (transistors) | model | model | -0.09% (-0.32%) | -0.16% (-0.19%) | -0.15% (-0.13%) | |
+| noise of X - XR referred to the latch input, sigma (estimate from .noise) | model | model | 0.226% | 0.179% | 0.279% | 0.28% (plan) |
+| bounce shift, worst before PHF opens plus worst before LAT | model | model | 0.156 + 0.305% | 0.182 + 0.219% | 0.176 + 0.288% | 0.4 + 0.4% (plan) |
+| the same with three sigma of its spread over seeded samples (0.007%) | model | model | 0.482% | 0.422% | 0.485% | |
+| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | -18.68 | -30.82 | -12.61 | -9 |
 | failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
 | detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.76 ns, 0.436 ns | 14.33 ns, 0.183 ns | 0; no negative slack |
 
