@@ -35,6 +35,11 @@ variable ``stem``. Anyone who changes the search must keep the following in mind
 - ngspice reports a transient that a ``stop`` paused as "Too many iterations without
   convergence". The run is intact.
 
+A continued run of the search saves every node, because the circuit that ``snload`` sources
+has no ``.save`` line. One in ``benches/trip_search.inc`` was tried on the nominal sample at tt
+(``threshold_nominal``, while a sign-off run was using the other cores). It gave the same
+figures in 36.1 s against 36.3 s without it, so the search was left as it was.
+
 A continued transient takes a slightly different step sequence from one run from time 0, so
 a DOUT figure can move by a bracket (``doc/threshold_split.rst``, "Accuracy of the DOUT
 search").

@@ -31,7 +31,7 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `signoff run signoff/haifuse.toml` on commit e2abed7 and from the three block configurations on the same tree, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits and layouts of this commit are those of e2abed7. That run failed on the model at slow, whose latch deck ended before the slow strobe (`doc/failures.rst`), so the model rows come from `signoff sim signoff/haifuse.toml model --corner CORNER` on this tree. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `signoff run signoff/haifuse.toml` on commit e2abed7 and from the three block configurations on the same tree, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits and layouts of this commit are those of e2abed7. That run failed on the model at slow, whose latch deck ended before the slow strobe (`doc/failures.rst`), so the model rows come from the CI run of commit 61d18a1 named below, which holds the mended deck. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/haifuse.toml` on commit e2abed7
 | S2I residual, main pair less replica (no row) | sense_cell (haifuse_sense) | extracted | -0.000% | -0.002% | -0.000% | |
 | latch decision time | latch (haifuse_latch) | extracted | 5.27 ns | 8.42 ns | 3.74 ns | 12.5 ns |
 | column settling after the switch-over | column (haifuse_column) | extracted | 9.6 ns | 15.3 ns | 9.3 ns | 25 ns |
-| model against transistors on the nominal threshold error | model | model | 0.23% | 0.03% | 0.01% | 0.5% |
+| model against transistors on the nominal threshold error | model | model | 0.23% | 0.02% | 0.01% | 0.5% |
 | nominal threshold error, model (transistors) | model | model | -0.09% (-0.32%) | -0.16% (-0.19%) | -0.15% (-0.13%) | |
 | noise of X - XR referred to the latch input, sigma (estimate from .noise) | model | model | 0.226% | 0.179% | 0.279% | 0.28% (plan) |
 | bounce shift, worst before PHF opens plus worst before LAT | model | model | 0.156 + 0.305% | 0.182 + 0.219% | 0.176 + 0.288% | 0.4 + 0.4% (plan) |
@@ -81,7 +81,7 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. CI aims at 30 minutes; a clean clone of commit af14223 passed `.ci/run` in 36 minutes (2162 s) on 8 cores, 32 of them the sign-off run of `signoff/haifuse.toml`, so the aim is not met (see `signoff/pending`). That run printed the same figures as the sign-off rows of the table above.
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone of commit 61d18a1 passed `.ci/run` in 34 minutes (2012 s) on 8 cores with an empty HOME. Its sign-off run of `signoff/haifuse.toml` was SIGNOFF PASS in 27 minutes and printed the figures of the table above, the model rows included, and the three block configurations were SIGNOFF PASS. CI aims at 30 minutes, so the aim is not met (see `signoff/pending`).
 
 ## Use
 
