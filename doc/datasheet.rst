@@ -319,7 +319,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bit errors of the same pattern under 100 mV VDD and 50 mV VSS bounce, square and slow aggressor
      - 0
@@ -327,7 +327,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bit errors of an open (1 MOhm) and a shorted (10 Ohm) fuse
      - 0
@@ -335,7 +335,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Cycles from start to done
      - 60
@@ -343,7 +343,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 60
      - cycles
      - at most 64
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Mean VDD current from start to done
      - 397.8
@@ -351,7 +351,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 800.1
      - uA
      - at most 700 at tt
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Threshold error, mean - 3 sigma to mean + 3 sigma of 30 samples
      - -0.92
@@ -359,7 +359,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - +0.66
      - % of Rref
      - within ±2.5 (stretch ±1.5)
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Threshold error, mean of 30 samples
      - -0.18
@@ -367,7 +367,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - -0.13
      - % of Rref
      -
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Threshold error, sigma of 30 samples
      - 0.14
@@ -375,7 +375,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.26
      - % of Rref
      -
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Trip-point shift of a bit after an open, shorted or 3 Rref fuse
      - 0.10
@@ -383,7 +383,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.25
      - % of Rref
      - at most 0.3
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Trip point of bit 0 after EN rises, against bit 1 (slow only)
      -
@@ -391,7 +391,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.05
      - % of Rref
      - at most 0.3 at slow
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bit errors of a read reset in bit 3 and started again (tt only)
      -
@@ -399,7 +399,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      -
      - bits
      - 0 at tt
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bias loop phase margin, worst of Rref, 0.5 and 3 Rref selected, and the replica loop
      - 71.0
@@ -407,7 +407,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 74.4
      - deg
      - at least 55
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bias loop phase margin with an open fuse selected
      - 53.6
@@ -415,7 +415,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 59.8
      - deg
      -
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bias loop unity-gain frequency, Rref selected
      - 36.5
@@ -423,7 +423,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 47.4
      - MHz
      -
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Bias start-up, EN to SNS within 1%
      - 89.2
@@ -431,7 +431,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 119.5
      - ns
      - at most 500
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Power-down VDD current (fast only)
      -
@@ -439,7 +439,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 4.03
      - uA
      - at most 2 at fast (stretch)
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - S2I residual of the sense cell's main pair at the corner's reference current
      - -0.30
@@ -447,7 +447,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - +0.24
      - % of the stored current
      - within ±0.4
-     - sign-off run of haifuse_sense, commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Latch decision time, 0.25% of the reference current
      - 3.74
@@ -455,7 +455,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 8.42
      - ns
      - at most 12.5
-     - sign-off run of haifuse_latch, commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Latch decision time at the bounce's lowest supply, X at the rail or ±0.25 uA about balance (slow only)
      -
@@ -463,7 +463,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 9.78
      - ns
      - at most 12.5 at slow
-     - sign-off run of commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Column settling after the switch-over
      - 9.3
@@ -471,7 +471,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 15.3
      - ns
      - at most 25
-     - sign-off run of haifuse_column, commit e2abed7
+     - CI run of commit 61d18a1
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
      - -30.82
@@ -479,7 +479,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - -12.61
      - log10
      - at most -9
-     - model bench at each corner, this commit
+     - CI run of commit 61d18a1
      - model
    * - Noise of X - XR referred to the latch input
      - 0.179
@@ -487,7 +487,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.279
      - % of Rref rms
      -
-     - model bench at each corner, this commit
+     - CI run of commit 61d18a1
      - model
    * - Bounce transfer, worst shift for one supply edge before PHF opens plus one before LAT
      - 0.401
@@ -495,7 +495,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.464
      - % of Rref
      -
-     - model bench at each corner, this commit
+     - CI run of commit 61d18a1
      - model
    * - Model against transistors on threshold error, nominal sample
      - 0.011
@@ -503,17 +503,15 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.234
      - % of Rref
      - at most 0.5
-     - model bench at each corner, this commit
+     - CI run of commit 61d18a1
      - model
 
-The rows from the sign-off run of commit e2abed7 hold for this design, whose circuits and
-layouts are those of that commit. That run stopped in the model at slow (the design failures
-page, "Model stopped before the strobe at slow"), so the model rows come from the model bench
-on this commit. The power-down current misses its stretch bound of 2 uA at the fast corner.
-The bounce rows were run with 100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS
-bounce at the die. Trip points found on DOUT are good to about one bracket of 0.1% of Rref
-either way, because the latch's decision near the trip point depends on the simulator's
-tolerances (the threshold split page).
+The rows come from ``.ci/run`` on a clean clone of commit 61d18a1, whose circuits and layouts
+this design keeps, and the model rows from the model bench in the same run. The power-down
+current misses its stretch bound of 2 uA at the fast corner. The bounce rows were run with
+100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS bounce at the die. Trip points
+found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's
+decision near the trip point depends on the simulator's tolerances (the threshold split page).
 
 .. image:: plots/threshold_error.png
 

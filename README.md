@@ -31,7 +31,7 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `signoff run signoff/haifuse.toml` on commit e2abed7 and from the three block configurations on the same tree, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits and layouts of this commit are those of e2abed7. That run failed on the model at slow, whose latch deck ended before the slow strobe (`doc/failures.rst`), so the model rows come from the CI run of commit 61d18a1 named below, which holds the mended deck. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits, layouts and benches of this commit are those of 61d18a1. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
