@@ -40,14 +40,13 @@ MISMATCH_SEEDS = [31, 32, 33]
 TABLE = pathlib.Path(__file__).resolve().parent.parent / "model" / "bounce_worst.toml"
 
 
-def preamble(edges, golden, known=None, dout_each=True, bracket=BRACKET, resolution_ns=RESOLUTION_NS,
-             gear=True):
+def preamble(edges, golden, known=None, dout_each=True, bracket=BRACKET, resolution_ns=RESOLUTION_NS):
     """The .control block that sets the edges for benches/edge_search.inc.
 
     edges is a list of (window, polarity, before_ns), empty for the quiet bit alone. With
     golden, it holds exactly two entries of one window and polarity, the ends of the span
-    that is searched. known is (slope, estimate, quiet_pct) of an earlier quiet run, and gear
-    the header's integration method, which a collapsed run leaves for the other one.
+    that is searched. known is (slope, estimate, quiet_pct) of an earlier quiet run. The block
+    takes gear, which build changes to the header's method.
     """
     if golden and (len(edges) != 2 or len({edge[:2] for edge in edges}) != 1):
         raise ValueError("a golden search takes the two ends of one window and polarity")
@@ -72,7 +71,7 @@ def preamble(edges, golden, known=None, dout_each=True, bracket=BRACKET, resolut
         f"let dout_each = {1 if dout_each else 0}",
         f"let bracket = {bracket}",
         f"let resolution = {resolution_ns * 1e-9:.6g}",
-        f"let gear_first = {1 if gear else 0}",
+        spice_run.GEAR_LINE.rstrip("\n"),
         "compose edge_before values " + " ".join(befores + befores[-1:]),
         "compose edge_event values " + " ".join(events + events[-1:]),
         "compose edge_sign values " + " ".join(f"({sign})" for sign in signs + signs[-1:]),
@@ -81,11 +80,11 @@ def preamble(edges, golden, known=None, dout_each=True, bracket=BRACKET, resolut
     return "\n".join(lines)
 
 
-def deck_text(edges, golden, known=None, dout_each=True, gear=True):
+def deck_text(edges, golden, known=None, dout_each=True):
     return "\n".join([
         "haifuse trip point under single supply edges",
         ".include $ROOT/benches/fixture_twobit.inc",
-        preamble(edges, golden, known, dout_each, gear=gear),
+        preamble(edges, golden, known, dout_each),
         ".include $ROOT/benches/edge_search.inc",
         ".end",
         "",
@@ -207,9 +206,7 @@ def mismatch_header(text, seed):
 def build(edges, golden, root, header, netlist, known=None, dout_each=True):
     """The deck through the header and netlist, integrating by the header's method."""
     deck = search.build(deck_text(edges, golden, known, dout_each), root, header, netlist)
-    if spice_run.current_method(deck) == "gear":
-        return deck
-    return search.build(deck_text(edges, golden, known, dout_each, gear=False), root, header, netlist)
+    return spice_run.with_method(deck, spice_run.current_method(deck))
 
 
 def run(edges, golden, name, root, folder, header, netlist, known=None, dout_each=True):

@@ -9,6 +9,10 @@ METHOD = re.compile(r"^\.option\b.*\bmethod\s*=\s*(\w+)", re.I | re.M)
 
 # a deck that reruns a collapsed transient itself prints one such line before each rerun
 DECK_RETRY = re.compile(r"^retry: ", re.M)
+
+# the line by which a deck that continues saved runs takes gear before with_method sets it
+GEAR_LINE = "let gear_first = 1\n"
+
 SNLOAD = re.compile(r"^\s*snload\b", re.I | re.M)
 
 # what ngspice prints when snsave or snload did not do their work
@@ -38,6 +42,16 @@ def current_method(deck, folder=None):
             methods.extend(match.lower() for match in METHOD.findall(line))
     named = [method for method in methods if method is not None]
     return named[-1] if named else None
+
+
+def with_method(deck, method):
+    """A deck that continues saved runs and sets gear_first, told the header's integration
+    method, which it leaves for the other one when a run collapses; another deck as it is."""
+    if GEAR_LINE not in deck:
+        return deck
+    if deck.count(GEAR_LINE) != 1:
+        raise ValueError("the deck sets gear_first more than once")
+    return deck.replace(GEAR_LINE, f"let gear_first = {1 if method == 'gear' else 0}\n")
 
 
 def other_method(deck, folder=None):

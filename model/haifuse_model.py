@@ -48,7 +48,6 @@ LATCH_SEED_SPAN_UA = 1.5
 
 WORKERS = 1
 CELLS_INCLUDE = ".include $ROOT/benches/fixture_cells.inc"
-GEAR_LINE = "let gear_first = 1\n"
 
 
 # nominal threshold error, one term a line, % of Rref
@@ -338,16 +337,6 @@ def seed_deck(text, balance_ua):
     return text
 
 
-def with_method(deck, method):
-    """A deck that continues saved runs is told the header's integration method, which it
-    leaves for the other one when a run collapses."""
-    if GEAR_LINE not in deck:
-        return deck
-    if deck.count(GEAR_LINE) != 1:
-        raise ValueError("the deck sets gear_first more than once")
-    return deck.replace(GEAR_LINE, f"let gear_first = {1 if method == 'gear' else 0}\n")
-
-
 class Runner:
     """Decks through the sign-off header and netlist, each in its own folder."""
 
@@ -362,7 +351,7 @@ class Runner:
 
     def deck(self, path, header=None, text=None):
         deck = search.build(text or self.text(path), ROOT, header or self.header, self.netlist)
-        return with_method(deck, spice_run.current_method(deck))
+        return spice_run.with_method(deck, spice_run.current_method(deck))
 
     def run(self, name, text):
         folder = self.folder / name

@@ -1,7 +1,5 @@
 import math
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import pytest
@@ -11,13 +9,12 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import bounce_transfer  # noqa: E402
 import haifuse_model as model  # noqa: E402
-import readout  # noqa: E402
 import search  # noqa: E402
 import spice_run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 
 # probability
@@ -494,31 +491,23 @@ def test_build_takes_the_headers_method(tmp_path):
 
 def test_with_method_sets_the_latch_decks_method():
     deck = model.search.build((ROOT / "model" / "latch_offset.sp").read_text(), ROOT, "h.spice", "n.spice")
-    assert "let gear_first = 0\n" in model.with_method(deck, "trap")
-    assert "let gear_first = 1\n" in model.with_method(deck, "gear")
+    assert "let gear_first = 0\n" in spice_run.with_method(deck, "trap")
+    assert "let gear_first = 1\n" in spice_run.with_method(deck, "gear")
     # ngspice integrates by trap where no option names a method
-    assert "let gear_first = 0\n" in model.with_method(deck, None)
-    assert model.with_method("t\nop\n", "trap") == "t\nop\n"
+    assert "let gear_first = 0\n" in spice_run.with_method(deck, None)
+    assert spice_run.with_method("t\nop\n", "trap") == "t\nop\n"
     with pytest.raises(ValueError):
-        model.with_method(deck + model.GEAR_LINE, "gear")
+        spice_run.with_method(deck + spice_run.GEAR_LINE, "gear")
 
 
 @needs_ngspice
-def test_error_current_is_set_again_after_snload(tmp_path):
+def test_error_current_is_set_again_after_snload(continued_runs):
     # the latch deck continues each trial from a run saved before the error current steps in,
     # and sets the step on the loaded circuit
     circuit = "step\nierror 0 a pwl(0 0 10n 0 10.5n 0)\nr1 a 0 1k\nc1 a 0 1p\n"
-    (tmp_path / "step.cir").write_text(circuit + ".end\n")
-    reload = "setplot const\nremcirc\ndestroy all\nsnload step.cir step.snap\n"
-    end = 'meas tran at20 find v(a) at=20n\necho "{name} = $&at20"\n'
     alter = "alter @ierror[pwl] = [ 0 0 10n 0 10.5n {current} ]\n"
-    (tmp_path / "step.sp").write_text(circuit + ".control\nstop when time > 9n\ntran 0.1n 30n\n"
-                                      + "snsave step.snap\n" + reload + alter.format(current="1m")
-                                      + "resume\n" + end.format(name="positive")
-                                      + reload + alter.format(current="-2m") + "resume\n"
-                                      + end.format(name="negative") + ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = readout.parse_figures(result.stdout, ["positive", "negative"])
+    figures = continued_runs(circuit, "9n", "30n", "20n",
+                             [("positive", alter.format(current="1m")), ("negative", alter.format(current="-2m"))])
     assert figures["positive"] == pytest.approx(1.0, abs=1e-3)
     assert figures["negative"] == pytest.approx(-2.0, abs=1e-3)
 

@@ -1,6 +1,4 @@
 import pathlib
-import shutil
-import subprocess
 
 import pytest
 
@@ -9,7 +7,7 @@ from benches import readout, search, spice_run
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "search"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 THRESHOLD = """
 let cases = 1
@@ -162,24 +160,15 @@ def test_secant_run_without_a_strobe_fails(tmp_path):
 
 
 @needs_ngspice
-def test_snapshot_continues_a_run_exactly(tmp_path):
+def test_snapshot_continues_a_run_exactly(continued_runs):
     # the search relies on snload giving back the run that snsave left, at the corner's
     # temperature once altermod has set the devices up again, and on alter working on the
     # loaded circuit
     circuit = "rc\n.temp -40\nv1 in 0 pwl(0 0 10n 1)\nr1 in a 1k tc1=0.01\nc1 a 0 1p\n"
-    (tmp_path / "rc.cir").write_text(circuit + ".end\n")
-    reload = "setplot const\nremcirc\ndestroy all\nsnload rc.cir rc.snap\n"
-    end = 'meas tran at8 find v(a) at=8n\necho "{name} = $&at8"\n'
-    (tmp_path / "rc.sp").write_text(circuit + ".control\nset numdgt=15\nstop when time > 5n\n"
-                                    + "tran 0.1n 20n\nsnsave rc.snap\ndelete all\nresume\n"
-                                    + end.format(name="run")
-                                    + reload + "resume\n" + end.format(name="at_27c")
-                                    + reload + "altermod r1 tc1=0.01\nresume\n" + end.format(name="reloaded")
-                                    + reload + "altermod r1 tc1=0.01\nalter r1 = 2k\nresume\n"
-                                    + end.format(name="altered") + ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True)
-    names = ["run", "at_27c", "reloaded", "altered"]
-    figures = readout.parse_figures(result.stdout, names)
+    figures = continued_runs(circuit, "5n", "20n", "8n",
+                             [("at_27c", ""), ("reloaded", "altermod r1 tc1=0.01\n"),
+                              ("altered", "altermod r1 tc1=0.01\nalter r1 = 2k\n")],
+                             first="run", settings="set numdgt=15\n")
     assert figures["reloaded"] == figures["run"]
     # 1 kOhm with 1 pF lags the 0.1 V/ns ramp by 0.33 ns at -40 C and by 1 ns at 27 C
     assert figures["run"] == pytest.approx(0.8 - 0.033, abs=2e-3)
@@ -239,9 +228,8 @@ def test_snapshot_fault_fails(monkeypatch, tmp_path):
         spice_run.run("t\nsnload x.cir x.snap\n.end\n", tmp_path, "search")
 
 
+@needs_ngspice
 def test_snapshot_files_are_removed_and_the_circuit_kept(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
     deck = ("t\nr1 a 0 1\n.control\nop\n* snload is not reached\nif 0\nsnload x y\nend\n"
             "shell touch {$stem}_base.snap\necho \"stem = 1\"\n.endc\n.end\n")
     output, _ = spice_run.run(deck, tmp_path, "stemmed")
