@@ -31,7 +31,7 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits, layouts and benches of this commit are those of 61d18a1. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits and layouts of this commit are those of 61d18a1, and `.ci/run` on a clean clone of a4e8d81, which changed only how the model's decks are built and the tests, printed the same figures. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone of commit 61d18a1 passed `.ci/run` in 34 minutes (2012 s) on 8 cores with an empty HOME. Its sign-off run of `signoff/haifuse.toml` was SIGNOFF PASS in 27 minutes and printed the figures of the table above, the model rows included, and the three block configurations were SIGNOFF PASS. CI aims at 30 minutes, so the aim is not met (see `signoff/pending`).
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone of commit 61d18a1 passed `.ci/run` in 34 minutes (2012 s) on 8 cores with an empty HOME, and one of a4e8d81 in 33 minutes (1971 s). Its sign-off run of `signoff/haifuse.toml` was SIGNOFF PASS in 27 minutes and printed the figures of the table above, the model rows included, and the three block configurations were SIGNOFF PASS. CI aims at 30 minutes, so the aim is not met (see `signoff/pending`).
 
 ## Use
 
