@@ -26,6 +26,21 @@ BOUNCE = {"bounce_vdd": 0.1, "bounce_vss": 0.05, "bounce_half": 16.01e-9, "bounc
 # the decision in 11 of the 16 bits, both 3 Rref bits among them
 BOUNCE_SLOW = {"bounce_vdd": 0.1, "bounce_vss": 0.05, "bounce_half": 225.3e-9, "bounce_delay": 165e-9}
 COMPARE = (70e-9, 135e-9)
+# LAT rises on the clock's falling edge 125 ns into each bit and crosses vdd/2 at the pin
+# 2.3 ns after it, through the bridges of the co-simulation (127.32 to 127.38 ns measured by
+# the deck's lat_ns at slow). Aggressors whose VDD-down edge begins EDGE_TO_LAT from that
+# crossing in every bit, from before the first bit: at slow, with the latch as first drawn, the
+# one-bits read 0 for edges beginning 1.0 to 0.5 ns before the crossing, while the hold was
+# still closing on X and XR. A half period of 75 ns (one period a bit), and one of 25 ns (one a
+# clock period) with a 1.05 Rref fuse in bit 0. The bench fails if an edge misses its place by
+# more than EDGE_TOLERANCE.
+LAT_IN_BIT = 127.35e-9
+EDGE_TO_LAT = -0.8e-9
+EDGE_TOLERANCE = 0.15e-9
+LAT_EDGE_RUNS = {
+    "lat75": (75e-9, readout.PATTERN),
+    "lat25": (25e-9, [1.05] + readout.PATTERN[1:]),
+}
 QUIET = {"bounce_vdd": 0.0, "bounce_vss": 0.0, "bounce_half": 100e-9, "bounce_delay": 0.0}
 
 # restart: reset in bit 3 of the first read, start again on the rising edge at 1.3 us
@@ -53,7 +68,7 @@ echo "rref_ohm = $&rref"
 
 READ_CONTROL = """
 .control
-save v(done) v(vdd) v(vss) {saves} i(vidd)
+save v(done) v(vdd) v(vss) v(lat) {saves} i(vidd)
 {stop_at_done}
 tran 0.5n {stop}
 meas tran done_at when v(done)=0.5 rise=1
@@ -78,7 +93,8 @@ echo "vdd_end = $&vdd_end"
 """
 
 
-def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None, to_done=True):
+def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None, to_done=True,
+              pattern=readout.PATTERN):
     """The read deck, which stops once DONE is nearly high unless to_done is false.
 
     Q15 changes on the same clock edge as DONE and through the same bridge, so the word can
@@ -87,7 +103,7 @@ def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None, to_don
     lines = ["haifuse 16-bit read", f".include {header}", f".include {netlist}"]
     lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in aggressor.items()))
     lines.append(".param " + " ".join(f"rf{k}={ratio * rref:.6g}"
-                                      for k, ratio in enumerate(readout.PATTERN)))
+                                      for k, ratio in enumerate(pattern)))
     for fixture in ("fixture_supply.inc", "fixture_column.inc", "fixture_dut.inc",
                     "fixture_sequencer.inc"):
         text = (root / "benches" / fixture).read_text()
@@ -99,6 +115,9 @@ def read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at=None, to_don
     saves = " ".join(f"v(q{k})" for k in range(16))
     measures = "\n".join(f"let q{k}_v = v(q{k})[length(v(q{k})) - 1]\necho \"q{k}_v = $&q{k}_v\""
                          for k in range(16))
+    # LAT of bit 0 at the pin, against the board's ground as the sequencer drives it
+    measures += (f"\nmeas tran lat_at when v(lat)={vdd / 2:.6g} rise=1 from={FIRST_BIT:.6g}"
+                 "\nlet lat_ns = lat_at * 1e9\necho \"lat_ns = $&lat_ns\"")
     stop_at_done = f"stop when v(done) > {0.95 * vdd:.6g}" if to_done else ""
     lines.append(READ_CONTROL.format(saves=saves, stop=STOP if rerun_at is None else RERUN_STOP,
                                      stop_at_done=stop_at_done, start=START_EDGE,
@@ -115,6 +134,8 @@ def critical_instants(slot):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bounce", action="store_true")
+    parser.add_argument("--lat-edge", action="store_true",
+                        help="reads under aggressors whose VDD-down edge comes just after LAT")
     parser.add_argument("--restart", action="store_true",
                         help="reset the sequencer in the middle of the read and start it again")
     options = parser.parse_args()
@@ -128,26 +149,54 @@ def main():
     text, _ = spice_run.run(RREF_DECK.format(header=header, netlist=netlist), folder, "rref")
     rref = readout.parse_figures(text, ["rref_ohm"])["rref_ohm"]
 
+    patterns = {}
     if options.bounce:
         runs = {"read": BOUNCE, "read_slow": BOUNCE_SLOW}
+    elif options.lat_edge:
+        runs = {}
+        for name, (half, pattern) in LAT_EDGE_RUNS.items():
+            delay = readout.edge_after(FIRST_BIT + LAT_IN_BIT + EDGE_TO_LAT, half)
+            runs[name] = {"bounce_vdd": 0.1, "bounce_vss": 0.05, "bounce_half": half,
+                          "bounce_delay": delay}
+            patterns[name] = pattern
     else:
         runs = {"read": QUIET}
     rerun_at = RERUN_AT if options.restart else None
-    names = ["done_ns", "idd_ua", "vdd_bounce_mv", "vss_bounce_mv", "vdd_end"]
+    names = ["done_ns", "idd_ua", "vdd_bounce_mv", "vss_bounce_mv", "vdd_end", "lat_ns"]
     names += [f"q{k}_v" for k in range(16)]
     results = {}
     for name, aggressor in runs.items():
         # the square aggressor's run prints the bounce from the first bit to its end
         to_done = not (options.bounce and name == "read")
+        pattern = patterns.get(name, readout.PATTERN)
         text, retried = spice_run.run(read_deck(root, header, netlist, rref, aggressor, vdd, rerun_at,
-                                                to_done), folder, name)
+                                                to_done, pattern), folder, name)
         figures = readout.parse_figures(text, names)
         bits = readout.word_from_levels([figures[f"q{k}_v"] for k in range(16)], figures["vdd_end"])
         results[name] = (figures, bits, retried)
 
+    errors = {name: readout.bit_errors(bits, readout.expected_bits(patterns.get(name, readout.PATTERN)))
+              for name, (_, bits, _) in results.items()}
+    if options.lat_edge:
+        print(f"rref_ohm = {rref:.2f}")
+        print(f"retries = {sum(retried is not None for _, _, retried in results.values())}")
+        for name, (figures, bits, _) in results.items():
+            half = runs[name]["bounce_half"]
+            edges = readout.aggressor_edges(runs[name]["bounce_delay"], half, STOP)
+            offset = readout.fall_offset(edges, figures["lat_ns"] * 1e-9)
+            if abs(offset - EDGE_TO_LAT) > EDGE_TOLERANCE:
+                raise SystemExit(f"{name}: the VDD-down edge begins {offset * 1e9:+.2f} ns from LAT, "
+                                 f"not {EDGE_TO_LAT * 1e9:.2f} ns")
+            print(f"{name}_bit_errors = {errors[name]}")
+            print(f"{name}_edge_to_lat_ns = {offset * 1e9:+.2f}")
+            print(f"{name}_vdd_bounce_mv = {figures['vdd_bounce_mv']:.1f}")
+            expected = "".join(str(bit) for bit in reversed(readout.expected_bits(patterns[name])))
+            print(f"{name}: word {''.join(str(bit) for bit in reversed(bits))} (bit 15 first), "
+                  f"expected {expected}", file=sys.stderr)
+        return
+
     figures, bits, _ = results["read"]
     word = "".join(str(bit) for bit in reversed(bits))
-    errors = {name: readout.bit_errors(bits, readout.expected_bits()) for name, (_, bits, _) in results.items()}
     print(f"rref_ohm = {rref:.2f}")
     print(f"retries = {sum(retried is not None for _, _, retried in results.values())}")
     print(f"word = {int(word, 2)}")

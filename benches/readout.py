@@ -84,6 +84,29 @@ def aggressor_edges(delay_s, half_s, stop_s, edge_s=0.5e-9):
     return edges
 
 
+def edge_after(instant_s, half_s, lead_s=100e-9):
+    """Delay of an aggressor whose VDD-down edge begins at instant_s, as early as lead_s allows.
+
+    The aggressor repeats every 2 half_s, so its edges land at the same place in every bit
+    whose length is a multiple of that period, and its first edge comes at or after lead_s.
+    """
+    if half_s <= 0 or instant_s < lead_s:
+        raise ValueError("no half period, or the instant lies before the lead")
+    period = 2 * half_s
+    return instant_s - math.floor((instant_s - lead_s) / period) * period
+
+
+def fall_offset(edges, instant_s, edge_s=0.5e-9):
+    """Signed time from instant_s to the beginning of the VDD-down edge that begins nearest it.
+
+    edges are mid-points as aggressor_edges gives them.
+    """
+    offsets = [time - edge_s / 2 - instant_s for time, polarity in edges if polarity == "fall"]
+    if not offsets:
+        raise ValueError("no VDD-down edge")
+    return min(offsets, key=abs)
+
+
 def low_throughout(delay_s, half_s, windows, edge_s=0.5e-9):
     """Indices of the windows (start, end) that lie wholly in a low half of the aggressor.
 

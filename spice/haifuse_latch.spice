@@ -26,22 +26,32 @@ XPR2 hr hr VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1         $ as for h
 XCR hr VDD cap_cmim w=18u l=18u                          $ as for h
 
 * comparator
-XPT top EN_B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2      $ power-down header, few mV drop
-XP1 da X top VDD sg13_lv_pmos w=4u l=0.5u ng=1           $ input pair, 2.2 mV sigma
-XP2 db XR top VDD sg13_lv_pmos w=4u l=0.5u ng=1          $ input pair, 2.2 mV sigma
-XP3 oa ob da VDD sg13_lv_pmos w=2u l=0.13u ng=1          $ regeneration
-XP4 ob oa db VDD sg13_lv_pmos w=2u l=0.13u ng=1          $ regeneration
-XN3 oa ob VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         $ regeneration
-XN4 ob oa VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         $ regeneration
-XRA da RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ reset
-XRB db RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ reset
-XRC oa RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ reset
-XRD ob RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ reset
+* An nmos pair, precharged high: X and XR keep most of their capacitance to VSS, so after the
+* hold lets go they hold their level against VSS through a supply edge, and the nmos leaves at
+* least 0.4 V of gate drive at -40 C and the bounce's lowest supply, where a pmos pair on VDD
+* starved.
+XIS strobe RESET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ strobe, RESET inverted
+XIP strobe RESET VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    $ drives the foot and four precharge gates
+XNT bot strobe VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ foot, off through the reset so the pair draws nothing there
+XN1 da X bot VSS sg13_lv_nmos w=8u l=0.5u ng=4             $ input pair, 1.95 mV sigma
+XN2 db XR bot VSS sg13_lv_nmos w=8u l=0.5u ng=4            $ input pair, 1.95 mV sigma
+XN3 oa ob da VSS sg13_lv_nmos w=2u l=0.13u ng=1            $ regeneration
+XN4 ob oa db VSS sg13_lv_nmos w=2u l=0.13u ng=1            $ regeneration
+XP3 oa ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
+XP4 ob oa VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
+XRA da strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
+XRB db strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
+XRC oa strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
+XRD ob strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
 
-* output stage, one inverter on each side for equal loads
+* output stage, one inverter on each side for equal loads; oa falls for a fuse above Rref
+* and stays high through the reset, so OUT_B is oa through two inverters and DOUT is low
+* until a 1 is decided
 XOAN oa_b oa VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOAP oa_b oa VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XOBN OUT_B ob VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XOBP OUT_B ob VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XOBN ob_b ob VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOBP ob_b ob VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XOUN OUT_B oa_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOUP OUT_B oa_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends haifuse_latch

@@ -91,3 +91,25 @@ def test_low_throughout_bad_input_fails():
         readout.low_throughout(0, 100e-9, [(50e-9, 40e-9)])
     with pytest.raises(ValueError, match="half period"):
         readout.low_throughout(0, 0.4e-9, [(1e-9, 2e-9)])
+
+
+def test_edge_after_lands_in_every_bit_from_the_lead():
+    # a 150 ns bit, a 75 ns half period: the edge at 827 ns repeats each 150 ns from 227 ns
+    assert readout.edge_after(827e-9, 75e-9) == pytest.approx(227e-9)
+    assert readout.edge_after(827e-9, 25e-9) == pytest.approx(127e-9)
+    assert readout.edge_after(827e-9, 75e-9, lead_s=300e-9) == pytest.approx(377e-9)
+    with pytest.raises(ValueError):
+        readout.edge_after(50e-9, 75e-9)
+    with pytest.raises(ValueError):
+        readout.edge_after(827e-9, 0.0)
+
+
+def test_fall_offset_is_signed_and_takes_only_vdd_down_edges():
+    edges = readout.aggressor_edges(100e-9, 75e-9, 1e-6)
+    # VDD-down edges begin at 100, 250, 400 ns; a VDD-up edge begins at 175 ns
+    assert readout.fall_offset(edges, 250.8e-9) == pytest.approx(-0.8e-9)
+    assert readout.fall_offset(edges, 249.5e-9) == pytest.approx(0.5e-9)
+    assert readout.fall_offset(edges, 176e-9) == pytest.approx(74e-9)
+    assert readout.fall_offset(list(reversed(edges)), 250.8e-9) == pytest.approx(-0.8e-9)
+    with pytest.raises(ValueError):
+        readout.fall_offset([(1e-9, "rise")], 0.0)
