@@ -27,22 +27,22 @@ XCR hr VDD cap_cmim w=18u l=18u                          $ as for h
 
 * comparator
 * An nmos pair, precharged high: X and XR keep most of their capacitance to VSS, so after the
-* hold lets go they hold their level against VSS through a supply edge, and the nmos leaves at
-* least 0.4 V of gate drive at -40 C and the bounce's lowest supply, where a pmos pair on VDD
-* starved.
+* hold lets go they keep their gate drive against VSS through a supply edge, where a pmos pair
+* on VDD starved. The pair's 1 um gates matter: at -40 C the kit's nmos threshold falls with
+* gate length, and 8u/1u carries four times the current of 8u/0.5u at 0.34 V, the gate drive
+* that X keeps when VDD is 100 mV down and VSS 50 mV up.
 XIS strobe RESET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ strobe, RESET inverted
-XIP strobe RESET VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    $ drives the foot and four precharge gates
-XNT bot strobe VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ foot, off through the reset so the pair draws nothing there
-XN1 da X bot VSS sg13_lv_nmos w=8u l=0.5u ng=4             $ input pair, 1.95 mV sigma
-XN2 db XR bot VSS sg13_lv_nmos w=8u l=0.5u ng=4            $ input pair, 1.95 mV sigma
-XN3 oa ob da VSS sg13_lv_nmos w=2u l=0.13u ng=1            $ regeneration
-XN4 ob oa db VSS sg13_lv_nmos w=2u l=0.13u ng=1            $ regeneration
+XIP strobe RESET VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNT bot strobe VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ foot
+XRT bot strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ foot held high, so the pair is off in the reset and bot has a level
+XN1 da X bot VSS sg13_lv_nmos w=8u l=1u ng=4               $ input pair, 1.4 mV sigma
+XN2 db XR bot VSS sg13_lv_nmos w=8u l=1u ng=4              $ input pair, 1.4 mV sigma
+XN3 oa ob da VSS sg13_lv_nmos w=1u l=0.13u ng=1            $ regeneration, small for little load on oa and ob
+XN4 ob oa db VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XP3 oa ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
-XP4 ob oa VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
-XRA da strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
-XRB db strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
-XRC oa strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
-XRD ob strobe VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ precharge
+XP4 ob oa VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XRC oa strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     $ precharge; da and db follow through XN3 and XN4
+XRD ob strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output stage, one inverter on each side for equal loads; oa falls for a fuse above Rref
 * and stays high through the reset, so OUT_B is oa through two inverters and DOUT is low
