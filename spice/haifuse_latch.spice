@@ -41,7 +41,9 @@ XN3 oa ob da VSS sg13_lv_nmos w=1u l=0.13u ng=1            $ regeneration, small
 XN4 ob oa db VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XP3 oa ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
 XP4 ob oa VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XRC oa strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     $ precharge; da and db follow through XN3 and XN4
+XRA da strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     $ precharge, all four, so that no node is left to leakage
+XRB db strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRC oa strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRD ob strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output stage, one inverter on each side for equal loads; oa falls for a fuse above Rref
