@@ -45,11 +45,11 @@ loop. The replica's op-amp does the same across RrefR, on the same VREF and bias
 the replica's column carries copies of the main column's sink and loads. The latch holds X
 and XR near their fine-phase voltage until the compare, each with its own copy of the hold
 level, so the memories see the same drain bias in both halves of a bit, and then integrates
-X - XR for 2.4 to 4 ns before it regenerates. Its comparator is an nmos pair on X and XR,
-precharged high through the reset and footed by the strobe. X and XR keep most of their
-capacitance to VSS, so after the hold lets go they keep their gate drive against VSS through
-a supply edge, and at -40 C an nmos pair still has ample current with the 0.4 V that the
-bounce's lowest supply leaves it.
+X - XR for 2.4 to 4 ns before it regenerates. Its comparator is an nmos pair on X and XR
+(8 um by 1 um each), precharged high through the reset and footed by the strobe. X and XR
+keep most of their capacitance to VSS, so after the hold lets go they keep their gate drive
+against VSS through a supply edge. With VDD 100 mV down and VSS 50 mV up at slow, X sits
+0.34 V above VSS, where the 1 um gates carry about four times the current of 0.5 um ones.
 
 Pins
 ----

@@ -349,3 +349,41 @@ integration, so the sign-off run had no ``model_agreement`` or ``misread_log10``
 failed. The same wrong slope gave a latch offset sigma of 0.006% instead of 0.12%, with no
 error. The slope runs now stop at the strobe itself, and the deck quits with an error when it
 finds no hold release or strobe.
+
+Latch stalled by a supply edge as the hold let go
+-------------------------------------------------
+
+Under the specification's square aggressor with a 75 ns half period (one period a bit), the
+one-bits read 0 at slow when the VDD-down edge began 1.0 to 0.5 ns before LAT crossed half
+the supply at the pin (``signoff sim signoff/haifuse.toml bounce_lat --corner slow`` and
+probes of the same deck on the first four bits, drawn pmos latch extracted). The latch
+decided 22 ns after LAT, after the capture.
+
+Cause. The hold tracks a supply step only through its switch, about 12 kOhm at slow, so an
+edge in the last ns before the hold lets go leaves X and XR at their old level, and after
+the release they keep it, because most of their capacitance is to VSS. The edge brought VDD
+to within 0.35 to 0.42 V of X and XR, and at -40 C the latch's pmos pair on VDD carries
+0.3 uA per um at 0.46 V of source-gate voltage and 0.005 uA per um at 0.35 V, so the latch
+barely regenerated.
+
+Attempts.
+
+- A resistive keeper from each hold level (23 and 46 kOhm of rppd from X to h and XR to hr,
+  switched by HOLD) was tried in a short deck of one bit: no gain (14.5 and 14.3 ns against
+  14.5 ns) and a smaller signal at the strobe. Left out.
+- Hold switches three and four times as wide: the one-bits still read 0 (decisions at 22 ns
+  after LAT), because XR still came out of the release 0.42 to 0.45 V below VDD. Left out.
+- An nmos pair (8u/0.5u) precharged high, footed by the strobe: every bit decided within
+  8 to 12.8 ns of LAT in the same probes, but ``latch_low`` rose to 13.2 to 14.2 ns against its
+  12.5 ns row. When the step comes 2 ns before LAT, X follows VDD down through the hold and
+  keeps only 0.34 V above VSS. Smaller regeneration and precharge devices and no precharge of
+  da and db brought it to 12.5 ns.
+- The same pair with 1 um gates. At -40 C the kit's nmos threshold falls with gate length,
+  and 8u/1u carries about four times the current of 8u/0.5u at 0.34 V. ``latch_low`` gave
+  11.4 ns with all four nodes precharged (schematic), and this is the design.
+
+The first nmos versions also broke ngspice's operating point in the read decks, which start
+in power-down: the transient ramp of the operating point collapsed. A 1 TOhm shunt on every
+node helped one deck and not the next. Holding the foot high through the reset, precharging
+da and db, and making the strobe a nor of RESET and EN_B, so that the foot stays off while the
+supply ramps, let every deck start.
