@@ -39,6 +39,20 @@ PART_HEADER = "window,polarity,edge_ns,shift_pct,estimate_pct,refined"
 MISMATCH_SEEDS = [31, 32, 33]
 TABLE = pathlib.Path(__file__).resolve().parent.parent / "model" / "bounce_worst.toml"
 
+# window after LAT: edges from 2 ns before LAT rises, while the hold lets go, on to the decision,
+# in 0.5 ns steps up to 2 ns after LAT and 1 ns steps from there. Each fuse and polarity stops
+# after the first edge that begins more than DECISION_REACH_NS after its own run's decision,
+# because a latch that has regenerated holds its state through a supply step.
+DECISION_FINE_NS = [-2.0 + 0.5 * step for step in range(9)]
+DECISION_COARSE_NS = [3.0 + step for step in range(8)] + [12.0, 15.0]
+DECISION_REACH_NS = 0.5
+OPEN_RATIO = 500.0
+# DOUT at the capture, as a fraction of the die supply, as the reads take it
+LOGIC_LOW = 0.2
+LOGIC_HIGH = 0.8
+DECISION_KINDS = ("quiet", "level", "edge")
+SIGNS = {0: "quiet", 1: "fall", -1: "rise"}
+
 
 def preamble(edges, golden, known=None, dout_each=True, bracket=BRACKET, resolution_ns=RESOLUTION_NS):
     """The .control block that sets the edges for benches/edge_search.inc.
@@ -398,6 +412,219 @@ def sample(seed, options, root, folder, header, netlist):
         part = pathlib.Path(options.parts) / f"{corner}.seed{seed}.csv"
         part.parent.mkdir(parents=True, exist_ok=True)
         part.write_text("\n".join([PART_HEADER] + part_lines(rows, True)) + "\n")
+
+
+# window after LAT
+
+def decision_grid():
+    """Edge starts of the window after LAT, ns after LAT rises."""
+    return DECISION_FINE_NS + DECISION_COARSE_NS
+
+
+def decision_fuses(quiet_pct, margin_pct):
+    """(ratio, expected DOUT) of the fuses margin_pct below and above the quiet trip point, and
+    of the open fuse."""
+    if margin_pct <= 0:
+        raise ValueError("the margin must be positive")
+    trip = 1 + quiet_pct / 100
+    return [(trip - margin_pct / 100, 0), (trip + margin_pct / 100, 1), (OPEN_RATIO, 1)]
+
+
+def decision_preamble(fuses, grid_ns, reach_ns=DECISION_REACH_NS):
+    """The .control block that sets the fuses and edges for benches/decision_edges.inc."""
+    if not fuses or not grid_ns:
+        raise ValueError("the window needs fuses and edge positions")
+    if any(later <= earlier for earlier, later in zip(grid_ns, grid_ns[1:])):
+        raise ValueError("edge positions must rise")
+    ratios = [f"{ratio:.6g}" for ratio, _ in fuses]
+    afters = [f"{after * 1e-9:.6g}" for after in grid_ns]
+    # one spare entry, because ngspice takes a one-entry vector for a scalar
+    return "\n".join([
+        ".control",
+        f"let fuses = {len(fuses)}",
+        "compose fuse_ratio values " + " ".join(ratios + ratios[-1:]),
+        f"let edges = {len(grid_ns)}",
+        "compose edge_after values " + " ".join(f"({after})" for after in afters + afters[-1:]),
+        f"let reach = {reach_ns * 1e-9:.6g}",
+        spice_run.GEAR_LINE.rstrip("\n"),
+        ".endc",
+    ])
+
+
+def decision_deck_text(fuses, grid_ns, reach_ns=DECISION_REACH_NS):
+    return "\n".join([
+        "haifuse latch decision under single supply edges around LAT",
+        ".include $ROOT/benches/fixture_twobit.inc",
+        decision_preamble(fuses, grid_ns, reach_ns),
+        ".include $ROOT/benches/decision_edges.inc",
+        ".end",
+        "",
+    ])
+
+
+def decision_rows(text, fuse_count):
+    """capture_ns and the runs of a decision deck's output, each a dict of kind, fuse, sign,
+    after_ns, lat_ns, decision_ns (None where the latch had not decided by the capture),
+    strobe_ns, input_mv and dout.
+
+    A garbled line, a fuse or sign out of range, or output without the capture or without
+    the deck's closing count raises.
+    """
+    capture = None
+    complete = False
+    rows = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] == ["capture_ns", "="] and len(words) == 3:
+            capture = float(words[2])
+        elif words[:2] == ["transients", "="]:
+            complete = True
+        elif words[:1] and words[0] in DECISION_KINDS:
+            if len(words) != 9:
+                raise ValueError(f"garbled decision line: {line!r}")
+            values = [float(word) for word in words[1:]]
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"decision line with a figure that is no number: {line!r}")
+            fuse, sign = int(values[0]), int(values[1])
+            if fuse != values[0] or not 0 <= fuse < fuse_count or sign not in SIGNS or sign != values[1]:
+                raise ValueError(f"decision line of no fuse or polarity: {line!r}")
+            if (words[0] == "quiet") != (sign == 0):
+                raise ValueError(f"decision line of the wrong polarity: {line!r}")
+            decision = values[4]
+            if decision < 0 and decision != -1:
+                raise ValueError(f"decision line with a negative decision: {line!r}")
+            rows.append({"kind": words[0], "fuse": fuse, "sign": sign, "after_ns": values[2],
+                         "lat_ns": values[3], "decision_ns": None if decision == -1 else decision,
+                         "strobe_ns": values[5], "input_mv": values[6], "dout": values[7]})
+    if capture is None or not complete:
+        raise ValueError("the decision deck did not finish")
+    return capture, rows
+
+
+def decided_at(row, capture_ns):
+    """Absolute time of a run's decision, the capture where it had none."""
+    return capture_ns if row["decision_ns"] is None else row["lat_ns"] + row["decision_ns"]
+
+
+def check_coverage(rows, fuse_count, grid_ns, capture_ns, event_ns=EVENTS_NS["lat"],
+                   reach_ns=DECISION_REACH_NS):
+    """Raise unless every fuse was read quiet once, and for each polarity once at the level
+    before the edge and then at the grid's positions in order, up to the grid's end or to the
+    first edge that begins more than reach_ns after its own run's decision."""
+    for fuse in range(fuse_count):
+        quiet = [row for row in rows if row["fuse"] == fuse and row["kind"] == "quiet"]
+        if len(quiet) != 1:
+            raise ValueError(f"fuse {fuse} read quiet {len(quiet)} times")
+        for sign in (1, -1):
+            level = [row for row in rows if row["fuse"] == fuse and row["sign"] == sign and row["kind"] == "level"]
+            edges = [row for row in rows if row["fuse"] == fuse and row["sign"] == sign and row["kind"] == "edge"]
+            where = f"fuse {fuse}, {SIGNS[sign]}"
+            if len(level) != 1:
+                raise ValueError(f"{where}: {len(level)} runs at the level before the edge")
+            afters = [row["after_ns"] for row in edges]
+            if not afters or len(afters) > len(grid_ns) or any(abs(a - b) > 1e-6 for a, b in zip(afters, grid_ns)):
+                raise ValueError(f"{where}: edges at {afters}, not the grid's positions in order")
+            past = [event_ns + row["after_ns"] > decided_at(row, capture_ns) + reach_ns for row in edges]
+            if any(past[:-1]) or (len(afters) < len(grid_ns) and not past[-1]):
+                raise ValueError(f"{where}: the edges stop at {afters[-1]} ns, not after the first one "
+                                 "past its run's decision")
+
+
+def misreads(rows, fuses, capture_ns):
+    """The runs whose latch decided after the capture, or whose DOUT at the capture was wrong
+    or between the logic levels, as (row, reason)."""
+    found = []
+    for row in rows:
+        expected = fuses[row["fuse"]][1]
+        if row["decision_ns"] is None or row["lat_ns"] + row["decision_ns"] > capture_ns:
+            found.append((row, "no decision before the capture"))
+        elif LOGIC_LOW <= row["dout"] <= LOGIC_HIGH:
+            found.append((row, f"DOUT at {row['dout']:.2f} of the supply"))
+        elif (row["dout"] > LOGIC_HIGH) != bool(expected):
+            found.append((row, f"DOUT reads {1 - expected}"))
+    return found
+
+
+def latest_decision(rows):
+    """The run with the latest decision after LAT; each run must have one."""
+    if not rows:
+        raise ValueError("no runs")
+    if any(row["decision_ns"] is None for row in rows):
+        raise ValueError("a run without a decision")
+    return max(rows, key=lambda row: row["decision_ns"])
+
+
+def crossing(low, high, ratios):
+    """The fuse, against Rref, at which the latch input crosses zero, between two runs."""
+    span = high["input_mv"] - low["input_mv"]
+    if span <= 0:
+        raise ValueError("the latch input does not rise with the fuse")
+    return ratios[0] + (ratios[1] - ratios[0]) * -low["input_mv"] / span
+
+
+def decision_shifts(rows, fuses, event_ns=EVENTS_NS["lat"]):
+    """Trip-point shift of each edge on the latch input, as {window: [(row, shift_pct)]}.
+
+    The trip point of a run is where X - XR at the strobe crosses zero between the two
+    marginal fuses under the same edge, against that of the two read quiet, so a change of
+    the slope alone (a strobe that the edge moves) shifts nothing. "lat" holds edges that
+    begin before LAT rises, "after_lat" those from LAT up to the strobe; an edge from the
+    strobe on does not reach the latch input. The row given is the lower fuse's.
+    """
+    marginal = sorted((index for index, (ratio, _) in enumerate(fuses) if ratio != OPEN_RATIO),
+                      key=lambda index: fuses[index][0])
+    if len(marginal) != 2:
+        raise ValueError("the shift needs two marginal fuses")
+    ratios = [fuses[index][0] for index in marginal]
+    runs = [{(row["kind"], row["sign"], row["after_ns"]): row for row in rows if row["fuse"] == index}
+            for index in marginal]
+    if ("quiet", 0, 0.0) not in runs[0] or ("quiet", 0, 0.0) not in runs[1]:
+        raise ValueError("a marginal fuse was not read quiet")
+    quiet = crossing(runs[0][("quiet", 0, 0.0)], runs[1][("quiet", 0, 0.0)], ratios)
+
+    def before_strobe(run):
+        return event_ns + run["after_ns"] < run["lat_ns"] + run["strobe_ns"]
+
+    edges = [key for key in runs[0].keys() | runs[1].keys() if key[0] == "edge"]
+    windows = {"lat": [], "after_lat": []}
+    for key in sorted(edges, key=lambda key: (-key[1], key[2])):
+        pair = [run.get(key) for run in runs]
+        if None in pair:
+            if any(before_strobe(run) for run in pair if run is not None):
+                raise ValueError(f"{describe(next(run for run in pair if run), fuses)} has no run of the other fuse")
+            continue
+        if before_strobe(pair[0]) and before_strobe(pair[1]):
+            shift = (crossing(pair[0], pair[1], ratios) - quiet) * 100
+            windows["lat" if key[2] < 0 else "after_lat"].append((pair[0], shift))
+    return windows
+
+
+def describe(row, fuses=None):
+    """Words for the run of a row: its fuse, unless fuses is None, and its edge."""
+    if row["kind"] == "quiet":
+        edge = "quiet"
+    elif row["kind"] == "level":
+        edge = f"supply held before a {SIGNS[row['sign']]} edge"
+    else:
+        edge = f"{SIGNS[row['sign']]} edge {row['after_ns']:+.2f} ns from LAT"
+    if fuses is None:
+        return edge
+    ratio = fuses[row["fuse"]][0]
+    fuse = "open fuse" if ratio == OPEN_RATIO else f"fuse {ratio:.4f} Rref"
+    return f"{fuse}, {edge}"
+
+
+def decision_window(known, margin_pct, name, root, folder, header, netlist, grid_ns=None):
+    """The window after LAT from the quiet run's (slope, estimate, quiet_pct): (fuses,
+    capture_ns, rows), every run's coverage checked."""
+    fuses = decision_fuses(known[2], margin_pct)
+    grid_ns = grid_ns or decision_grid()
+    deck = search.build(decision_deck_text(fuses, grid_ns), root, header, netlist)
+    deck = spice_run.with_method(deck, spice_run.current_method(deck))
+    text, _ = spice_run.run(deck, folder, name)
+    capture, rows = decision_rows(text, len(fuses))
+    check_coverage(rows, len(fuses), grid_ns, capture)
+    return fuses, capture, rows
 
 
 def main():

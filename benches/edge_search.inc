@@ -43,6 +43,7 @@ setplot const
 destroy all
 let rref = $rrefvalue
 let half = $half / 2
+let quarter = half / 2
 let droop = $droopvalue
 let other = 0.5 * rref
 let tstop = 150n
@@ -231,7 +232,10 @@ while step lt 5
     end
     delete all
     if to_strobe
-      stop when time > $tendvalue when v(xdut.reset) < $&half
+      * The run stops once RESET is a quarter of the supply, not half, because a stop on the
+      * first point below half can leave the strobe's crossing on the last point, where the
+      * measures at the strobe fall out of the run (seen at fast).
+      stop when time > $tendvalue when v(xdut.reset) < $&quarter
     else
       stop when time > $tendvalue
     end
@@ -246,7 +250,7 @@ while step lt 5
     setplot $runplot
     let last = length(time) - 1
     if to_strobe
-      let ended = (time[last] gt tend) and (v(xdut.reset)[last] lt half)
+      let ended = (time[last] gt tend) and (v(xdut.reset)[last] lt quarter)
       if (ended eq 0) and (time[last] gt tstop - 1p)
         echo "error: no strobe in the run at $&ratio"
         quit 1

@@ -11,6 +11,13 @@ an edge in the 15 ns before PHF opens (the fine sample), 0.4% for one from the f
 LAT, and 0.8% for both together, since an aggressor can place one edge in each window of a
 bit. The model adds the worst of each window (the model page, "Bounce transfer").
 
+An edge from LAT rising to the latch's decision meets the hold as it lets go of X and XR, the
+integration of X - XR and the regeneration. It can shift the trip point there too, and it can
+also hold up the decision. The sequencer captures DOUT on the rising clock edge one low phase
+after LAT, so a decision after that edge is a misread. The model therefore reads a third
+window, after LAT, on DOUT at the capture as well as on the latch input (below, "Window
+after LAT").
+
 Method
 ------
 
@@ -311,6 +318,112 @@ The spread (sample standard deviation) of the summed shift is 0.0070%, so the mo
 0.021% for three sigma. Every window of every sample stays within its budget of 0.4%. Three
 samples give only a rough spread, whose 95% confidence interval runs from 0.5 to 6.3 times the
 figure.
+
+Window after LAT
+----------------
+
+The model reads the window after LAT itself, at every corner, with
+``benches/decision_edges.inc`` on bit A of the two-bit fixture. Its edges are those of the
+other windows (100 mV on VDD and 50 mV on VSS, centred on the quiet supplies). They begin
+from 2 ns before LAT rises, while the hold is still closing, every 0.5 ns up to 2 ns after
+LAT and every 1 ns from there to 10 ns, then at 12 and 15 ns. Each fuse and polarity stops
+after the first edge that begins more than 0.5 ns after its own run's decision, because a
+latch that has regenerated holds its state through a step of the supply.
+
+Three fuses are read: 2.5% of Rref below and above the quiet DOUT trip point of the model's
+quiet bounce run, as the model places the marginal fuses under a threshold at -2.5% and
++2.5%, and an open fuse of 500 Rref, which drives X to the rail. Each is read quiet, once
+with the supply held at its level before each polarity's edge, and under each edge. Every
+run gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - decision
+     - OA and OB of the latch apart by half the die supply, from LAT crossing half the die
+       supply at the cell
+   * - DOUT at the capture
+     - at 148 ns, 22.7 ns after LAT crosses half the supply (125.3 ns). In the read bench at
+       slow LAT crosses half the supply at the pin 2.35 ns after the falling clock edge, so
+       the capture follows it by 22.65 ns. DOUT is right above 80% of the die supply for a 1
+       and below 20% for a 0, the levels at which the reads take the word.
+   * - latch input
+     - X - XR at the strobe
+
+A run whose latch decides after the capture, or whose DOUT at the capture is wrong or
+between 20% and 80% of the supply, is a misread, and the model then prints
+``misread_log10 = 0`` with the fuse and the edge. The trip point of an edge is where the
+latch input crosses zero between the two marginal fuses under that edge, and its shift is
+taken against the same crossing of the quiet runs. A strobe that the edge moves changes the
+slope of X - XR against the fuse, which the crossing leaves out, while an estimate from one
+fuse 2.5% away from the trip point would take it for a shift. An edge that begins before LAT
+is counted with the window before LAT, one from LAT to the strobe makes the window after LAT,
+and one from the strobe on, which the latch input does not see, is judged on the decision
+and DOUT alone.
+
+The deck saves one run for each polarity, and one with the quiet supplies, 1 ns before the
+column is selected. Each fuse continues from it, to the capture when quiet, else to 1 ns
+before the earliest edge, where it is saved again and goes on to the capture as the run at
+the level before the edge. Every edge continues from that second save (``doc/run_time.rst``,
+"Model").
+
+The model's runs of the tree of this change at tt, slow and fast, with every cell as a
+schematic because the drawn latch does not match the nmos comparator of commit 2048bce yet,
+read every fuse right. Decisions are in ns after LAT crosses half the supply, shifts in % of
+Rref on the latch input, and an edge's place is its start against LAT rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - quiet decision, latest of the three fuses
+     - 3.70
+     - 5.69
+     - 2.90
+   * - quiet strobe
+     - 3.44
+     - 5.10 to 5.12
+     - 2.72
+   * - strobe under the edges
+     - 2.83 to 4.10
+     - 3.93 to 6.51
+     - 2.29 to 3.17
+   * - latest decision under an edge
+     - 4.40 (0.972 Rref, VDD falling at 0 ns)
+     - 8.19 (0.972 Rref, VDD falling at -1.0 ns)
+     - 3.37 (0.972 Rref, VDD falling at 0 ns)
+   * - least margin from a decision to the capture
+     - 18.27
+     - 14.52
+     - 19.30
+   * - worst shift, edges from LAT to the strobe
+     - +0.055 (VDD rising at +2.0 ns)
+     - -0.133 (VDD rising at 0 ns)
+     - +0.077 (VDD rising at +1.5 ns)
+   * - worst shift, the window's edges before LAT
+     - -0.034 (VDD rising at -1.0 ns)
+     - -0.131 (VDD rising at -0.5 ns)
+     - -0.045 (VDD rising at -1.0 ns)
+   * - edges run, transients in all
+     - 72, 90
+     - 83, 101
+     - 66, 84
+
+An edge moves the decision mostly through the strobe. The strobe delay follows the supply, so
+VDD falling from 2 ns before LAT up to the strobe delays the strobe by up to 1.8 ns at slow,
+and VDD rising brings it up to 1.8 ns earlier. The latch decides 0.12 to 0.31 ns after its
+strobe at tt and fast, and 0.25 to 1.85 ns after it at slow, where the 0.972 Rref fuse under a
+falling VDD is the slowest. At slow the window's edges before LAT shift the trip point by
+-0.131% 0.5 ns before LAT, against -0.073% at 1.45 ns before LAT that the refinement finds
+over 1 to 5 ns before LAT, around the stored grid position. The stored positions come from
+the bounce transfer run of the latch before commit 2048bce, whose grid begins 1 ns before LAT,
+and ``make bounce-transfer`` has not been run on this latch.
 
 Reads under square aggressors
 -----------------------------

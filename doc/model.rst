@@ -143,11 +143,32 @@ At every corner the model runs the quiet bit (slope and DOUT trip point) and the
 window and polarity, a golden-section search on the latch input over +-2 ns around the grid
 position that ``model/bounce_worst.toml`` stores for the corner, down to 0.1 ns, with DOUT
 searched to 0.1% of Rref at the position found. The shift is read on the latch input, and
-DOUT is printed beside it as a check (the bounce transfer page says why). The nominal bounce
-shift is the worst magnitude of the window before PHF plus that of the window before LAT,
-because an aggressor
-can place an edge in each within one bit. The bounce shift adds three times the spread of
-that sum over the seeded samples of the bounce transfer run (DR27), which the table stores.
+DOUT is printed beside it as a check (the bounce transfer page says why).
+
+The model then reads the window after LAT (the bounce transfer page, "Window after LAT"):
+two marginal fuses and an open fuse, each quiet, at the supply's level before each polarity's
+edge and under edges from 2 ns before LAT to the decision. Its edges that begin before LAT
+join the refinements of the window before LAT, and those from LAT to the strobe make a window
+of their own. The nominal bounce shift is the worst magnitude of the window before PHF, plus
+that of the window before LAT, plus that of the window after LAT, because an aggressor can
+place an edge in each within one bit. The bounce shift adds three times the spread of the
+first two windows' sum over the seeded samples of the bounce transfer run (DR27), which the
+table stores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Figure
+     - Meaning
+   * - ``after_lat_decision_ns``
+     - the latest decision after LAT of every run of the window after LAT
+   * - ``after_lat_margin_ns``
+     - the least time from a run's decision to the capture
+   * - ``after_lat_quiet_decision_ns``
+     - the latest decision of the three fuses read quiet
+   * - ``bounce_after_lat_pct``
+     - the worst shift of an edge from LAT to the strobe
 
 Misread probability
 -------------------
@@ -158,6 +179,11 @@ margin of 2.5% of Rref, less the bounce shift. With the noise sigma,
    misread_log10 = log10 Q((2.5% - bounce shift) / sigma)
 
 where Q is the Gaussian upper tail, taken as the worse of the two fuses.
+
+A run of the window after LAT whose latch decides after the capture, or whose DOUT at the
+capture is wrong or between the logic levels, reads the fuse wrong whatever the noise. The
+model then prints ``misread_log10 = 0``, a probability of 1, with the fuse and the edge of
+that run, and prints neither the decision figures nor the bounce shifts.
 
 Run time
 --------
@@ -252,11 +278,17 @@ The slow run before the change failed: its latch deck ran the two slope trials t
 at slow the strobe comes at 130.4 ns, so the integration and the latch input's slope were not
 measured and the noise stopped the model. The continued slope trials run to the strobe.
 
+The window after LAT adds one deck of 84 to 101 transients, 66 to 83 of them edges, each
+continued from its save at 122 ns to the capture. On the schematic cells, with two model runs
+at once and other simulations on the machine, it took 308 s at tt, 395 s at slow and 293 s at
+fast, and the whole model 778 s, 779 s and 615 s. On an idle core an edge's transient takes
+2.45 s at slow, about half of it in ``snload``.
+
 Results
 -------
 
 From ``signoff sim signoff/haifuse.toml model --corner CORNER -j 1`` at tt, slow and fast on
-the tree of this change, whose circuits are those of commit 1159047, with the drawn sense
+the tree before the nmos latch, whose circuits are those of commit 1159047, with the drawn sense
 cell, latch, clamp and select extracted and the bias and control cells as schematics, and the
 grid positions and the mismatch spread of the bounce transfer run of the same cells (the
 bounce transfer page). Every figure is the model's, except the transistors' trip point, which
@@ -415,3 +447,63 @@ pmos that led with the shorter integration. The margin to the target at fast is
 0.001%, so a longer integration, a filter on the clamp gates or quieter op-amps would be the
 next steps if the noise has to fall further; none was tried, because the circuits are outside
 the model's part of the work.
+
+The window after LAT came with the nmos latch of commit 2048bce, whose drawn layout does not
+match it yet. Its figures come from ``signoff sim signoff/haifuse.toml model --corner CORNER
+--schematic -j 1`` on the tree of this change, with every cell as a schematic, and with the
+grid positions and mismatch spread stored for the latch before it. Times in ns, shifts in %
+of Rref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bounce, worst before PHF opens (refined)
+     - 0.173
+     - 0.075
+     - 0.159
+   * - bounce, worst before LAT (refined, or the window's edges before LAT)
+     - 0.066 (refined)
+     - 0.131 (window, 0.5 ns before LAT)
+     - 0.077 (refined)
+   * - ``bounce_after_lat_pct``
+     - 0.055
+     - 0.133
+     - 0.077
+   * - bounce shift, three windows summed
+     - 0.294
+     - 0.339
+     - 0.313
+   * - bounce shift with three sigma of the seeded spread (0.0070)
+     - 0.315
+     - 0.360
+     - 0.334
+   * - noise of X - XR, sigma
+     - 0.219
+     - 0.175
+     - 0.269
+   * - ``misread_log10`` (row: at most -9)
+     - -23.09
+     - -33.91
+     - -15.36
+   * - ``after_lat_quiet_decision_ns``
+     - 3.697
+     - 5.695
+     - 2.903
+   * - ``after_lat_decision_ns``
+     - 4.402
+     - 8.189
+     - 3.369
+   * - ``after_lat_margin_ns``
+     - 18.272
+     - 14.519
+     - 19.297
+
+No run of the window misread at any corner, and the latest decision under an edge came at
+least 14.5 ns before the capture. The window after LAT adds 0.055 to 0.133% to the summed
+shift, and its edges before LAT raise the window before LAT at slow from 0.073% to 0.131%.
+Both are small against the margin, so ``misread_log10`` stays below -15 at every corner.
+

@@ -34,6 +34,12 @@ variable ``stem``. Anyone who changes the search must keep the following in mind
   cannot be continued this way.
 - ngspice reports a transient that a ``stop`` paused as "Too many iterations without
   convergence". The run is intact.
+- ngspice 45 crashes (segmentation fault) when it resumes a run loaded by ``snload`` whose
+  circuit was set up with the ``rshunt`` option, and ``rshunt=0`` does not turn the shunt
+  off. ``benches/spice_run.py`` therefore gives a deck that continues saved runs a copy of
+  every included file whose ``.option`` line sets ``rshunt``, without it. The model's decks
+  reach their operating points without the shunt at tt, slow and fast on the schematic
+  cells, by gmin stepping.
 
 A continued run of the search saves every node, because the circuit that ``snload`` sources
 has no ``.save`` line. One in ``benches/trip_search.inc`` was tried on the nominal sample at tt
@@ -62,8 +68,9 @@ Model
 -----
 
 The model's edge decks (``benches/edge_search.inc``, the quiet bounce run and the four
-refinements) and its latch deck (``model/latch_offset.sp``, nominal and seeded) continue their
-transients from a saved run in the same way. In an edge deck every transient runs alike until
+refinements), its decision deck (``benches/decision_edges.inc``, the window after LAT) and its
+latch deck (``model/latch_offset.sp``, nominal and seeded) continue their transients from a
+saved run in the same way. In an edge deck every transient runs alike until
 column 0 is selected 100 ns into bit A or until the deck's earliest edge, whichever comes
 first, with the aggressor at its level before the edge, so the deck saves one run 1 ns before
 that point. The quiet run's two slope transients still run from time 0, because the noise is

@@ -5,8 +5,9 @@ itself through the sign-off header and netlist of the corner, one at a time, bec
 sign-off runs its benches on every core; it reads no other bench's results. The nominal
 threshold error is the sum of one term for each line of the systematic split of the
 threshold, the misread probability is the Gaussian tail of the margin that a marginal fuse
-keeps after the worst bounce, over the noise of X - XR, and the agreement row compares the
-nominal error with the transistors' trip point from the threshold bench's search.
+keeps after the worst bounce, over the noise of X - XR, or 1 where a supply edge around LAT
+holds the latch's decision past the capture or leaves DOUT wrong there, and the agreement row
+compares the nominal error with the transistors' trip point from the threshold bench's search.
 """
 
 import concurrent.futures
@@ -411,6 +412,50 @@ def bounce_run(runner, known, window, polarity, before_ns):
                                   ROOT, runner.folder, runner.header, runner.netlist)
 
 
+def after_lat_run(runner, known):
+    folder = runner.folder / "after_lat"
+    folder.mkdir(parents=True, exist_ok=True)
+    return bounce_transfer.decision_window(known, THRESHOLD_PLACED_PCT, "after_lat", ROOT, folder,
+                                           runner.header, runner.netlist)
+
+
+def window_worst(entries):
+    """(shift, where) of the largest magnitude among (shift, where) entries."""
+    if not entries:
+        raise ValueError("a window without shifts")
+    return max(entries, key=lambda entry: abs(entry[0]))
+
+
+def decision_margin(rows, capture_ns):
+    """Least time from a run's decision to the capture, ns."""
+    if not rows:
+        raise ValueError("no runs")
+    return min(capture_ns - bounce_transfer.decided_at(row, capture_ns) for row in rows)
+
+
+def after_lat_report(fuses, capture_ns, rows):
+    """(lines to print, shifts) of the window after LAT. A run that misreads gives the lines
+    of a misread probability of 1, with its fuse and edge, and no shifts."""
+    edges = [row for row in rows if row["kind"] == "edge"]
+    lines = [f"model: window after LAT, {len(edges)} edges and {len(rows) - len(edges)} runs without one, "
+             f"capture {capture_ns:.1f} ns"]
+    found = bounce_transfer.misreads(rows, fuses, capture_ns)
+    for row, reason in found:
+        lines.append(f"model: misread after LAT, {bounce_transfer.describe(row, fuses)}: {reason}")
+    if found:
+        row, reason = found[0]
+        lines.append(f"model: misread probability 1, {bounce_transfer.describe(row, fuses)}: {reason}")
+        lines.append("misread_log10 = 0")
+        return lines, None
+    latest = bounce_transfer.latest_decision(rows)
+    quiet = max(row["decision_ns"] for row in rows if row["kind"] == "quiet")
+    lines += [f"after_lat_decision_ns = {latest['decision_ns']:.3f}",
+              f"after_lat_margin_ns = {decision_margin(rows, capture_ns):.3f}",
+              f"after_lat_quiet_decision_ns = {quiet:.3f}",
+              f"model: latest decision after LAT with {bounce_transfer.describe(latest, fuses)}"]
+    return lines, bounce_transfer.decision_shifts(rows, fuses)
+
+
 def worst_points(corner, path=bounce_transfer.TABLE):
     return bounce_transfer.positions(corner, path)
 
@@ -438,6 +483,7 @@ def main():
     for (window, polarity), before in points.items():
         jobs[f"bounce_{window}_{polarity}"] = (lambda w=window, p=polarity, b=before: bounce_run(
             runner, results["bounce_quiet"], w, p, b))
+    jobs["after_lat"] = lambda: after_lat_run(runner, results["bounce_quiet"])
     if corner == "tt":
         header_text = pathlib.Path(header_path).read_text()
         for seed in LATCH_MISMATCH_SEEDS:
@@ -516,24 +562,41 @@ def main():
     except (ValueError, OSError) as error:
         print(f"model: {error}")
         mismatch_spread = None
+    # window after LAT: a decision after the capture or a wrong DOUT there is a misread outright
+    decision_shifts = None
+    misread = False
+    if have("after_lat"):
+        lines, decision_shifts = after_lat_report(*results["after_lat"])
+        print("\n".join(lines))
+        misread = decision_shifts is None
+    else:
+        print("model: no window after LAT, its run failed")
+
     bounces = [f"bounce_{window}_{polarity}" for window, polarity in points]
-    if have(*bounces) and noise_sigma is not None and mismatch_spread is not None:
-        windows = {}
+    if have(*bounces) and decision_shifts is not None and noise_sigma is not None and mismatch_spread is not None:
+        entries = {}
         for (window, polarity) in points:
             row = results[f"bounce_{window}_{polarity}"]
-            windows.setdefault(window, []).append(row[3])
+            entries.setdefault(window, []).append((row[3], f"refined, {polarity} {row[2]:.2f} ns before"))
             print(f"model: bounce {window} {polarity} worst {row[3]:+.3f}% at {row[2]:.2f} ns before "
                   f"(DOUT {row[4]:+.3f}%)")
+        # the decision window's edges before LAT belong to the window before LAT
+        for window, shifts in decision_shifts.items():
+            for row, shift in shifts:
+                entries.setdefault(window, []).append((shift, f"marginal fuses, {bounce_transfer.describe(row)}"))
+        windows = {window: [shift for shift, _ in values] for window, values in entries.items()}
         nominal_bounce = bounce_pct(windows)
-        for window, shifts in windows.items():
-            print(f"bounce_{window}_pct = {max(abs(shift) for shift in shifts):.4f}")
+        for window, values in entries.items():
+            shift, where = window_worst(values)
+            print(f"bounce_{window}_pct = {abs(shift):.4f}")
+            print(f"model: bounce {window} worst {shift:+.3f}%, {where}")
         print(f"bounce_nominal_pct = {nominal_bounce:.4f}")
         print(f"bounce_mismatch_spread_pct = {mismatch_spread:.4f}")
         print(f"model: bounce spread over seeded samples at {mismatch_corner}, from model/bounce_worst.toml")
         bounce = bounce_with_mismatch_pct(nominal_bounce, mismatch_spread)
         print(f"bounce_pct = {bounce:.4f}")
         print(f"misread_log10 = {misread_log10(bounce, noise_sigma):.4f}")
-    else:
+    elif not misread:
         print("model: no misread probability, a bounce or noise run failed")
     print("model: every figure above comes from the model, with its terms from block runs at the corner;"
           " the noise is an estimate from .noise")

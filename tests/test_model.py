@@ -523,3 +523,302 @@ def test_golden_search_before_lat_continues_from_the_select(tmp_path):
     assert abs(dout) <= 0.1
     assert output.count("Snapshot saved") == 1
     assert "transients = 11" in output
+
+
+# window after LAT
+
+DECISION_FUSES = [(0.975, 0), (1.025, 1), (500.0, 1)]
+DECISION_GRID = [-1.0, 0.0, 3.0]
+
+
+def decision_case(replace=None):
+    text = (CASES / "decision_output.txt").read_text()
+    if replace:
+        old, new = replace
+        assert old in text
+        text = text.replace(old, new)
+    return bounce_transfer.decision_rows(text, 3)
+
+
+def test_decision_grid_is_fine_near_lat_and_coarser_later():
+    grid = bounce_transfer.decision_grid()
+    assert grid[:9] == [-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0]
+    assert grid[9:] == [3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0, 15.0]
+
+
+def test_decision_fuses_sit_either_side_of_the_quiet_trip_point():
+    fuses = bounce_transfer.decision_fuses(-0.2, 2.5)
+    assert [expected for _, expected in fuses] == [0, 1, 1]
+    assert fuses[0][0] == pytest.approx(0.973)
+    assert fuses[1][0] == pytest.approx(1.023)
+    assert fuses[2][0] == bounce_transfer.OPEN_RATIO
+    with pytest.raises(ValueError):
+        bounce_transfer.decision_fuses(-0.2, 0)
+
+
+def test_decision_preamble():
+    text = bounce_transfer.decision_preamble(DECISION_FUSES, [-2.0, -0.5, 1.0, 15.0])
+    assert "compose fuse_ratio values 0.975 1.025 500 500" in text
+    assert "compose edge_after values (-2e-09) (-5e-10) (1e-09) (1.5e-08) (1.5e-08)" in text
+    assert "let edges = 4" in text
+    assert "let fuses = 3" in text
+    assert "let reach = 5e-10" in text
+    assert text.count(spice_run.GEAR_LINE.strip()) == 1
+    with pytest.raises(ValueError):
+        bounce_transfer.decision_preamble(DECISION_FUSES, [1.0, -2.0])
+    with pytest.raises(ValueError):
+        bounce_transfer.decision_preamble([], [1.0])
+
+
+def test_decision_rows():
+    capture, rows = decision_case()
+    assert capture == 148.0
+    assert len(rows) == 27
+    assert rows[0] == {"kind": "quiet", "fuse": 0, "sign": 0, "after_ns": 0.0, "lat_ns": 125.25, "decision_ns": 5.25,
+                       "strobe_ns": 2.75, "input_mv": -30.0, "dout": 0.001}
+    undecided = [row for row in rows if row["decision_ns"] is None]
+    assert [(row["fuse"], row["sign"], row["after_ns"]) for row in undecided] == [(1, -1, 0.0)]
+
+
+@pytest.mark.parametrize("replace", [
+    ("edge 0 1 -1 125.25 5.4 2.75 -36 0.001", "edge 0 1 -1 125.25 5.4 2.75 -36"),
+    ("edge 0 1 -1 125.25 5.4", "edge 3 1 -1 125.25 5.4"),
+    ("edge 0 1 -1 125.25 5.4", "edge 0 2 -1 125.25 5.4"),
+    ("quiet 1 0 0", "quiet 1 1 0"),
+    ("edge 0 1 -1 125.25 5.4", "edge 0 1 -1 125.25 -2"),
+    ("capture_ns = 148\n", ""),
+    ("transients = 33\n", ""),
+    ("edge 0 1 -1 125.25 5.4", "edge 0 1 -1 125.25 x"),
+    ("edge 0 1 -1 125.25 5.4", "edge 0 1 -1 125.25 nan"),
+])
+def test_bad_decision_output_fails(replace):
+    with pytest.raises(ValueError):
+        decision_case(replace)
+
+
+def test_decision_coverage():
+    capture, rows = decision_case()
+    bounce_transfer.check_coverage(rows, 3, DECISION_GRID, capture)
+    # a missing level run, an edge out of order or a series cut short before its decision
+    with pytest.raises(ValueError, match="level"):
+        bounce_transfer.check_coverage([row for row in rows if row["kind"] != "level" or row["fuse"] != 1],
+                                       3, DECISION_GRID, capture)
+    with pytest.raises(ValueError, match="grid"):
+        bounce_transfer.check_coverage(rows, 3, [-1.0, 1.0, 3.0], capture)
+    cut = [row for row in rows if not (row["fuse"] == 2 and row["sign"] == 1 and row["after_ns"] == 3.0)]
+    with pytest.raises(ValueError, match="stop"):
+        bounce_transfer.check_coverage(cut, 3, DECISION_GRID, capture)
+    with pytest.raises(ValueError, match="quiet"):
+        bounce_transfer.check_coverage(rows[1:], 3, DECISION_GRID, capture)
+
+
+def test_decision_series_may_stop_past_its_decision():
+    capture, rows = decision_case()
+    grid = [-1.0, 0.0, 3.0, 6.0]
+    with pytest.raises(ValueError, match="stop"):
+        bounce_transfer.check_coverage(rows, 3, grid, capture)
+    # the open fuse's edge 3 ns after LAT begins 0.75 ns after a decision 2 ns after LAT
+    fuse_open = [dict(row, fuse=0, decision_ns=2.0 if row["after_ns"] == 3.0 else row["decision_ns"])
+                 for row in rows if row["fuse"] == 2]
+    bounce_transfer.check_coverage(fuse_open, 1, grid, capture)
+    # but the series must stop there
+    further = fuse_open + [dict(row, after_ns=6.0) for row in fuse_open if row["after_ns"] == 3.0]
+    with pytest.raises(ValueError, match="stop"):
+        bounce_transfer.check_coverage(further, 1, grid, capture)
+
+
+def test_misreads_of_the_decision_window():
+    capture, rows = decision_case()
+    found = bounce_transfer.misreads(rows, DECISION_FUSES, capture)
+    assert [(row["fuse"], row["sign"], row["after_ns"], reason) for row, reason in found] == [
+        (1, -1, 0.0, "no decision before the capture")]
+    # a late decision, a level between the logic levels and a wrong level each count
+    late = dict(rows[0], decision_ns=23.0)
+    between = dict(rows[1], dout=0.5)
+    wrong = dict(rows[2], dout=0.1)
+    found = bounce_transfer.misreads([late, between, wrong, rows[3]], DECISION_FUSES, capture)
+    assert [reason for _, reason in found] == ["no decision before the capture", "DOUT at 0.50 of the supply",
+                                               "DOUT reads 0"]
+    assert bounce_transfer.misreads([dict(rows[0], dout=0.9)], DECISION_FUSES, capture)[0][1] == "DOUT reads 1"
+
+
+def test_latest_decision_in_either_order():
+    capture, rows = decision_case()
+    decided = [row for row in rows if row["decision_ns"] is not None]
+    assert bounce_transfer.latest_decision(decided)["decision_ns"] == 7.2
+    assert bounce_transfer.latest_decision(list(reversed(decided)))["decision_ns"] == 7.2
+    with pytest.raises(ValueError):
+        bounce_transfer.latest_decision(rows)
+    # 148 ns less 125.25 + 7.2 ns
+    assert model.decision_margin(decided, capture) == pytest.approx(15.55)
+    assert model.decision_margin(list(reversed(decided)), capture) == pytest.approx(15.55)
+    assert model.decision_margin(rows, capture) == pytest.approx(0.0)
+
+
+def test_decision_shifts_on_the_latch_input():
+    capture, rows = decision_case()
+    # the zero of X - XR between the 0.975 and 1.025 Rref fuses, quiet at 1.000 Rref; an edge
+    # from the strobe on and the open fuse are left out
+    windows = bounce_transfer.decision_shifts(rows, DECISION_FUSES)
+    shifts = {window: {(row["sign"], row["after_ns"]): shift for row, shift in values}
+              for window, values in windows.items()}
+    assert shifts["lat"] == pytest.approx({(1, -1.0): 0.5, (-1, -1.0): -0.25})
+    assert shifts["after_lat"] == pytest.approx({(1, 0.0): 0.25, (-1, 0.0): -0.75})
+    entries = [(shift, key) for key, shift in shifts["after_lat"].items()]
+    assert model.window_worst(entries) == (pytest.approx(-0.75), (-1, 0.0))
+    assert model.window_worst(list(reversed(entries))) == (pytest.approx(-0.75), (-1, 0.0))
+    with pytest.raises(ValueError):
+        model.window_worst([])
+
+
+def test_decision_shift_ignores_a_change_of_slope():
+    capture, rows = decision_case()
+    # both latch inputs 20% larger under the edge: the zero stays at 1.000 Rref; both 6 mV
+    # higher, 0.5% of Rref at 12 mV a %: it moves down by 0.5%
+    quiet = [row for row in rows if row["kind"] == "quiet"]
+    edge = [dict(row, kind="edge", sign=1, after_ns=0.5, input_mv=1.2 * row["input_mv"]) for row in quiet]
+    raised = [dict(row, kind="edge", sign=-1, after_ns=0.5, input_mv=row["input_mv"] + 6) for row in quiet]
+    windows = bounce_transfer.decision_shifts(quiet + edge + raised, DECISION_FUSES)
+    assert [shift for _, shift in windows["after_lat"]] == pytest.approx([0.0, -0.5])
+
+
+def test_decision_shifts_need_both_marginal_fuses():
+    capture, rows = decision_case()
+    with pytest.raises(ValueError, match="quiet"):
+        bounce_transfer.decision_shifts([row for row in rows if row["kind"] != "quiet"], DECISION_FUSES)
+    unpaired = [row for row in rows if not (row["fuse"] == 1 and row["after_ns"] == 0.0 and row["sign"] == 1)]
+    with pytest.raises(ValueError, match="other fuse"):
+        bounce_transfer.decision_shifts(unpaired, DECISION_FUSES)
+    with pytest.raises(ValueError):
+        bounce_transfer.decision_shifts(rows, DECISION_FUSES[:1] + DECISION_FUSES[2:])
+    # a latch input that falls with the fuse has no crossing
+    swapped = [dict(row, input_mv=-row["input_mv"]) if row["kind"] == "quiet" else row for row in rows]
+    with pytest.raises(ValueError, match="rise"):
+        bounce_transfer.decision_shifts(swapped, DECISION_FUSES)
+
+
+def test_describe_names_the_fuse_and_the_edge():
+    _, rows = decision_case()
+    assert bounce_transfer.describe(rows[0], DECISION_FUSES) == "fuse 0.9750 Rref, quiet"
+    assert bounce_transfer.describe(rows[3], DECISION_FUSES) == "fuse 0.9750 Rref, supply held before a fall edge"
+    edge = [row for row in rows if row["fuse"] == 2 and row["sign"] == -1 and row["kind"] == "edge"][0]
+    assert bounce_transfer.describe(edge, DECISION_FUSES) == "open fuse, rise edge -1.00 ns from LAT"
+    assert bounce_transfer.describe(edge) == "rise edge -1.00 ns from LAT"
+
+
+# decision window on the stand-in path
+
+def toy_decision(tmp_path, name, grid, circuit="", control=""):
+    # the header's rshunt is taken off for the saved runs (spice_run.without_rshunt)
+    (tmp_path / "header.spice").write_text("* corner\n.option method=gear reltol=1e-4 rshunt=1e12\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    fuses = bounce_transfer.decision_fuses(0.0, 2.5)
+    text = bounce_transfer.decision_deck_text(fuses, grid).replace(
+        ".include $ROOT/benches/fixture_twobit.inc", ".include $ROOT/tests/cases/model/toy_decision.inc\n" + circuit)
+    text = text.replace(".include $ROOT/benches/decision_edges.inc",
+                        f".control\n{control}\n.endc\n.include $ROOT/benches/decision_edges.inc")
+    deck = search.build(text, ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    deck = spice_run.with_method(deck, spice_run.current_method(deck))
+    output, retried = spice_run.run(deck, tmp_path, name)
+    assert retried is None
+    capture, rows = bounce_transfer.decision_rows(output, len(fuses))
+    bounce_transfer.check_coverage(rows, len(fuses), grid, capture)
+    return output, fuses, capture, rows
+
+
+@needs_ngspice
+def test_decision_window_on_the_stand_in(tmp_path):
+    grid = bounce_transfer.decision_grid()
+    output, fuses, capture, rows = toy_decision(tmp_path, "window", grid)
+    assert capture == 148.0
+    assert bounce_transfer.misreads(rows, fuses, capture) == []
+    # quiet the latch decides at 130.7 ns, LAT crossing half the supply at 125.25 ns
+    assert all(row["decision_ns"] == pytest.approx(5.45, abs=0.05) for row in rows if row["kind"] == "quiet")
+    # VDD low at 129 ns holds it to 140.5 ns: a falling edge that has ended by then, or a
+    # rising one that has not begun
+    latest = bounce_transfer.latest_decision(rows)
+    assert latest["decision_ns"] == pytest.approx(15.25, abs=0.05)
+    assert model.decision_margin(rows, capture) == pytest.approx(7.5, abs=0.05)
+    late = {(row["sign"], row["after_ns"]) for row in rows
+            if row["kind"] == "edge" and row["fuse"] == 0 and row["decision_ns"] > 10}
+    assert {after for sign, after in late if sign == 1} == {-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0}
+    assert {after for sign, after in late if sign == -1} == {4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0, 15.0}
+    # the falling edges stop at 132 ns, the first more than 0.5 ns past a decision at 130.7 ns
+    assert max(row["after_ns"] for row in rows if row["sign"] == 1) == 7.0
+    # an edge between 124 ns and the strobe moves X - XR by 6 mV, 0.5% of Rref, against the
+    # trip point's direction for VDD falling
+    windows = bounce_transfer.decision_shifts(rows, fuses)
+    fall = [shift for row, shift in windows["after_lat"] if row["sign"] == 1]
+    rise = [shift for row, shift in windows["after_lat"] if row["sign"] == -1]
+    assert max(fall) == pytest.approx(0.5, abs=0.02)
+    assert min(rise) == pytest.approx(-0.5, abs=0.02)
+    # the strobe comes 3 ns after LAT
+    assert max(row["after_ns"] for row, _ in windows["after_lat"]) <= 3.0
+    assert max(abs(shift) for _, shift in windows["lat"]) == pytest.approx(0.5, abs=0.02)
+    assert "transients = 117" in output
+    assert "retried = 0" in output
+    assert output.count("Snapshot saved") == 9
+
+
+@needs_ngspice
+def test_decision_window_stops_past_the_decision(tmp_path):
+    grid = bounce_transfer.decision_grid()
+    output, fuses, capture, rows = toy_decision(tmp_path, "prompt", grid, circuit=".param late=130.2n")
+    # every decision at 130.7 ns, so the edge at 132 ns is the first more than 0.5 ns past it
+    assert max(row["after_ns"] for row in rows) == 7.0
+    assert len([row for row in rows if row["kind"] == "edge"]) == 6 * 14
+    assert "transients = 102" in output
+
+
+@needs_ngspice
+def test_decision_after_the_capture_is_a_misread(tmp_path):
+    output, fuses, capture, rows = toy_decision(tmp_path, "late", [-1.0, 1.0, 5.0], circuit=".param late=150n")
+    found = bounce_transfer.misreads(rows, fuses, capture)
+    assert found
+    assert all(reason == "no decision before the capture" for _, reason in found)
+    assert {(row["sign"], row["after_ns"]) for row, _ in found if row["kind"] == "edge"} == {
+        (1, -1.0), (1, 1.0), (-1, 5.0)}
+    assert {(row["kind"], row["sign"]) for row, _ in found if row["kind"] != "edge"} == {("level", -1)}
+    # the fuses that must read 1 read 0 at the capture
+    assert all(row["dout"] < 0.2 for row, _ in found)
+
+
+@needs_ngspice
+def test_collapsed_run_of_the_decision_window_is_rerun(tmp_path):
+    grid = [-1.0, 1.0]
+    clean = toy_decision(tmp_path, "clean", grid)[3]
+    output, _, _, collapsed = toy_decision(tmp_path, "collapse", grid, circuit=".param collapse_at=50n",
+                                           control="alter rtriggerpath = 1")
+    assert output.count(spice_run.COLLAPSE) == 1
+    assert spice_run.deck_retries(output) == 1
+    assert len(collapsed) == len(clean)
+    for before, after in zip(clean, collapsed):
+        assert after["input_mv"] == pytest.approx(before["input_mv"], abs=0.1)
+        assert after["decision_ns"] == pytest.approx(before["decision_ns"], abs=0.05)
+
+
+@needs_ngspice
+def test_decision_window_collapsing_by_both_methods_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="both methods"):
+        toy_decision(tmp_path, "collapse", [-1.0, 1.0], circuit=".param collapse_at=50n rtrigger=1")
+
+
+def test_after_lat_report_of_a_misread():
+    capture, rows = decision_case()
+    lines, shifts = model.after_lat_report(DECISION_FUSES, capture, rows)
+    assert shifts is None
+    assert lines[-1] == "misread_log10 = 0"
+    assert lines[-2] == ("model: misread probability 1, fuse 1.0250 Rref, rise edge +0.00 ns from LAT: "
+                         "no decision before the capture")
+    assert not [line for line in lines if line.startswith("after_lat_")]
+
+
+def test_after_lat_report_of_a_window_read_right():
+    capture, rows = decision_case()
+    right = [row for row in rows if not (row["kind"] == "edge" and row["sign"] == -1 and row["after_ns"] == 0.0)]
+    lines, shifts = model.after_lat_report(DECISION_FUSES, capture, right)
+    assert "after_lat_decision_ns = 7.200" in lines
+    assert "after_lat_margin_ns = 15.550" in lines
+    assert "after_lat_quiet_decision_ns = 5.300" in lines
+    assert not [line for line in lines if "misread" in line]
+    assert [shift for _, shift in shifts["after_lat"]] == pytest.approx([0.25])
