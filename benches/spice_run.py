@@ -14,7 +14,6 @@ DECK_RETRY = re.compile(r"^retry: ", re.M)
 GEAR_LINE = "let gear_first = 1\n"
 
 SNLOAD = re.compile(r"^\s*snload\b", re.I | re.M)
-RSHUNT = re.compile(r"\s+rshunt\s*=\s*\S+", re.I)
 
 # what ngspice prints when snsave or snload did not do their work
 SNAPSHOT_FAULTS = ("snsave not implemented", "Command 'snsave' is ignored",
@@ -88,36 +87,6 @@ def circuit_only(deck):
     return "\n".join(lines)
 
 
-def without_rshunt(deck, folder, name):
-    """The deck without rshunt on its own .option lines, and with every included file whose
-    .option line sets it replaced by a copy in folder without it.
-
-    ngspice 45 crashes (segmentation fault) when it resumes a run loaded by snload whose
-    circuit was set up with rshunt, and an option of 0 does not turn the shunt off, so a
-    deck that continues saved runs must never see the option.
-    """
-    lines = []
-    copies = 0
-    for line in deck.split("\n"):
-        words = line.split()
-        if line.lower().startswith(".option"):
-            line = RSHUNT.sub("", line)
-        elif len(words) == 2 and words[0].lower() == ".include":
-            path = pathlib.Path(words[1].strip('"'))
-            if not path.is_absolute():
-                path = pathlib.Path(folder) / path
-            included = path.read_text()
-            options = [row for row in included.split("\n") if row.lower().startswith(".option")]
-            if any(RSHUNT.search(row) for row in options):
-                copies += 1
-                copy = pathlib.Path(folder) / f"{name}_include{copies}.spice"
-                copy.write_text("\n".join(RSHUNT.sub("", row) if row.lower().startswith(".option") else row
-                                          for row in included.split("\n")))
-                line = f".include {copy}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck_retries(text):
     """Transients that the deck ran again itself after a collapsed time step."""
     return len(DECK_RETRY.findall(text))
@@ -167,14 +136,13 @@ def run(deck, folder, name):
 def _once(deck, folder, name):
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
+    path.write_text(deck)
     command = ["ngspice", "-b", str(path)]
     # a deck that reloads saved runs finds its circuit and names its snapshots by the stem
     snapshots = SNLOAD.search(deck) is not None
     if snapshots:
-        deck = without_rshunt(deck, folder, name)
         (folder / f"{name}.cir").write_text(circuit_only(deck))
         command[1:1] = ["-D", f"stem={name}"]
-    path.write_text(deck)
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)

@@ -36,10 +36,7 @@ variable ``stem``. Anyone who changes the search must keep the following in mind
   convergence". The run is intact.
 - ngspice 45 crashes (segmentation fault) when it resumes a run loaded by ``snload`` whose
   circuit was set up with the ``rshunt`` option, and ``rshunt=0`` does not turn the shunt
-  off. ``benches/spice_run.py`` therefore gives a deck that continues saved runs a copy of
-  every included file whose ``.option`` line sets ``rshunt``, without it. The model's decks
-  reach their operating points without the shunt at tt, slow and fast on the schematic
-  cells, by gmin stepping.
+  off. The project sets no ``rshunt``.
 
 A continued run of the search saves every node, because the circuit that ``snload`` sources
 has no ``.save`` line. One in ``benches/trip_search.inc`` was tried on the nominal sample at tt

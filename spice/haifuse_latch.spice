@@ -37,8 +37,8 @@ XIP strobe RESET sn VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XIPE sn EN_B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNT bot strobe VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ foot
 XRT bot strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ foot held high, so the pair is off in the reset and bot has a level
-XN1 da X bot VSS sg13_lv_nmos w=8u l=1u ng=4               $ input pair, 1.4 mV sigma
-XN2 db XR bot VSS sg13_lv_nmos w=8u l=1u ng=4              $ input pair, 1.4 mV sigma
+XN1 da X bot VSS sg13_lv_nmos w=8u l=1u ng=4               $ input pair, 1.95 mV sigma
+XN2 db XR bot VSS sg13_lv_nmos w=8u l=1u ng=4              $ input pair, 1.95 mV sigma
 XN3 oa ob da VSS sg13_lv_nmos w=1u l=0.13u ng=1            $ regeneration, small for little load on oa and ob
 XN4 ob oa db VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XP3 oa ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
