@@ -523,7 +523,8 @@ decision near the trip point depends on the simulator's tolerances (the threshol
 
 The trip-point shift for a single supply edge, read at the latch input against the edge's
 position before PHF opens and before LAT rises, comes from the bounce transfer run of the
-extracted core at each corner (commit 1159047).
+extracted core at each corner (commit 1159047, with the latch's earlier pmos input pair; not
+run again on the nmos pair).
 
 .. image:: plots/bounce_shift.png
 
