@@ -382,8 +382,11 @@ Attempts.
   and 8u/1u carries about four times the current of 8u/0.5u at 0.34 V. ``latch_low`` gave
   11.4 ns with all four nodes precharged (schematic), and this is the design.
 
-The first nmos versions also broke ngspice's operating point in the read decks, which start
-in power-down: the transient ramp of the operating point collapsed. A 1 TOhm shunt on every
-node helped one deck and not the next. Holding the foot high through the reset, precharging
-da and db, and making the strobe a nor of RESET and EN_B, so that the foot stays off while the
-supply ramps, let every deck start.
+The nmos latch also broke ngspice's operating point in the read decks, which start in
+power-down with the sequencer in d_cosim: gmin and source stepping fail there for every
+version of the latch, and the transient ramp that ngspice then tries collapsed. A 1 TOhm shunt
+on every node (``rshunt``) helped one deck and not the next, and crashed ngspice where a
+continued run was resumed, so it was taken out again. Holding the foot high through the reset
+and precharging da and db let both decks of ``bounce_lat`` at slow start with the drawn latch
+extracted. With the latch as a schematic they still fail to start, and a strobe gated by EN_B
+(a nor of RESET and EN_B) made the schematic start too; that variant was not drawn.

@@ -31,18 +31,16 @@ XCR hr VDD cap_cmim w=18u l=18u                          $ as for h
 * on VDD starved. The pair's 1 um gates matter: at -40 C the kit's nmos threshold falls with
 * gate length, and 8u/1u carries four times the current of 8u/0.5u at 0.34 V, the gate drive
 * that X keeps when VDD is 100 mV down and VSS 50 mV up.
-XIS strobe RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ strobe, a nor of RESET and EN_B
-XISE strobe EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ holds the foot off while the supply ramps in power-down
-XIP strobe RESET sn VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIPE sn EN_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNT bot strobe VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ foot
+XIS strobe RESET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2    $ strobe, RESET inverted
+XIP strobe RESET VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XNT bot strobe VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4      $ foot
 XRT bot strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ foot held high, so the pair is off in the reset and bot has a level
 XN1 da X bot VSS sg13_lv_nmos w=8u l=1u ng=4               $ input pair, 1.95 mV sigma
 XN2 db XR bot VSS sg13_lv_nmos w=8u l=1u ng=4              $ input pair, 1.95 mV sigma
-XN3 oa ob da VSS sg13_lv_nmos w=1u l=0.13u ng=1            $ regeneration, small for little load on oa and ob
-XN4 ob oa db VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XP3 oa ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1           $ regeneration
-XP4 ob oa VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XN3 oa ob da VSS sg13_lv_nmos w=1u l=0.13u ng=2            $ regeneration, small for little load on oa and ob
+XN4 ob oa db VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XP3 oa ob VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2           $ regeneration
+XP4 ob oa VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XRA da strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     $ precharge, all four, so that no node is left to leakage
 XRB db strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRC oa strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
