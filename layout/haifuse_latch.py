@@ -34,12 +34,14 @@ pair_top = pair_left.top
 gate_half = pair_length / 2
 
 # dummy gates on the field at either end, tied to the drain beside them
-# They are poly alone, 0.05 um further out than the pitch for the space to the active area.
-# Dummy transistors with all three terminals on da or db extract unevenly: the extractor puts
-# one side's junction on the one and the node's remainder on the other, the model recomputes
-# a junction it finds at zero, and db came out 0.3 pF um2 larger than da.
+# The dummies are poly alone, set 0.05 um beyond the pitch to keep their space to the active
+# area. Dummy transistors with all three terminals on da or db extracted unevenly: Magic gave
+# one of each pair the node's remainder and the other a zero junction, which the model then
+# recomputes, and db came out with 0.3 um2 more junction than da, worth -0.24 uA of balance
+# at fast.
 for island in (pair_left, pair_right):
-    for x, strip in ((island.gates[0] - pair_pitch - 0.05, 0), (island.gates[3] + pair_pitch + 0.05, 4)):
+    ends = ((island.gates[0] - pair_pitch - 0.05, 0), (island.gates[3] + pair_pitch + 0.05, 4))
+    for x, strip in ends:
         cell.box(POLY, x - gate_half, -0.18, x + gate_half, pair_top + 0.5)
         cell.poly_contact(x, pair_top + 0.35)
         strip_x = island.strips[strip]
@@ -48,8 +50,7 @@ for island in (pair_left, pair_right):
 # drain and tail bars above the pair
 # Each island takes the drain of its outer fingers on the low bar and that of its middle
 # fingers on the high bar, so da and db swap bars in the middle and the two drains see the same
-# wiring. Every drain strip runs on to the high bar, because the extracted junction areas follow
-# the first metal of each drain net, and unequal metal there shows up as latch offset.
+# wiring.
 low_bar, tail_bar, high_bar = 3.0, 3.55, 4.1
 swap_x = 0.6
 for island, side in ((pair_left, -1), (pair_right, 1)):
@@ -65,6 +66,8 @@ for island, side in ((pair_left, -1), (pair_right, 1)):
     cell.hline(METAL2, high_bar, island.strips[2], side * swap_x)
 
 # the swap, da under the tail bar on metal1 and db over it on metal3, in the same path
+# The balance is sensitive to the layers here. With da on metal3 and db on metal4, db had
+# 60 aF more to the substrate and da 28 aF more to bot, and the balance moved by -0.26 uA at fast.
 for (start, end), layer in (((low_bar, high_bar), 1), ((high_bar, low_bar), 3)):
     cell.via(-swap_x, start, min(layer, 2), max(layer, 2))
     cell.box(METALS[layer - 1], -swap_x - 0.15, start - 0.15, 0.15, start + 0.15)
@@ -80,7 +83,8 @@ for island, inner_net, outer_net in ((pair_left, "XR", "X"), (pair_right, "X", "
         for i in (first, last):
             x = island.gates[i]
             cell.box(POLY, x - gate_half, y - 0.15, x + gate_half, 0.0)
-        cell.box(POLY, island.gates[first] - gate_half, y - 0.15, island.gates[last] + gate_half, y + 0.15)
+        left, right = island.gates[first] - gate_half, island.gates[last] + gate_half
+        cell.box(POLY, left, y - 0.15, right, y + 0.15)
         x = island.strips[2] if first == 1 else island.strips[1 if island is pair_left else 3]
         cell.poly_contact(x, y)
         straps[(net, island is pair_left)] = (x, y)
