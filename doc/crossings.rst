@@ -70,8 +70,7 @@ Results
 The figures come from ``make crossings``, with the drawn cells extracted. The start-up, loop,
 column and sense cell runs are of the circuits of commit 0676ea4 (the redrawn sense cell and
 latch), and the latch runs of commit 1159047, which changed only the strobe delay of the
-latch control to 360 fF. Those runs had the latch's earlier pmos input pair, and ``make
-crossings`` has not been run on its nmos pair.
+latch control to 360 fF. The circuits of this commit are those of 1159047.
 
 .. list-table::
    :header-rows: 1

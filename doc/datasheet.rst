@@ -45,11 +45,7 @@ loop. The replica's op-amp does the same across RrefR, on the same VREF and bias
 the replica's column carries copies of the main column's sink and loads. The latch holds X
 and XR near their fine-phase voltage until the compare, each with its own copy of the hold
 level, so the memories see the same drain bias in both halves of a bit, and then integrates
-X - XR for 2.4 to 4 ns before it regenerates. Its comparator is an nmos pair on X and XR
-(8 um by 1 um each), precharged high through the reset and footed by the strobe. X and XR
-keep most of their capacitance to VSS, so after the hold lets go they keep their gate drive
-against VSS through a supply edge. With VDD 100 mV down and VSS 50 mV up at slow, X sits
-0.34 V above VSS, where the 1 um gates carry about four times the current of 0.5 um ones.
+X - XR for 2.4 to 4 ns before it regenerates.
 
 Pins
 ----
@@ -333,6 +329,14 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - CI run of commit 61d18a1
      - extracted
+   * - Bit errors of the same pattern under the square aggressor with its VDD-down edge 0.8 ns before LAT crosses half the supply at the pin in every bit, 75 ns and 25 ns half period (slow only)
+     -
+     -
+     - 7, 1
+     - bits
+     - 0 (unmet)
+     - ``signoff sim signoff/haifuse.toml bounce_lat --corner slow``
+     - extracted
    * - Bit errors of an open (1 MOhm) and a shorted (10 Ohm) fuse
      - 0
      - 0
@@ -512,7 +516,12 @@ capacitance), and the bias cell and the two control cells from their schematics.
 
 The rows come from ``.ci/run`` on a clean clone of commit 61d18a1, whose circuits and layouts
 this design keeps, and the model rows from the model bench in the same run. The power-down
-current misses its stretch bound of 2 uA at the fast corner. The bounce rows were run with
+current misses its stretch bound of 2 uA at the fast corner. Reads under a square aggressor
+whose VDD-down edge begins 0.5 to 1.0 ns before LAT crosses half the supply fail at slow: with
+a 75 ns half period, so that the edge comes at that place in every bit, 7 of the 8 one-bits
+read 0, and with a 25 ns half period a 1.05 Rref fuse in bit 0 reads 0. The edge leaves X and
+XR 0.35 to 0.45 V below VDD as the hold lets go, and at -40 C the latch's pmos input pair then
+regenerates too slowly for the capture (the design failures page). The bounce rows were run with
 100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS bounce at the die. Trip points
 found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's
 decision near the trip point depends on the simulator's tolerances (the threshold split page).
@@ -523,8 +532,7 @@ decision near the trip point depends on the simulator's tolerances (the threshol
 
 The trip-point shift for a single supply edge, read at the latch input against the edge's
 position before PHF opens and before LAT rises, comes from the bounce transfer run of the
-extracted core at each corner (commit 1159047, with the latch's earlier pmos input pair; not
-run again on the nmos pair).
+extracted core at each corner (commit 1159047).
 
 .. image:: plots/bounce_shift.png
 

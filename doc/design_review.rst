@@ -403,7 +403,7 @@ for faults in that change. DR30 came from a read under bounce in the same review
      - serious
      - XR now takes the dummy's place. It is held and loaded like X, so it follows VDD as X
        does, and with the step 2 ns before LAT the input pair still sees about 0.48 V of
-       source-gate voltage at slow. The pair has since become nmos (DR31).
+       source-gate voltage at slow. The latch's input pair is unchanged.
      - ``latch_low`` at slow (row ``latch_decision_low_supply``, X at the rail and +-0.25 uA
        about balance, VDD 100 mV down and VSS 50 mV up from 2 ns before LAT); ``bounce``
        reads a second time under a slow aggressor whose low level holds across 11 of the 16
@@ -412,7 +412,8 @@ for faults in that change. DR30 came from a read under bounce in the same review
      - A VDD-down edge just before the hold let go left X and XR near 0.4 V below VDD, so
        the pmos pair on VDD stalled and one-bits read 0 at slow.
      - serious
-     - The latch's pair is now nmos, 8u/1u, precharged high.
+     - Not mended: an nmos pair cured it but broke other rows when drawn (the design
+       failures page). Both rows are listed unmet.
      - ``bounce_lat`` at slow (rows ``bounce_after_lat_75`` and ``bounce_after_lat_25``);
        the model's window after LAT.
 

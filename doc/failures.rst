@@ -356,8 +356,9 @@ Latch stalled by a supply edge as the hold let go
 Under the specification's square aggressor with a 75 ns half period (one period a bit), the
 one-bits read 0 at slow when the VDD-down edge began 1.0 to 0.5 ns before LAT crossed half
 the supply at the pin (``signoff sim signoff/haifuse.toml bounce_lat --corner slow`` and
-probes of the same deck on the first four bits, drawn pmos latch extracted). The latch
-decided 22 ns after LAT, after the capture.
+probes of the same deck on the first four bits, drawn latch extracted). The latch decided
+22 ns after LAT, after the capture. This is not mended, and the rows ``bounce_after_lat_75``
+and ``bounce_after_lat_25`` are listed unmet.
 
 Cause. The hold tracks a supply step only through its switch, about 12 kOhm at slow, so an
 edge in the last ns before the hold lets go leaves X and XR at their old level, and after
@@ -370,23 +371,23 @@ Attempts.
 
 - A resistive keeper from each hold level (23 and 46 kOhm of rppd from X to h and XR to hr,
   switched by HOLD) was tried in a short deck of one bit: no gain (14.5 and 14.3 ns against
-  14.5 ns) and a smaller signal at the strobe. Left out.
-- Hold switches three and four times as wide: the one-bits still read 0 (decisions at 22 ns
-  after LAT), because XR still came out of the release 0.42 to 0.45 V below VDD. Left out.
-- An nmos pair (8u/0.5u) precharged high, footed by the strobe: every bit decided within
+  14.5 ns) and a smaller signal at the strobe.
+- Hold switches three and four times as wide: the one-bits still read 0 (decisions 22 ns
+  after LAT), because XR still came out of the release 0.42 to 0.45 V below VDD.
+- An nmos pair (8u/0.5u) precharged high and footed by the strobe: every bit decided within
   8 to 12.8 ns of LAT in the same probes, but ``latch_low`` rose to 13.2 to 14.2 ns against its
-  12.5 ns row. When the step comes 2 ns before LAT, X follows VDD down through the hold and
-  keeps only 0.34 V above VSS. Smaller regeneration and precharge devices and no precharge of
-  da and db brought it to 12.5 ns.
-- The same pair with 1 um gates. At -40 C the kit's nmos threshold falls with gate length,
-  and 8u/1u carries about four times the current of 8u/0.5u at 0.34 V. ``latch_low`` gave
-  11.4 ns with all four nodes precharged (schematic), and this is the design.
+  12.5 ns row (schematic), because when the step comes 2 ns before LAT, X follows VDD down
+  through the hold and keeps only 0.34 V above VSS.
+- The same pair with 1 um gates (at -40 C the kit's nmos threshold falls with gate length,
+  and 8u/1u carries about four times the current of 8u/0.5u at 0.34 V), the foot held high
+  and all four nodes precharged. On the schematic at slow it met ``latch_low`` (11.8 ns) and
+  both new rows. Drawn and extracted (``.ci/run`` on a clean clone of commit b17ac5b) it
+  missed ``latch_low`` (14.76 ns), the threshold row at fast (mean - 3 sigma -2.54%, where the
+  pmos latch gave -0.92%; the small regeneration devices of a precharged latch carry their
+  mismatch to the input), and ``misread_probability`` at fast (-8.29), and the planted
+  replica fault no longer failed ``open_short_read``. It also needed the foot held high and
+  da and db precharged before ngspice found the operating point of the read decks. So the
+  pmos latch was kept.
 
-The nmos latch also broke ngspice's operating point in the read decks, which start in
-power-down with the sequencer in d_cosim: gmin and source stepping fail there for every
-version of the latch, and the transient ramp that ngspice then tries collapsed. A 1 TOhm shunt
-on every node (``rshunt``) helped one deck and not the next, and crashed ngspice where a
-continued run was resumed, so it was taken out again. Holding the foot high through the reset
-and precharging da and db let both decks of ``bounce_lat`` at slow start with the drawn latch
-extracted. With the latch as a schematic they still fail to start, and a strobe gated by EN_B
-(a nor of RESET and EN_B) made the schematic start too; that variant was not drawn.
+A latch whose pair keeps its drive against both rails (for example nmos and pmos pairs in
+parallel, so that one of them always has 0.5 V) is the next step; it was not tried.

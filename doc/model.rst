@@ -58,9 +58,9 @@ Random terms
 ------------
 
 The latch's input-referred offset is estimated from its device sizes and the kit's mismatch
-coefficients (3.9 mV um for nmos, 2.2 mV um for pmos): the nmos input pair (8 um by 1 um) and
+coefficients (3.9 mV um for nmos, 2.2 mV um for pmos): the input pair (4 um by 0.5 um) and
 the difference of the two hold levels, each a pmos diode pair (12 um by 0.5 um) fed by an
-nmos mirror pair (8 um by 2 um), in quadrature, 2.71 mV. It is referred to current through the
+nmos mirror pair (8 um by 2 um), in quadrature, 2.89 mV. It is referred to current through the
 latch input's slope at the strobe (X - XR per uA of error current, from
 ``model/latch_offset.sp``). At tt the estimate is checked against six seeded mismatch samples
 of ``model/latch_offset.sp`` (seeds 11 to 16), whose latch offset is the balance plus the

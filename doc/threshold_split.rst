@@ -43,8 +43,7 @@ Split of the nominal sample
 The figures come from ``make threshold-split`` (the threshold bench on the nominal sample) on
 commit 1159047, the residuals from ``signoff run signoff/haifuse_sense.toml`` and Rref from
 the same runs, all with the drawn clamp, select, sense cell and latch extracted and the bias
-cell and the control cells as schematics. Those runs had the latch's earlier pmos input
-pair, and ``make threshold-split`` has not been run on its nmos pair.
+cell and the control cells as schematics. The circuits of this commit are those of 1159047.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,7 @@ NOISE_DEVICES_LISTED = 8
 # latch devices that set its input offset, (W, L) in um; kit mismatch in mV um
 AVT_NMOS_MV_UM = 3.9
 AVT_PMOS_MV_UM = 2.2
-LATCH_INPUT_NMOS = (8.0, 1.0)
+LATCH_INPUT_PMOS = (4.0, 0.5)
 HOLD_DIODE_PMOS = (12.0, 0.5)
 HOLD_MIRROR_NMOS = (8.0, 2.0)
 LATCH_MISMATCH_SEEDS = [11, 12, 13, 14, 15, 16]
@@ -105,7 +105,7 @@ def latch_offset_mv():
     Each hold level is a diode pair fed by a mirror pair; the mirror's error is taken into
     the level one to one, which holds for equal gm over current.
     """
-    input_pair = math.sqrt(2) * pelgrom_mv(AVT_NMOS_MV_UM, LATCH_INPUT_NMOS)
+    input_pair = math.sqrt(2) * pelgrom_mv(AVT_PMOS_MV_UM, LATCH_INPUT_PMOS)
     level = quadrature(pelgrom_mv(AVT_PMOS_MV_UM, HOLD_DIODE_PMOS),
                        pelgrom_mv(AVT_NMOS_MV_UM, HOLD_MIRROR_NMOS))
     return quadrature(input_pair, math.sqrt(2) * level)

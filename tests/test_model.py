@@ -69,7 +69,7 @@ def test_nominal_is_the_sum():
 
 def test_latch_offset_from_sizes():
     # input pair 2.2 mV, each hold level 1.33 mV, the two levels' difference 1.87 mV
-    assert model.latch_offset_mv() == pytest.approx(2.705, abs=0.002)
+    assert model.latch_offset_mv() == pytest.approx(2.890, abs=0.002)
 
 
 def test_spread():
