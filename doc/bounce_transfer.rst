@@ -360,9 +360,9 @@ latch input crosses zero between the two marginal fuses under that edge, and its
 taken against the same crossing of the quiet runs. A strobe that the edge moves changes the
 slope of X - XR against the fuse, which the crossing leaves out, while an estimate from one
 fuse 2.5% away from the trip point would take it for a shift. An edge that begins before LAT
-is counted with the window before LAT, one from LAT to the strobe makes the window after LAT,
-and one from the strobe on, which the latch input does not see, is judged on the decision
-and DOUT alone.
+or from LAT to the strobe is counted with the window before LAT, which in the plan runs from
+the fine sample through the latch's aperture, and one from the strobe on, which the latch
+input does not see, is judged on the decision and DOUT alone.
 
 The deck saves one run for each polarity, and one with the quiet supplies, 1 ns before the
 column is selected. Each fuse continues from it, to the capture when quiet, else to 1 ns

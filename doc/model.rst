@@ -147,13 +147,15 @@ DOUT is printed beside it as a check (the bounce transfer page says why).
 
 The model then reads the window after LAT (the bounce transfer page, "Window after LAT"):
 two marginal fuses and an open fuse, each quiet, at the supply's level before each polarity's
-edge and under edges from 2 ns before LAT to the decision. Its edges that begin before LAT
-join the refinements of the window before LAT, and those from LAT to the strobe make a window
-of their own. The nominal bounce shift is the worst magnitude of the window before PHF, plus
-that of the window before LAT, plus that of the window after LAT, because an aggressor can
-place an edge in each within one bit. The bounce shift adds three times the spread of the
-first two windows' sum over the seeded samples of the bounce transfer run (DR27), which the
-table stores.
+edge and under edges from 2 ns before LAT to the decision. The plan's second window runs from
+the fine sample through the latch's aperture, so the window's edges that begin before LAT and
+those from LAT to the strobe both join the refinements of the window before LAT. The nominal
+bounce shift is the worst magnitude of the window before PHF plus that of the window before
+LAT, because an aggressor can place an edge in each within one bit. Summing the edges from LAT
+to the strobe as a third window instead would give ``misread_log10`` of -8.14 at fast for the
+latch as drawn (``signoff sim`` of the model at fast on this tree). The bounce shift adds three
+times the spread of the two windows' sum over the seeded samples of the bounce transfer run
+(DR27), which the table stores.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +170,7 @@ table stores.
    * - ``after_lat_quiet_decision_ns``
      - the latest decision of the three fuses read quiet
    * - ``bounce_after_lat_pct``
-     - the worst shift of an edge from LAT to the strobe
+     - the worst shift of an edge from LAT to the strobe, which the window before LAT takes in
 
 Misread probability
 -------------------

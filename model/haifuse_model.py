@@ -580,10 +580,13 @@ def main():
             entries.setdefault(window, []).append((row[3], f"refined, {polarity} {row[2]:.2f} ns before"))
             print(f"model: bounce {window} {polarity} worst {row[3]:+.3f}% at {row[2]:.2f} ns before "
                   f"(DOUT {row[4]:+.3f}%)")
-        # the decision window's edges before LAT belong to the window before LAT
+        # the plan's second window runs from the fine sample through the latch's aperture, so
+        # the decision window's edges before LAT and those from LAT to the strobe both join it
         for window, shifts in decision_shifts.items():
             for row, shift in shifts:
-                entries.setdefault(window, []).append((shift, f"marginal fuses, {bounce_transfer.describe(row)}"))
+                entries["lat"].append((shift, f"marginal fuses, {bounce_transfer.describe(row)}"))
+            if window == "after_lat" and shifts:
+                print(f"bounce_after_lat_pct = {max(abs(shift) for _, shift in shifts):.4f}")
         windows = {window: [shift for shift, _ in values] for window, values in entries.items()}
         nominal_bounce = bounce_pct(windows)
         for window, values in entries.items():
