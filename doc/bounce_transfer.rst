@@ -370,60 +370,14 @@ before the earliest edge, where it is saved again and goes on to the capture as 
 the level before the edge. Every edge continues from that second save (``doc/run_time.rst``,
 "Model").
 
-The model's runs of the tree of this change at tt, slow and fast, with every cell as a
-schematic because the drawn latch does not match the nmos comparator of commit 2048bce yet,
-read every fuse right. Decisions are in ns after LAT crosses half the supply, shifts in % of
-Rref on the latch input, and an edge's place is its start against LAT rising.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - quiet decision, latest of the three fuses
-     - 3.70
-     - 5.69
-     - 2.90
-   * - quiet strobe
-     - 3.44
-     - 5.10 to 5.12
-     - 2.72
-   * - strobe under the edges
-     - 2.83 to 4.10
-     - 3.93 to 6.51
-     - 2.29 to 3.17
-   * - latest decision under an edge
-     - 4.40 (0.972 Rref, VDD falling at 0 ns)
-     - 8.19 (0.972 Rref, VDD falling at -1.0 ns)
-     - 3.37 (0.972 Rref, VDD falling at 0 ns)
-   * - least margin from a decision to the capture
-     - 18.27
-     - 14.52
-     - 19.30
-   * - worst shift, edges from LAT to the strobe
-     - +0.055 (VDD rising at +2.0 ns)
-     - -0.133 (VDD rising at 0 ns)
-     - +0.077 (VDD rising at +1.5 ns)
-   * - worst shift, the window's edges before LAT
-     - -0.034 (VDD rising at -1.0 ns)
-     - -0.131 (VDD rising at -0.5 ns)
-     - -0.045 (VDD rising at -1.0 ns)
-   * - edges run, transients in all
-     - 72, 90
-     - 83, 101
-     - 66, 84
-
-An edge moves the decision mostly through the strobe. The strobe delay follows the supply, so
-VDD falling from 2 ns before LAT up to the strobe delays the strobe by up to 1.8 ns at slow,
-and VDD rising brings it up to 1.8 ns earlier. The latch decides 0.12 to 0.31 ns after its
-strobe at tt and fast, and 0.25 to 1.85 ns after it at slow, where the 0.972 Rref fuse under a
-falling VDD is the slowest. At slow the window's edges before LAT shift the trip point by
--0.131% 0.5 ns before LAT, against -0.073% at 1.45 ns before LAT that the refinement finds
-over 1 to 5 ns before LAT, around the stored grid position. The stored positions come from
-the bounce transfer run of the latch before commit 2048bce, whose grid begins 1 ns before LAT,
-and ``make bounce-transfer`` has not been run on this latch.
+The model's runs in ``.ci/run`` on a clean clone of commit 3ea0ca2, with the drawn latch
+(its pmos input pair) extracted, read every fuse of the window right at tt, slow and fast. The
+latest decision under an edge was 6.75, 9.99 and 4.52 ns after LAT, at least 12.7 ns before
+the capture, and the worst shift of an edge from LAT to the strobe was 0.441, 0.177 and
+0.436% of Rref (the model page has the table). At slow the window's edges before LAT gave the
+worst shift before LAT, -0.241% for VDD rising 1.0 ns before LAT, against the refinement around
+the stored grid position. An edge moves the decision mostly through the strobe, whose delay
+follows the supply.
 
 Reads under square aggressors
 -----------------------------

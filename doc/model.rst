@@ -290,7 +290,8 @@ Results
 -------
 
 From ``signoff sim signoff/haifuse.toml model --corner CORNER -j 1`` at tt, slow and fast on
-the tree before the nmos latch, whose circuits are those of commit 1159047, with the drawn sense
+the tree of commit a4e8d81, before the window after LAT, whose circuits are those of commit
+1159047 and of this tree, with the drawn sense
 cell, latch, clamp and select extracted and the bias and control cells as schematics, and the
 grid positions and the mismatch spread of the bounce transfer run of the same cells (the
 bounce transfer page). Every figure is the model's, except the transistors' trip point, which
@@ -450,11 +451,9 @@ pmos that led with the shorter integration. The margin to the target at fast is
 next steps if the noise has to fall further; none was tried, because the circuits are outside
 the model's part of the work.
 
-The window after LAT came with the nmos latch of commit 2048bce, whose drawn layout does not
-match it yet. Its figures come from ``signoff sim signoff/haifuse.toml model --corner CORNER
---schematic -j 1`` on the tree of this change, with every cell as a schematic, and with the
-grid positions and mismatch spread stored for the latch before it. Times in ns, shifts in %
-of Rref.
+The window after LAT was run in ``.ci/run`` on a clean clone of commit 3ea0ca2, with the drawn
+latch (its pmos input pair), sense cell, clamp and select extracted and the grid positions and
+mismatch spread stored for the same latch. Times in ns, shifts in % of Rref.
 
 .. list-table::
    :header-rows: 1
@@ -463,49 +462,44 @@ of Rref.
      - tt
      - slow
      - fast
-   * - bounce, worst before PHF opens (refined)
-     - 0.173
-     - 0.075
-     - 0.159
-   * - bounce, worst before LAT (refined, or the window's edges before LAT)
-     - 0.066 (refined)
-     - 0.131 (window, 0.5 ns before LAT)
-     - 0.077 (refined)
-   * - ``bounce_after_lat_pct``
-     - 0.055
-     - 0.133
-     - 0.077
-   * - bounce shift, three windows summed
-     - 0.294
-     - 0.339
-     - 0.313
-   * - bounce shift with three sigma of the seeded spread (0.0070)
-     - 0.315
-     - 0.360
-     - 0.334
-   * - noise of X - XR, sigma
-     - 0.219
-     - 0.175
-     - 0.269
-   * - ``misread_log10`` (row: at most -9)
-     - -23.09
-     - -33.91
-     - -15.36
    * - ``after_lat_quiet_decision_ns``
-     - 3.697
-     - 5.695
-     - 2.903
+     - 5.17
+     - 8.32
+     - 3.70
    * - ``after_lat_decision_ns``
-     - 4.402
-     - 8.189
-     - 3.369
+     - 6.75
+     - 9.99
+     - 4.52
    * - ``after_lat_margin_ns``
-     - 18.272
-     - 14.519
-     - 19.297
+     - 15.91
+     - 12.70
+     - 18.14
+   * - ``bounce_after_lat_pct`` (taken into the window before LAT)
+     - 0.441
+     - 0.177
+     - 0.436
+   * - bounce, worst before PHF opens plus worst before LAT
+     - 0.156 + 0.441
+     - 0.182 + 0.241
+     - 0.176 + 0.435
+   * - the same with three sigma of the seeded spread (0.0070)
+     - 0.618
+     - 0.444
+     - 0.633
+   * - noise of X - XR, sigma
+     - 0.226
+     - 0.179
+     - 0.279
+   * - ``misread_log10`` (row: at most -9)
+     - -16.39
+     - -30.20
+     - -10.98
 
-No run of the window misread at any corner, and the latest decision under an edge came at
-least 14.5 ns before the capture. The window after LAT adds 0.055 to 0.133% to the summed
-shift, and its edges before LAT raise the window before LAT at slow from 0.073% to 0.131%.
-Both are small against the margin, so ``misread_log10`` stays below -15 at every corner.
+No run of the window misread, and the latest decision under a single edge came at least
+12.7 ns before the capture. The reads under the square aggressor with an edge 0.8 ns before
+LAT in every bit do misread at slow (the rows ``bounce_after_lat_75`` and
+``bounce_after_lat_25``, the design failures page): their edges come after earlier edges of
+the same bit, which the single edges of the window do not have. Edges 1.5 to 2 ns after LAT,
+before the strobe, shift the trip point by 0.44% at tt and fast, more than any edge before LAT,
+and set the window before LAT there.
 

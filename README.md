@@ -59,9 +59,10 @@ The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which 
 | model against transistors on the nominal threshold error | model | model | 0.23% | 0.02% | 0.01% | 0.5% |
 | nominal threshold error, model (transistors) | model | model | -0.09% (-0.32%) | -0.16% (-0.19%) | -0.15% (-0.13%) | |
 | noise of X - XR referred to the latch input, sigma (estimate from .noise) | model | model | 0.226% | 0.179% | 0.279% | 0.28% (plan) |
-| bounce shift, worst before PHF opens plus worst before LAT | model | model | 0.156 + 0.305% | 0.182 + 0.219% | 0.176 + 0.288% | 0.4 + 0.4% (plan) |
-| the same with three sigma of its spread over seeded samples (0.007%) | model | model | 0.482% | 0.422% | 0.485% | |
-| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | -18.68 | -30.82 | -12.61 | -9 |
+| bounce shift, worst before PHF opens plus worst from the fine sample through the latch's aperture (run of 3ea0ca2) | model | model | 0.156 + 0.441% | 0.182 + 0.241% | 0.176 + 0.435% | 0.4 + 0.4% (plan) |
+| the same with three sigma of its spread over seeded samples (0.007%) (run of 3ea0ca2) | model | model | 0.618% | 0.444% | 0.633% | |
+| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 (run of 3ea0ca2) | model | model | -16.39 | -30.20 | -10.98 | -9 |
+| latest decision after LAT under a single supply edge, and its margin to the capture (run of 3ea0ca2) | model | model | 6.75 ns, 15.91 ns | 9.99 ns, 12.70 ns | 4.52 ns, 18.14 ns | before the capture |
 | failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
 | detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.76 ns, 0.436 ns | 14.33 ns, 0.183 ns | 0; no negative slack |
 
@@ -71,7 +72,7 @@ The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its spl
 
 The reads under a square aggressor whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fail at slow: 7 of the 8 one-bits read 0 with a 75 ns half period, and a 1.05 Rref fuse in bit 0 reads 0 with a 25 ns half period (`signoff sim signoff/haifuse.toml bounce_lat --corner slow` on this tree, not the CI run above). The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the rows are listed unmet, and `doc/failures.rst` has the cause and the attempts.
 
-The misread row is met at every corner. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.31% before LAT (model, three corners), against a plan of 0.4% each, because the replica path takes the same step, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
+The misread row is met at every corner. The rows marked "run of 3ea0ca2" come from `.ci/run` on a clean clone of commit 3ea0ca2, whose sign-off of `signoff/haifuse.toml` failed only on the two rows of `bounce_lat`, then listed under wrong keys in `signoff/pending`; the model there reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, because the replica path takes the same step, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
 The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`, also the macro's behavioural view), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
