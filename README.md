@@ -72,7 +72,7 @@ The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its spl
 
 The reads under a square aggressor whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fail at slow: 7 of the 8 one-bits read 0 with a 75 ns half period, and a 1.05 Rref fuse in bit 0 reads 0 with a 25 ns half period (`signoff sim signoff/haifuse.toml bounce_lat --corner slow` on this tree, not the CI run above). The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the rows are listed unmet, and `doc/failures.rst` has the cause and the attempts.
 
-The misread row is met at every corner. The rows marked "run of 3ea0ca2" come from `.ci/run` on a clean clone of commit 3ea0ca2, whose sign-off of `signoff/haifuse.toml` failed only on the two rows of `bounce_lat`, then listed under wrong keys in `signoff/pending`; the model there reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, because the replica path takes the same step, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
+The misread row is met at every corner. The rows marked "run of 3ea0ca2" come from `.ci/run` on a clean clone of commit 3ea0ca2, whose sign-off of `signoff/haifuse.toml` failed only on the two rows of `bounce_lat`, then listed under wrong keys in `signoff/pending`; the model there reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
 The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`, also the macro's behavioural view), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
