@@ -482,12 +482,12 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - CI run of commit 61d18a1
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
-     - -30.82
-     - -18.68
-     - -12.61
+     - -30.20
+     - -16.39
+     - -10.98
      - log10
      - at most -9
-     - CI run of commit 61d18a1
+     - CI run of commit 3ea0ca2
      - model
    * - Noise of X - XR referred to the latch input
      - 0.179
@@ -497,13 +497,13 @@ capacitance), and the bias cell and the two control cells from their schematics.
      -
      - CI run of commit 61d18a1
      - model
-   * - Bounce transfer, worst shift for one supply edge before PHF opens plus one before LAT
-     - 0.401
-     - 0.461
-     - 0.464
+   * - Bounce transfer, worst shift for one supply edge before PHF opens plus one from the fine sample through the latch's aperture
+     - 0.423
+     - 0.597
+     - 0.611
      - % of Rref
      -
-     - CI run of commit 61d18a1
+     - CI run of commit 3ea0ca2
      - model
    * - Model against transistors on threshold error, nominal sample
      - 0.011
