@@ -135,7 +135,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bounce", action="store_true")
     parser.add_argument("--lat-edge", action="store_true",
-                        help="reads under aggressors whose VDD-down edge comes just after LAT")
+                        help="reads under aggressors whose VDD-down edge comes 0.8 ns before LAT crosses half the supply")
     parser.add_argument("--restart", action="store_true",
                         help="reset the sequencer in the middle of the read and start it again")
     options = parser.parse_args()
