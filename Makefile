@@ -118,8 +118,8 @@ bounce-transfer: rtl layout
 threshold-split: rtl layout
 	$(call sign-off-corners,threshold_nominal,build/split)
 
-# outside CI: each block's shortest bench at the crossings of the ranges, the read at three and
-# the threshold at the headroom crossing
+# outside CI: each block's shortest bench at the crossings of the ranges, the start-up at the
+# lowest reference resistor, the read at three and the threshold at the headroom crossing
 crossings: rtl layout
 	@mkdir -p build/crossings
 	@for corner in ss_cold_high ss_hot_low ff_cold_high ff_hot_low tt_wcs tt_bcs ss_cold_low_bcs_droop ff_hot_high_wcs_droop; do \
@@ -127,6 +127,7 @@ crossings: rtl layout
 	    echo "signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1"; \
 	  done; \
 	done > build/crossings/jobs
+	@echo "signoff sim benches/crossings.toml startup --corner ss_cold_low_bcs --out build/crossings/startup.ss_cold_low_bcs > build/crossings/startup.ss_cold_low_bcs.txt 2>&1" >> build/crossings/jobs
 	@echo "signoff sim benches/crossings.toml read --corner ss_hot_low --out build/crossings/read.ss_hot_low > build/crossings/read.ss_hot_low.txt 2>&1" >> build/crossings/jobs
 	@echo "signoff sim benches/crossings.toml read --corner ff_cold_high --out build/crossings/read.ff_cold_high > build/crossings/read.ff_cold_high.txt 2>&1" >> build/crossings/jobs
 	@echo "signoff sim benches/crossings.toml read --corner ss_cold_low_bcs_droop --out build/crossings/read.ss_cold_low_bcs_droop > build/crossings/read.ss_cold_low_bcs_droop.txt 2>&1" >> build/crossings/jobs
