@@ -1,6 +1,6 @@
 haifuse first bit after enable
-* The read path starts from power-down: EN rises at 20 ns with the reference selected, and
-* bit 0 on column 0 begins 12 cycles later at 620 ns, as the sequencer runs it. The trip
+* The read path starts from power-down: EN rises at 20 ns with the reference selected and PHC
+* high, and bit 0 on column 0 begins 12 cycles later at 620 ns, as the sequencer runs it. The trip
 * point of bit 0 is searched, then that of bit 1 on column 1 after bit 0 at 3 Rref, which
 * leaves the loop in regulation, so bit 1 is a settled baseline.
 .param bounce_vdd=0 bounce_vss=0 bounce_half=100n bounce_delay=0
@@ -19,7 +19,7 @@ vsel0 sel0in vss pwl(0 0 720n 0 720.5n {vdd} 770n {vdd} 770.5n 0)
 rsel0 sel0in sel0 1k
 vsel1 sel1in vss pwl(0 0 870n 0 870.5n {vdd})
 rsel1 sel1in sel1 1k
-vphc phcin vss pwl(0 0 620n 0 620.5n {vdd} 670n {vdd} 670.5n 0 770n 0 770.5n {vdd} 820n {vdd} 820.5n 0)
+vphc phcin vss pwl(0 0 20n 0 20.5n {vdd} 670n {vdd} 670.5n 0 770n 0 770.5n {vdd} 820n {vdd} 820.5n 0)
 rphc phcin phc 1k
 vphf phfin vss pwl(0 0 670n 0 670.5n {vdd} 695n {vdd} 695.5n 0 820n 0 820.5n {vdd} 845n {vdd} 845.5n 0)
 rphf phfin phf 1k

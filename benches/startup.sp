@@ -14,11 +14,12 @@ rpkgvss vss vssdroop 0.5
 vbandgap vrefsource vss pwl(0 0 10n 0.2)
 rvref vrefsource vref 10k
 
-* inputs through the sequencer's source resistance: EN with the reference selected, then PHC,
-* PHF and LAT low through the sequencer's 12-cycle wait, PHC rising 600 ns after EN
+* inputs through the sequencer's source resistance, as it drives them through its 12-cycle
+* wait: EN with the reference selected, PHC high so that the coarse memory carries the
+* reference current, PHF and LAT low
 ven end vss pwl(0 0 20n 0 20.5n {vdd})
 ren end en 1k
-vphc phcd vss pwl(0 0 620n 0 620.5n {vdd})
+vphc phcd vss pwl(0 0 20n 0 20.5n {vdd})
 rphc phcd phc 1k
 vselref selrefd vss pwl(0 0 20n 0 20.5n {vdd})
 rselref selrefd selref 1k
@@ -30,9 +31,9 @@ rsel1 sel1 vss 1k
 
 .control
 save v(xdut.sns) v(en) v(vdd)
-tran 0.1n 1.2u uic
+tran 0.1n 1u uic
 meas tran ten when v(en) = {vdd / 2} rise = 1
-meas tran final avg v(xdut.sns) from = 1.1u to = 1.2u
+meas tran final avg v(xdut.sns) from = 900n to = 1u
 let error = abs(v(xdut.sns) - final) / final
 meas tran tlast when error = 0.01 cross = last
 let settle_ns = (tlast - ten) * 1e9

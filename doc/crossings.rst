@@ -7,7 +7,9 @@ shortest bench once at the other crossings that the specification's ranges allow
 drawn cells extracted as in the sign-off. The two cases marked droop move the die supplies by
 a DC offset (VDD 50 mV down, VSS 25 mV up at the pins), so that the slow one is the 1.005 V
 headroom stack of the plan. The whole read runs at ss, 125 C, 1.08 V, at ff, -40 C, 1.32 V and at the headroom case,
-and the threshold bench at the headroom case.
+and the threshold bench at the headroom case. The start-up bench also runs at ss, -40 C,
+1.08 V with bcs passives, where Rref is lowest (about 1.79 kOhm) and the loop carries the
+most current.
 The configuration is ``benches/crossings.toml``. The figures below come from that run on the
 extracted clamp, select, sense cell and latch, with the bias cell and the control cells as
 schematics. None of these runs is part of CI.
@@ -52,6 +54,11 @@ Corners
      - tt
      - 27 C
      - 1.2 V
+     - bcs
+   * - ss_cold_low_bcs (start-up alone)
+     - ss
+     - -40 C
+     - 1.08 V
      - bcs
    * - ss_cold_low_bcs_droop
      - ss
@@ -143,10 +150,14 @@ The limits that the sign-off holds these figures to at its own corners are 500 n
 55 degrees for the phase margin (reference to 3 Rref), 25 ns for column settling, +-0.4% for
 the S2I residual and 12.5 ns for the latch decision. The open fuse has no row.
 
-The read of the 16-bit pattern and the threshold bench at the headroom case were run again on
-commit e2abed7, whose circuits are those of 1159047. The read gave the right word, with 60
-cycles, at ss, 125 C, 1.08 V (550.3 uA), at ff, -40 C, 1.32 V (573.5 uA) and at the headroom
-case (391.6 uA).
+At ss, -40 C, 1.08 V with bcs passives the start-up bench, which drives PHC high with EN as
+the sequencer does, settles in 90.1 ns (``signoff sim benches/crossings.toml startup
+--corner ss_cold_low_bcs`` on the circuits and sequencer of this commit).
+
+The threshold bench at the headroom case was run on commit e2abed7, whose circuits are those
+of 1159047. The read of the 16-bit pattern was run again with the sequencer of this commit,
+which raises PHC with EN. It gave the right word, with 60 cycles, at ss, 125 C, 1.08 V
+(538.2 uA), at ff, -40 C, 1.32 V (547.7 uA) and at the headroom case (399.1 uA).
 
 Misses
 ------

@@ -225,9 +225,11 @@ Read operation
 --------------
 
 A read starts when start is sampled high. The sequencer raises EN with the reference
-selected, so the bias loop starts into its normal load, and waits 12 cycles. It then reads
-the 16 columns at 3 cycles each, starting with bit 0, and raises DONE and drops EN 60
-cycles after start (3 us at 20 MHz). Q holds the word until the next read starts.
+selected and PHC high, so the bias loop starts into its normal load, the coarse memory
+carrying the reference current, and waits 12 cycles. PHC stays high through the wait and
+the coarse phase of bit 0 and falls in slot 2. The sequencer reads the 16 columns at 3
+cycles each, starting with bit 0, and raises DONE and drops EN 60 cycles after start (3 us
+at 20 MHz). Q holds the word until the next read starts.
 
 A bit takes six slots of half a clock period (25 ns at 20 MHz), because the phases change on
 both clock edges. The slot lengths therefore follow the clock's duty cycle.
@@ -332,9 +334,9 @@ capacitance), and the bias cell and the two control cells from their schematics.
    * - Bit errors of the same pattern under the square aggressor with its VDD-down edge 0.8 ns before LAT crosses half the supply at the pin in every bit, 75 ns and 25 ns half period (slow only)
      -
      -
-     - 7, 1
+     - 5, 0
      - bits
-     - 0 (unmet)
+     - 0 (unmet at 75 ns)
      - ``signoff sim signoff/haifuse.toml bounce_lat --corner slow``
      - extracted
    * - Bit errors of an open (1 MOhm) and a shorted (10 Ohm) fuse
@@ -518,9 +520,9 @@ The rows come from ``.ci/run`` on a clean clone of commit 61d18a1, whose circuit
 this design keeps, and the model rows from the model bench in the same run. The power-down
 current misses its stretch bound of 2 uA at the fast corner. Reads under a square aggressor
 whose VDD-down edge begins 0.5 to 1.0 ns before LAT crosses half the supply fail at slow: with
-a 75 ns half period, so that the edge comes at that place in every bit, 7 of the 8 one-bits
-read 0, and with a 25 ns half period a 1.05 Rref fuse in bit 0 reads 0. The edge leaves X and
-XR 0.35 to 0.45 V below VDD as the hold lets go, and at -40 C the latch's pmos input pair then
+a 75 ns half period, so that the edge comes at that place in every bit, 5 of the 8 one-bits
+read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right. The
+edge leaves X and XR 0.35 to 0.45 V below VDD as the hold lets go, and at -40 C the latch's pmos input pair then
 regenerates too slowly for the capture (the design failures page). The bounce rows were run with
 100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS bounce at the die. Trip points
 found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's

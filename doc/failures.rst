@@ -357,8 +357,9 @@ Under the specification's square aggressor with a 75 ns half period (one period 
 one-bits read 0 at slow when the VDD-down edge began 1.0 to 0.5 ns before LAT crossed half
 the supply at the pin (``signoff sim signoff/haifuse.toml bounce_lat --corner slow`` and
 probes of the same deck on the first four bits, drawn latch extracted). The latch decided
-22 ns after LAT, after the capture. This is not mended, and the rows ``bounce_after_lat_75``
-and ``bounce_after_lat_25`` are listed unmet.
+22 ns after LAT, after the capture. This is not mended, and the row ``bounce_after_lat_75``
+is listed unmet (5 of the 8 one-bits read 0 since the sequencer raises PHC with EN, 7
+before). The 25 ns row, whose 1.05 Rref fuse in bit 0 read 0, is met since that change.
 
 Cause. The hold tracks a supply step only through its switch, about 12 kOhm at slow, so an
 edge in the last ns before the hold lets go leaves X and XR at their old level, and after
@@ -391,3 +392,25 @@ Attempts.
 
 A latch whose pair keeps its drive against both rails (for example nmos and pmos pairs in
 parallel, so that one of them always has 0.5 V) is the next step; it was not tried.
+
+Bias loop starved through the wait
+----------------------------------
+
+At ss, -40 C, 1.08 V with bcs passives (Rref about 1.79 kOhm) SNS sat at 180.5 mV against
+200 mV through the whole 12-cycle wait, so the start-up missed its 500 ns
+(``signoff sim benches/crossings.toml startup --corner ss_cold_low_bcs`` with PHC rising
+600 ns after EN: 624.4 ns). At tt the loop regulated, but X sat at 0.35 V instead of its
+0.70 V, and PHC's rise kicked SNS by 0.8% (604.5 ns at tt). The start-up bench had raised
+PHC with EN, while the sequencer raised it only in the last cycle of the wait, so no bench
+saw this.
+
+Cause. With PHC low the coarse memory carries no current, and X is fed only through the
+latch's hold switch from the hold level, whose two pmos diodes cannot carry the reference
+current and the column sink (about 122 uA there).
+
+Fix. The sequencer raises PHC with EN, so the loop starts into its normal load with the
+coarse memory diode-connected, as the plan meant. PHC stays high through the wait and the
+coarse phase of bit 0. The start-up bench and the first-bit bench drive PHC as the sequencer
+now does: 90.1 ns at that crossing and 94.2 ns at tt, and bit 0 from EN low moved 0.10%
+from bit 1 at slow (0.05% before the change, so one 0.05% bracket of the search apart),
+drawn cells extracted.

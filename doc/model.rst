@@ -497,8 +497,8 @@ mismatch spread stored for the same latch. Times in ns, shifts in % of Rref.
 
 No run of the window misread, and the latest decision under a single edge came at least
 12.7 ns before the capture. The reads under the square aggressor with an edge 0.8 ns before
-LAT in every bit do misread at slow (the rows ``bounce_after_lat_75`` and
-``bounce_after_lat_25``, the design failures page): their edges come after earlier edges of
+LAT in every bit do misread at slow with a 75 ns half period (the row
+``bounce_after_lat_75``, the design failures page): their edges come after earlier edges of
 the same bit, which the single edges of the window do not have. Edges 1.5 to 2 ns after LAT,
 before the strobe, shift the trip point by 0.44% at tt and fast, more than any edge before LAT,
 and set the window before LAT there.

@@ -94,14 +94,15 @@ module haifuse_read_model #(
     if (phf !== 1'b0) fail("phc closed while phf was closed");
   end
 
-  // coarse phase
+  // coarse phase; one that ends as EN falls (a reset in the bias wait) stores nothing and
+  // is no failure, since a read needs a new coarse phase after EN rises again
   always @(negedge phc) if (coarse_rise < Never) begin
     real fall, held;
     fall = $realtime;
     #(Skew);
     held = fall - maximum(coarse_rise, maximum(reference_since, enable_since + BiasSettle));
     coarse_done = held >= Slot - Tolerance;
-    if (!coarse_done)
+    if (!coarse_done && en === 1'b1)
       fail($sformatf("coarse phase held %0.1f ns with the reference selected and the bias settled, expected at least %0.1f ns",
                      maximum(held, 0.0), Slot));
   end

@@ -47,12 +47,15 @@ module haifuse_seq (
       column  <= '0;
       step    <= StepCoarse;
     end else if (!busy) begin
+      // The bias loop starts into its normal load: the reference selected and the coarse
+      // memory diode-connected, so X carries the reference current through the wait.
       if (start) begin
         busy    <= 1'b1;
         reading <= 1'b0;
         done    <= 1'b0;
         en      <= 1'b1;
         selref  <= 1'b1;
+        phc     <= 1'b1;
         q       <= '0;
         settle  <= '0;
       end
@@ -62,7 +65,6 @@ module haifuse_seq (
         reading <= 1'b1;
         column  <= '0;
         step    <= StepCoarse;
-        phc     <= 1'b1;
       end
     end else begin
       case (step)

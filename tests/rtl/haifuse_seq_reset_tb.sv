@@ -94,7 +94,7 @@ module haifuse_seq_reset_tb;
     exp_done = !exp_en;
     exp_selref = h < 24;
     exp_sel = '0;
-    exp_phc = 1'b0;
+    exp_phc = h < 24;
     exp_phf = 1'b0;
     exp_lat = 1'b0;
     exp_q = '0;

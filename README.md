@@ -37,7 +37,7 @@ The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which 
 |---|---|---|---|---|---|---|
 | bit errors of the 16-bit pattern | read | extracted | 0 | 0 | 0 | 0 |
 | bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce, square and slow aggressor | bounce | extracted | 0 | 0 | 0 | 0 |
-| bit errors under the square aggressor with its VDD-down edge 0.8 ns before LAT in every bit, 75 and 25 ns half period (unmet) | bounce_lat | extracted | | 7, 1 | | 0 at slow |
+| bit errors under the square aggressor with its VDD-down edge 0.8 ns before LAT in every bit, 75 ns (unmet) and 25 ns half period | bounce_lat | extracted | | 5, 0 | | 0 at slow |
 | cycles from start to done | read | extracted | 60 | 60 | 60 | 64 |
 | mean VDD current from start to done | read | extracted | 553.9 uA | 397.8 uA | 800.1 uA | 700 uA at tt |
 | logic power of the routed sequencer, larger of the slow and fast corners at OpenSTA's default activity (an estimate) | flow | routed netlist | | | 185 uW | |
@@ -70,7 +70,7 @@ Trip points found on DOUT are good to about one bracket of 0.1% of Rref either w
 
 The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.4 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits, and its second read, under an aggressor of 225 ns half period, held the supply low across 11 of the 16 compares.
 
-The reads under a square aggressor whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fail at slow: 7 of the 8 one-bits read 0 with a 75 ns half period, and a 1.05 Rref fuse in bit 0 reads 0 with a 25 ns half period (`signoff sim signoff/haifuse.toml bounce_lat --corner slow` on this tree, not the CI run above). The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the rows are listed unmet, and `doc/failures.rst` has the cause and the attempts.
+The read under a square aggressor with a 75 ns half period whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fails at slow: 5 of the 8 one-bits read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right (`signoff sim signoff/haifuse.toml bounce_lat --corner slow` on this tree, not the CI run above). The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the 75 ns row is listed unmet, and `doc/failures.rst` has the cause and the attempts.
 
 The misread row is met at every corner. The rows marked "run of 3ea0ca2" come from `.ci/run` on a clean clone of commit 3ea0ca2, whose sign-off of `signoff/haifuse.toml` failed only on the two rows of `bounce_lat`, then listed under wrong keys in `signoff/pending`; the model there reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
