@@ -417,12 +417,11 @@ for faults in that change. DR30 came from a read under bounce in the same review
      - ``bounce_lat`` at slow (rows ``bounce_after_lat_75`` and ``bounce_after_lat_25``);
        the model's window after LAT.
    * - DR32
-     - With PHC low through the 12-cycle wait the coarse memory carried no current, so at
-       ss, -40 C, 1.08 V, bcs SNS sat at 180.5 mV until bit 0.
+     - With PHC low through the wait, SNS sat at 180.5 mV until bit 0 at ss, -40 C, 1.08 V,
+       bcs.
      - serious
      - The sequencer raises PHC with EN.
-     - ``startup`` (PHC as the sequencer drives it); ``make crossings`` at that corner; the
-       reset test's slot checks.
+     - ``startup``; ``make crossings`` at that corner; the reset test.
 
 What the covering runs measured, with the drawn cells extracted: the open and shorted bits
 read right at every corner (DR23), and the planted shared gate is caught. The noise of X - XR
