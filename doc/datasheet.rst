@@ -321,7 +321,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bit errors of the same pattern under 100 mV VDD and 50 mV VSS bounce, square and slow aggressor
      - 0
@@ -329,7 +329,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bit errors of the same pattern under the square aggressor with its VDD-down edge 0.8 ns before LAT crosses half the supply at the pin in every bit, 75 ns and 25 ns half period (slow only)
      -
@@ -337,7 +337,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 5, 0
      - bits
      - 0 (unmet at 75 ns)
-     - ``signoff sim signoff/haifuse.toml bounce_lat --corner slow``
+     - CI run of commit 1565142
      - extracted
    * - Bit errors of an open (1 MOhm) and a shorted (10 Ohm) fuse
      - 0
@@ -345,7 +345,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Cycles from start to done
      - 60
@@ -353,15 +353,15 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 60
      - cycles
      - at most 64
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Mean VDD current from start to done
-     - 397.8
-     - 553.9
-     - 800.1
+     - 382.7
+     - 531.4
+     - 779.2
      - uA
      - at most 700 at tt
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Threshold error, mean - 3 sigma to mean + 3 sigma of 30 samples
      - -0.92
@@ -369,7 +369,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - +0.66
      - % of Rref
      - within ±2.5 (stretch ±1.5)
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Threshold error, mean of 30 samples
      - -0.18
@@ -377,7 +377,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - -0.13
      - % of Rref
      -
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Threshold error, sigma of 30 samples
      - 0.14
@@ -385,7 +385,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.26
      - % of Rref
      -
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Trip-point shift of a bit after an open, shorted or 3 Rref fuse
      - 0.10
@@ -393,15 +393,15 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.25
      - % of Rref
      - at most 0.3
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Trip point of bit 0 after EN rises, against bit 1 (slow only)
      -
      -
-     - 0.05
+     - 0.10
      - % of Rref
      - at most 0.3 at slow
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bit errors of a read reset in bit 3 and started again (tt only)
      -
@@ -409,7 +409,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      -
      - bits
      - 0 at tt
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bias loop phase margin, worst of Rref, 0.5 and 3 Rref selected, and the replica loop
      - 71.0
@@ -417,7 +417,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 74.4
      - deg
      - at least 55
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bias loop phase margin with an open fuse selected
      - 53.6
@@ -425,7 +425,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 59.8
      - deg
      -
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bias loop unity-gain frequency, Rref selected
      - 36.5
@@ -433,7 +433,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 47.4
      - MHz
      -
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Bias start-up, EN to SNS within 1%
      - 89.2
@@ -441,7 +441,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 119.5
      - ns
      - at most 500
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Power-down VDD current (fast only)
      -
@@ -449,7 +449,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 4.03
      - uA
      - at most 2 at fast (stretch)
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - S2I residual of the sense cell's main pair at the corner's reference current
      - -0.30
@@ -457,7 +457,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - +0.24
      - % of the stored current
      - within ±0.4
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Latch decision time, 0.25% of the reference current
      - 3.74
@@ -465,7 +465,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 8.42
      - ns
      - at most 12.5
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Latch decision time at the bounce's lowest supply, X at the rail or ±0.25 uA about balance (slow only)
      -
@@ -473,7 +473,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 9.78
      - ns
      - at most 12.5 at slow
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Column settling after the switch-over
      - 9.3
@@ -481,7 +481,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 15.3
      - ns
      - at most 25
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
      - -30.20
@@ -489,7 +489,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - -10.98
      - log10
      - at most -9
-     - CI run of commit 3ea0ca2
+     - CI run of commit 1565142
      - model
    * - Noise of X - XR referred to the latch input
      - 0.179
@@ -497,7 +497,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.279
      - % of Rref rms
      -
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - model
    * - Bounce transfer, worst shift for one supply edge before PHF opens plus one from the fine sample through the latch's aperture
      - 0.423
@@ -505,7 +505,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.611
      - % of Rref
      -
-     - CI run of commit 3ea0ca2
+     - CI run of commit 1565142
      - model
    * - Model against transistors on threshold error, nominal sample
      - 0.011
@@ -513,11 +513,11 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.234
      - % of Rref
      - at most 0.5
-     - CI run of commit 61d18a1
+     - CI run of commit 1565142
      - model
 
-The rows come from ``.ci/run`` on a clean clone of commit 61d18a1, whose circuits and layouts
-this design keeps, and the model rows from the model bench in the same run. The power-down
+The rows come from ``.ci/run`` on a clean clone of commit 1565142, whose circuits, layouts
+and sequencer this design keeps, and the model rows from the model bench in the same run. The power-down
 current misses its stretch bound of 2 uA at the fast corner. Reads under a square aggressor
 whose VDD-down edge begins 0.5 to 1.0 ns before LAT crosses half the supply fail at slow: with
 a 75 ns half period, so that the edge comes at that place in every bit, 5 of the 8 one-bits

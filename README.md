@@ -31,7 +31,7 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits and layouts of this commit are those of 61d18a1, and `.ci/run` on a clean clone of a4e8d81, which changed only how the model's decks are built and the tests, printed the same figures. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `.ci/run` on a clean clone of commit 1565142, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits, layouts and sequencer of this commit are those of 1565142. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -39,8 +39,8 @@ The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which 
 | bit errors under 100 mV p-p VDD and 50 mV p-p VSS bounce, square and slow aggressor | bounce | extracted | 0 | 0 | 0 | 0 |
 | bit errors under the square aggressor with its VDD-down edge 0.8 ns before LAT in every bit, 75 ns (unmet) and 25 ns half period | bounce_lat | extracted | | 5, 0 | | 0 at slow |
 | cycles from start to done | read | extracted | 60 | 60 | 60 | 64 |
-| mean VDD current from start to done | read | extracted | 553.9 uA | 397.8 uA | 800.1 uA | 700 uA at tt |
-| logic power of the routed sequencer, larger of the slow and fast corners at OpenSTA's default activity (an estimate) | flow | routed netlist | | | 185 uW | |
+| mean VDD current from start to done | read | extracted | 531.4 uA | 382.7 uA | 779.2 uA | 700 uA at tt |
+| logic power of the routed sequencer, larger of the slow and fast corners at OpenSTA's default activity (an estimate) | flow | routed netlist | | | 178 uW | |
 | threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.83 to +0.50% | -0.59 to +0.22% | -0.92 to +0.66% | ±2.5% (stretch ±1.5%) |
 | threshold error, nominal sample | `make threshold-split` | extracted | -0.32% | -0.19% | -0.13% | |
 | bias loop phase margin, worst of reference, 0.5 and 3 Rref, and the replica loop | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
@@ -48,7 +48,7 @@ The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which 
 | start-up, EN to SNS within 1% | startup | extracted | 94.2 ns | 89.2 ns | 119.5 ns | 500 ns |
 | trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.25% | 0.10% | 0.10% | 0.3% |
 | bit errors of the open and shorted bit and of every bit ahead of a searched one | recovery, open_short | extracted | 0 | 0 | 0 | 0 |
-| bit 0 from EN low against bit 1 | bit0 | extracted | | 0.05% | | 0.3% at slow |
+| bit 0 from EN low against bit 1 | bit0 | extracted | | 0.10% | | 0.3% at slow |
 | bit errors of a read reset in bit 3 and started again | restart | extracted | 0 | | | 0 at tt |
 | latch decision at the bounce's lowest supply, X at the rail or ±0.25 uA about balance | latch_low | extracted | | 9.78 ns | | 12.5 ns at slow |
 | power-down current (stretch) | powerdown | extracted | | | 4.03 uA | 2 uA at fast |
@@ -59,20 +59,20 @@ The figures below come from `.ci/run` on a clean clone of commit 61d18a1, which 
 | model against transistors on the nominal threshold error | model | model | 0.23% | 0.02% | 0.01% | 0.5% |
 | nominal threshold error, model (transistors) | model | model | -0.09% (-0.32%) | -0.16% (-0.19%) | -0.15% (-0.13%) | |
 | noise of X - XR referred to the latch input, sigma (estimate from .noise) | model | model | 0.226% | 0.179% | 0.279% | 0.28% (plan) |
-| bounce shift, worst before PHF opens plus worst from the fine sample through the latch's aperture (run of 3ea0ca2) | model | model | 0.156 + 0.441% | 0.182 + 0.241% | 0.176 + 0.435% | 0.4 + 0.4% (plan) |
-| the same with three sigma of its spread over seeded samples (0.007%) (run of 3ea0ca2) | model | model | 0.618% | 0.444% | 0.633% | |
-| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 (run of 3ea0ca2) | model | model | -16.39 | -30.20 | -10.98 | -9 |
-| latest decision after LAT under a single supply edge, and its margin to the capture (run of 3ea0ca2) | model | model | 6.75 ns, 15.91 ns | 9.99 ns, 12.70 ns | 4.52 ns, 18.14 ns | before the capture |
+| bounce shift, worst before PHF opens plus worst from the fine sample through the latch's aperture | model | model | 0.156 + 0.441% | 0.182 + 0.241% | 0.176 + 0.435% | 0.4 + 0.4% (plan) |
+| the same with three sigma of its spread over seeded samples (0.007%) | model | model | 0.618% | 0.444% | 0.633% | |
+| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | -16.39 | -30.20 | -10.98 | -9 |
+| latest decision after LAT under a single supply edge, and its margin to the capture | model | model | 6.75 ns, 15.91 ns | 9.99 ns, 12.70 ns | 4.52 ns, 18.14 ns | before the capture |
 | failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
-| detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.76 ns, 0.436 ns | 14.33 ns, 0.183 ns | 0; no negative slack |
+| detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.74 ns, 0.430 ns | 14.32 ns, 0.181 ns | 0; no negative slack |
 
 Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's decision near the trip point depends on the simulator's tolerances (`doc/threshold_split.rst`, "Accuracy of the DOUT search"). The recovery figure at tt, 0.25% against 0.3%, is a difference of two such trip points.
 
 The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.4 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits, and its second read, under an aggressor of 225 ns half period, held the supply low across 11 of the 16 compares.
 
-The read under a square aggressor with a 75 ns half period whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fails at slow: 5 of the 8 one-bits read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right (`signoff sim signoff/haifuse.toml bounce_lat --corner slow` on this tree, not the CI run above). The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the 75 ns row is listed unmet, and `doc/failures.rst` has the cause and the attempts.
+The read under a square aggressor with a 75 ns half period whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fails at slow: 5 of the 8 one-bits read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right. The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the 75 ns row is listed unmet, and `doc/failures.rst` has the cause and the attempts.
 
-The misread row is met at every corner. The rows marked "run of 3ea0ca2" come from `.ci/run` on a clean clone of commit 3ea0ca2, whose sign-off of `signoff/haifuse.toml` failed only on the two rows of `bounce_lat`, then listed under wrong keys in `signoff/pending`; the model there reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
+The misread row is met at every corner. The model reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
 The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`, also the macro's behavioural view), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
@@ -85,7 +85,7 @@ The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random wo
 | `make crossings` | each block's shortest bench at the crossings of the ranges, the threshold and the read at some | `doc/crossings.rst` |
 | `make threshold-split` | the threshold bench on the nominal sample at each corner | `doc/threshold_split.rst` |
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone of commit 61d18a1 passed `.ci/run` in 34 minutes (2012 s) on 8 cores with an empty HOME, and one of a4e8d81 in 33 minutes (1971 s). Its sign-off run of `signoff/haifuse.toml` was SIGNOFF PASS in 27 minutes and printed the figures of the table above, the model rows included, and the three block configurations were SIGNOFF PASS. CI aims at 30 minutes, so the aim is not met (see `signoff/pending`).
+Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which `make check` prints before the sign-off runs. A clean clone of commit 1565142 passed `.ci/run` in 32 minutes (1938 s) on 8 cores with an empty HOME. Its sign-off run of `signoff/haifuse.toml` was SIGNOFF OPEN, with `bounce_after_lat_75` its only miss, as listed, and the three block configurations were SIGNOFF PASS. CI aims at 30 minutes, so the aim is not met (see `signoff/pending`).
 
 ## Use
 
