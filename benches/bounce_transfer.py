@@ -217,10 +217,14 @@ def mismatch_header(text, seed):
     return "\n".join(lines)
 
 
-def build(edges, golden, root, header, netlist, known=None, dout_each=True):
-    """The deck through the header and netlist, integrating by the header's method."""
-    deck = search.build(deck_text(edges, golden, known, dout_each), root, header, netlist)
+def through(text, root, header, netlist):
+    """A deck's text through the header and netlist, integrating by the header's method."""
+    deck = search.build(text, root, header, netlist)
     return spice_run.with_method(deck, spice_run.current_method(deck))
+
+
+def build(edges, golden, root, header, netlist, known=None, dout_each=True):
+    return through(deck_text(edges, golden, known, dout_each), root, header, netlist)
 
 
 def run(edges, golden, name, root, folder, header, netlist, known=None, dout_each=True):
@@ -619,8 +623,7 @@ def decision_window(known, margin_pct, name, root, folder, header, netlist, grid
     capture_ns, rows), every run's coverage checked."""
     fuses = decision_fuses(known[2], margin_pct)
     grid_ns = grid_ns or decision_grid()
-    deck = search.build(decision_deck_text(fuses, grid_ns), root, header, netlist)
-    deck = spice_run.with_method(deck, spice_run.current_method(deck))
+    deck = through(decision_deck_text(fuses, grid_ns), root, header, netlist)
     text, _ = spice_run.run(deck, folder, name)
     capture, rows = decision_rows(text, len(fuses))
     check_coverage(rows, len(fuses), grid_ns, capture)
