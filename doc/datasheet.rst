@@ -180,6 +180,11 @@ Operating conditions
      - 20
      -
      - MHz
+   * - Clock duty cycle, as simulated and timed for every figure below
+     -
+     - 50
+     -
+     - %
    * - VREF
      -
      - 0.2
@@ -292,8 +297,7 @@ Power-down
 With EN low both op-amps and their bias are switched off, both clamp gates are pulled to
 VSS, the column sinks are cut, VBF is parked at VDD and the latch is held in reset, so DOUT
 is low. The sequencer drops EN
-when a read ends. After EN rises, the bias loop settles within 94.6 ns at every sign-off
-corner, well inside the 12-cycle wait.
+when a read ends. After EN rises, the bias loop settles well within the 12-cycle wait.
 
 Electrical characteristics
 --------------------------
@@ -435,7 +439,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      -
      - CI run of commit 1565142
      - extracted
-   * - Bias start-up, EN to SNS within 1%
+   * - Bias start-up from every node at 0 V, EN to SNS within 1%
      - 89.2
      - 94.2
      - 119.5

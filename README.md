@@ -45,7 +45,7 @@ The figures below come from `.ci/run` on a clean clone of commit 1565142, which 
 | threshold error, nominal sample | `make threshold-split` | extracted | -0.32% | -0.19% | -0.13% | |
 | bias loop phase margin, worst of reference, 0.5 and 3 Rref, and the replica loop | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
 | bias loop phase margin with an open fuse (no row) | bias_loop | extracted | 54.0 deg | 59.8 deg | 53.6 deg | |
-| start-up, EN to SNS within 1% | startup | extracted | 94.2 ns | 89.2 ns | 119.5 ns | 500 ns |
+| start-up from every node at 0 V, EN to SNS within 1% | startup | extracted | 94.2 ns | 89.2 ns | 119.5 ns | 500 ns |
 | trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.25% | 0.10% | 0.10% | 0.3% |
 | bit errors of the open and shorted bit and of every bit ahead of a searched one | recovery, open_short | extracted | 0 | 0 | 0 | 0 |
 | bit 0 from EN low against bit 1 | bit0 | extracted | | 0.10% | | 0.3% at slow |
@@ -74,7 +74,7 @@ The read under a square aggressor with a 75 ns half period whose VDD-down edge b
 
 The misread row is met at every corner. The model reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
-The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`, also the macro's behavioural view), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
+The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`; its DOUT timing is the sequencer bench's, not the macro's), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
 ### Runs outside CI
 
@@ -109,7 +109,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 | `spice/` | one subcircuit a block: `haifuse_bias`, `haifuse_clamp`, `haifuse_select`, `haifuse_sense`, `haifuse_sense_ctl`, `haifuse_latch`, `haifuse_latch_ctl`, and `haifuse_top`, which joins them |
 | `layout/` | the drawing scripts of the clamp, the select, the sense cell and the latch, `kit.py`, which they share, and `png.py`, which makes the pictures in `doc/` |
 | `rtl/haifuse_seq.sv` | the sequencer |
-| `rtl/haifuse_read_model.sv` | behavioural model of the analog read path, for the sequencer's bench and as the macro's behavioural view |
+| `rtl/haifuse_read_model.sv` | behavioural model of the analog read path for the sequencer's bench; its DOUT timing is not the macro's |
 | `model/` | the Python model of threshold error and misread probability and its block decks |
 | `flow/` | the script and settings that take the sequencer through the OpenROAD flow |
 | `benches/` | ngspice decks and fixtures (supply and package, fuse column, VREF source, sequencer in d_cosim), the shared trip-point search, the command benches `read.py` and `search.py`, and the configurations of the runs outside CI |
