@@ -492,7 +492,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - -16.39
      - -10.98
      - log10
-     - at most -9
+     - at most -9; not met at slow under the stall described below
      - CI run of commit 1565142
      - model
    * - Noise of X - XR referred to the latch input
@@ -527,7 +527,12 @@ whose VDD-down edge begins 0.5 to 1.0 ns before LAT crosses half the supply fail
 a 75 ns half period, so that the edge comes at that place in every bit, 5 of the 8 one-bits
 read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right. The
 edge leaves X and XR 0.35 to 0.45 V below VDD as the hold lets go, and at -40 C the latch's pmos input pair then
-regenerates too slowly for the capture (the design failures page). The bounce rows were run with
+regenerates too slowly for the capture (the design failures page). The latch then decides
+after the capture, so a fuse above the threshold reads 0 however far it sits from it: the
+pattern's one-bits are four 1.05 Rref and four 3 Rref fuses, so the 5 lost include a 3 Rref
+one. The misread row's figures are the model's, whose single supply edges do not reproduce
+this stall; under that aggressor the misread probability at slow is set by how often an
+edge lands in that window. The bounce rows were run with
 100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS bounce at the die. Trip points
 found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's
 decision near the trip point depends on the simulator's tolerances (the threshold split page).

@@ -281,7 +281,8 @@ drain XR instead of a fixed level. ``make bounce-transfer`` on commit 1159047, w
 cells extracted, measured the worst window before PHF opens at 0.156, 0.182 and 0.175% of
 Rref and the one before LAT at 0.305, 0.219 and 0.288% at tt, slow and fast, within the plan's
 0.4% each, and three seeded samples at fast spread the sum by 0.007% (the bounce transfer
-page). The misread row is met with these figures (the model page).
+page). The misread row is met on the model with these figures (the model page); the model's
+supply edges are single, and the stall after LAT below is not among them.
 
 Blown fuse read 0 under a slow aggressor
 ----------------------------------------
