@@ -72,7 +72,7 @@ The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its spl
 
 The read under a square aggressor with a 75 ns half period whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fails at slow: 5 of the 8 one-bits read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right. The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the 75 ns row is listed unmet, and `doc/failures.rst` has the cause and the attempts.
 
-The misread row is met on the model at every corner. The model's single edges do not reproduce the stall above, in which one-bits read 0 at slow whatever their margin (of the pattern's eight one-bits, four 1.05 Rref and four 3 Rref fuses, the 5 lost include a 3 Rref one). Under that aggressor the row does not hold at slow: the misread probability there is set by how often an edge lands in that window. The model reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
+The misread row is met on the model at every corner. The model's single edges do not reproduce the stall above, in which one-bits read 0 at slow whatever their margin (of the pattern's eight one-bits, four 1.05 Rref and four 3 Rref fuses, the 5 lost include a 3 Rref one). Under that aggressor the row does not hold at slow: the misread probability there is set by how often a VDD-down edge begins 0.5 to 1.0 ns before LAT crosses half the supply. The model reads a window of single edges from 2 ns before LAT to the decision, and none of them delayed a decision past the capture. One supply edge moves the trip point by at most 0.18% of Rref before PHF opens and 0.44% from the fine sample through the latch's aperture (model, three corners), against a plan of 0.4% each, so edges 1.5 to 2 ns after LAT, before the strobe, exceed that window's budget at tt and fast while the sum stays within 0.8%, and the noise of X - XR is at most 0.28%; `doc/model.rst` and `doc/bounce_transfer.rst` give the figures and how they are made.
 
 The sequencer's self-checking bench (`make logic-bench`, Icarus) reads random words, all-0 and all-1 words and marginal fuses through the behavioural model of the read path (`rtl/haifuse_read_model.sv`; its DOUT timing is the sequencer bench's, not the macro's), starts while busy and resets in the middle of a read; it reports no failure, and the reset test no unknown output. The logic draws no current in the ngspice runs, because it runs in Icarus through d_cosim, so the supply current above is the analog read path alone; its own power is the flow's estimate beside it.
 
