@@ -137,11 +137,13 @@ sense_bus = (switch_top - sense_height + 0.1, switch_top - 0.2)
 cell.box(METAL2, 0, source_bus[0], width, source_bus[1])
 for i in (2, 4):
     cell.via_column(force.strips[i], *source_bus, pad=0.29)
-cell.box(METAL2, force_x, fuse_bus[0], sense.strips[1] + 0.145, fuse_bus[1])
+# F ends 0.1 um right of its last via column's centre, with narrow pads there, so that F and the
+# sense line's plate, both wider than 0.39 um, stand 0.265 um apart along their run (0.24 um at least)
+cell.box(METAL2, force_x, fuse_bus[0], sense.strips[1] + 0.1, fuse_bus[1])
 for i in (0, 1, 3, 5, 6):
     cell.via_column(force.strips[i], *fuse_bus, pad=0.29)
 for x in sense.strips[:2]:
-    cell.via_column(x, *sense_bus, pad=0.29)
+    cell.via_column(x, *sense_bus, pad=0.2)
 cell.box(METAL2, sense.strips[2] - 0.145, sense_bus[0], sense.strips[3] + 0.15, sense_bus[1])
 # the sense line carries no current, so a narrow strip keeps its coupling to F low
 sense_strip = sum(sense_bus) / 2
