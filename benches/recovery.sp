@@ -6,6 +6,11 @@ haifuse loop recovery threshold search
 * 0.5 Rref rails the loop as well (X collapses in bit A), so the first case is not a settled
 * baseline.
 .include $ROOT/benches/fixture_twobit.inc
+* reltol 2e-5, tighter than the sign-off header's 1e-4, which this card follows: a probe near
+* the trip point strobes a few hundred uV, and at 1e-4 the integration error decides its DOUT
+* bracket, so that the four trip points at tt spread over 0.30% of Rref; at 2e-5 they agree, and
+* with 1e-5 to 0.001% (Split of the threshold's mean, "Accuracy of the DOUT search").
+.option reltol=2e-5
 
 .control
 let cases = 4

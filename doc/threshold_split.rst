@@ -146,8 +146,53 @@ brackets of 0.1%. At tt the latch input moves by about 0.9 mV for 0.1% of Rref (
 ``mv_per_ua``), so a probe near the trip point strobes a few hundred uV or less, and the
 integration error of the strobe and the regeneration then decides its bracket. A DOUT figure is therefore good to about one bracket either way, and a
 difference of two DOUT figures to about two. The same accuracy holds for the first-bit row
-(``bit0_shift_pct`` is 0.30% at slow against 0.3%), the recovery row and the model's
-agreement, whose transistor side is this search.
+and the model's agreement, whose transistor side is this search; both run at the sign-off
+tolerances.
+
+The recovery deck sets reltol 2e-5 with a ``.option`` card after the sign-off header. Its four
+searches differ only in the bit before the searched one, and at 1e-4 their DOUT trip points
+spread over 0.30% of Rref at tt, as much as the row's limit. The deck was run at tt on the
+extracted cells of commit 9d0d6fc, once by ``signoff sim signoff/haifuse.toml recovery --corner
+tt`` (1e-4) and three times as copies with the header's reltol changed (not committed); the
+trip points are in % of Rref, in brackets of 0.05%, and the shift is the largest distance from
+the first case plus one bracket:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - after 0.5 Rref
+     - after an open fuse
+     - after a shorted fuse
+     - after 3 Rref
+     - ``recovery_shift_pct``
+   * - 1e-4
+     - +0.076
+     - -0.224
+     - -0.224
+     - -0.224
+     - 0.35
+   * - 5e-5
+     - -0.169
+     - -0.169
+     - -0.069
+     - -0.069
+     - 0.15
+   * - 2e-5
+     - -0.119
+     - -0.119
+     - -0.119
+     - -0.119
+     - 0.05
+   * - 1e-5
+     - -0.120
+     - -0.120
+     - -0.120
+     - -0.120
+     - 0.05
+
+With the card in the deck, ``signoff sim signoff/haifuse.toml recovery`` gave the 2e-5 figures
+above again at tt and took 2 to 3 minutes at each corner, no longer than the run at 1e-4.
 
 The searches continue each transient from a run that was saved before the searched column is
 selected (``doc/run_time.rst``), and such a transient takes a slightly different step sequence
