@@ -325,7 +325,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bit errors of the same pattern under 100 mV VDD and 50 mV VSS bounce, square and slow aggressor
      - 0
@@ -333,7 +333,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bit errors of the same pattern under the square aggressor with its VDD-down edge 0.8 ns before LAT crosses half the supply at the pin in every bit, 75 ns and 25 ns half period (slow only)
      -
@@ -341,7 +341,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 5, 0
      - bits
      - 0 (unmet at 75 ns)
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bit errors of an open (1 MOhm) and a shorted (10 Ohm) fuse
      - 0
@@ -349,7 +349,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0
      - bits
      - 0
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Cycles from start to done
      - 60
@@ -357,7 +357,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 60
      - cycles
      - at most 64
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Mean VDD current from start to done
      - 382.7
@@ -365,39 +365,39 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 779.2
      - uA
      - at most 700 at tt
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Threshold error, mean - 3 sigma to mean + 3 sigma of 30 samples
-     - -0.92
-     - -0.83 to +0.50
-     - +0.66
+     - -1.00
+     - -0.74 to +0.44
+     - +0.69
      - % of Rref
      - within ±2.5 (stretch ±1.5)
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Threshold error, mean of 30 samples
      - -0.18
-     - -0.17
-     - -0.13
+     - -0.15
+     - -0.15
      - % of Rref
      -
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Threshold error, sigma of 30 samples
      - 0.14
-     - 0.22
-     - 0.26
+     - 0.20
+     - 0.28
      - % of Rref
      -
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Trip-point shift of a bit after an open, shorted or 3 Rref fuse
+     - 0.05
+     - 0.05
      - 0.10
-     - 0.25
-     - 0.25
      - % of Rref
      - at most 0.3
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Trip point of bit 0 after EN rises, against bit 1 (slow only)
      -
@@ -405,7 +405,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.10
      - % of Rref
      - at most 0.3 at slow
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bit errors of a read reset in bit 3 and started again (tt only)
      -
@@ -413,7 +413,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      -
      - bits
      - 0 at tt
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bias loop phase margin, worst of Rref, 0.5 and 3 Rref selected, and the replica loop
      - 71.0
@@ -421,7 +421,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 74.4
      - deg
      - at least 55
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bias loop phase margin with an open fuse selected
      - 53.6
@@ -429,7 +429,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 59.8
      - deg
      -
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bias loop unity-gain frequency, Rref selected
      - 36.5
@@ -437,7 +437,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 47.4
      - MHz
      -
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Bias start-up from every node at 0 V, EN to SNS within 1%
      - 89.2
@@ -445,7 +445,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 119.5
      - ns
      - at most 500
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Power-down VDD current (fast only)
      -
@@ -453,7 +453,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 4.03
      - uA
      - at most 2 at fast (stretch)
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - S2I residual of the sense cell's main pair at the corner's reference current
      - -0.30
@@ -461,7 +461,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - +0.24
      - % of the stored current
      - within ±0.4
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Latch decision time, 0.25% of the reference current
      - 3.74
@@ -469,7 +469,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 8.42
      - ns
      - at most 12.5
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Latch decision time at the bounce's lowest supply, X at the rail or ±0.25 uA about balance (slow only)
      -
@@ -477,7 +477,7 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 9.78
      - ns
      - at most 12.5 at slow
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Column settling after the switch-over
      - 9.3
@@ -485,15 +485,15 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 15.3
      - ns
      - at most 25
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - extracted
    * - Misread probability of 0.95 and 1.05 Rref fuses under bounce, threshold at ±2.5%
-     - -30.20
-     - -16.39
-     - -10.98
+     - -30.26
+     - -16.46
+     - -11.05
      - log10
      - at most -9; not met at slow under the stall described below
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - model
    * - Noise of X - XR referred to the latch input
      - 0.179
@@ -501,26 +501,26 @@ capacitance), and the bias cell and the two control cells from their schematics.
      - 0.279
      - % of Rref rms
      -
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - model
    * - Bounce transfer, worst shift for one supply edge before PHF opens plus one from the fine sample through the latch's aperture
-     - 0.423
-     - 0.597
-     - 0.611
+     - 0.421
+     - 0.593
+     - 0.606
      - % of Rref
      -
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - model
    * - Model against transistors on threshold error, nominal sample
      - 0.011
-     - 0.234
-     - 0.234
+     - 0.134
+     - 0.134
      - % of Rref
      - at most 0.5
-     - CI run of commit 1565142
+     - CI run of commit 90b7880
      - model
 
-The rows come from ``.ci/run`` on a clean clone of commit 1565142, whose circuits, layouts
+The rows come from ``.ci/run`` on a clean clone of commit 90b7880, whose circuits, layouts
 and sequencer this design keeps, and the model rows from the model bench in the same run. The power-down
 current misses its stretch bound of 2 uA at the fast corner. Reads under a square aggressor
 whose VDD-down edge begins 0.5 to 1.0 ns before LAT crosses half the supply fail at slow: with
@@ -534,8 +534,11 @@ one. The misread row's figures are the model's, whose single supply edges do not
 this stall; under that aggressor the misread probability at slow is set by how often an
 edge lands in that window. The bounce rows were run with
 100.3 to 100.6 mV of VDD bounce and 54.0 to 54.2 mV of VSS bounce at the die. Trip points
-found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's
-decision near the trip point depends on the simulator's tolerances (the threshold split page).
+found on DOUT at the sign-off tolerances are good to about one bracket either way (0.1% of
+Rref in the threshold search, 0.05% in the first-bit search), because the latch's decision
+near the trip point depends on the simulator's tolerances (the threshold split page). The
+recovery search runs at a relative tolerance of 2e-5, where its four trip points agree to
+within one bracket of 0.05%.
 
 .. image:: plots/threshold_error.png
 

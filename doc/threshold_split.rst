@@ -43,7 +43,11 @@ Split of the nominal sample
 The figures come from ``make threshold-split`` (the threshold bench on the nominal sample) on
 commit 1159047, the residuals from ``signoff run signoff/haifuse_sense.toml`` and Rref from
 the same runs, all with the drawn clamp, select, sense cell and latch extracted and the bias
-cell and the control cells as schematics. The circuits of this commit are those of 1159047.
+cell and the control cells as schematics. The circuits of this commit are those of 1159047
+but for the select cell's layout, whose F plate ends 0.045 um shorter beside the sense line's
+plate. This page was not run again for it; the model bench's transistor side, the same search
+on the nominal sample, puts the trip point at -0.22, -0.19 and -0.13% in the CI run of commit
+90b7880, one bracket of 0.1% above the table's last line at tt and equal at slow and fast.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ The bias cell and the control logic of the sense cell and the latch stay schemat
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1565142, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits, layouts and sequencer of this commit are those of 1565142. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
+The figures below come from `.ci/run` on a clean clone of commit 90b7880, which runs `signoff run` on `signoff/haifuse.toml` and the three block configurations, with the drawn clamp, select, sense cell and latch extracted and the bias cell and control cells as schematics: "extracted" in the source column means that mix. The circuits, layouts and sequencer of this commit are those of 90b7880. The nominal sample's threshold row is the exception: it comes from `make threshold-split` on commit 1159047 (`doc/threshold_split.rst`). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). Signoff's own table calls a row "met on the schematic" whenever any cell is a schematic.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -41,12 +41,12 @@ The figures below come from `.ci/run` on a clean clone of commit 1565142, which 
 | cycles from start to done | read | extracted | 60 | 60 | 60 | 64 |
 | mean VDD current from start to done | read | extracted | 531.4 uA | 382.7 uA | 779.2 uA | 700 uA at tt |
 | logic power of the routed sequencer, larger of the slow and fast corners at OpenSTA's default activity (an estimate) | flow | routed netlist | | | 178 uW | |
-| threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.83 to +0.50% | -0.59 to +0.22% | -0.92 to +0.66% | ±2.5% (stretch ±1.5%) |
+| threshold error, mean - 3 sigma to mean + 3 sigma, 30 samples | threshold | extracted | -0.74 to +0.44% | -0.59 to +0.22% | -1.00 to +0.69% | ±2.5% (stretch ±1.5%) |
 | threshold error, nominal sample | `make threshold-split` | extracted | -0.32% | -0.19% | -0.13% | |
 | bias loop phase margin, worst of reference, 0.5 and 3 Rref, and the replica loop | bias_loop | extracted | 72.5 deg | 74.4 deg | 71.0 deg | 55 deg |
 | bias loop phase margin with an open fuse (no row) | bias_loop | extracted | 54.0 deg | 59.8 deg | 53.6 deg | |
 | start-up from every node at 0 V, EN to SNS within 1% | startup | extracted | 94.2 ns | 89.2 ns | 119.5 ns | 500 ns |
-| trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.25% | 0.10% | 0.10% | 0.3% |
+| trip-point shift after an open, shorted or 3 Rref fuse | recovery | extracted | 0.05% | 0.10% | 0.05% | 0.3% |
 | bit errors of the open and shorted bit and of every bit ahead of a searched one | recovery, open_short | extracted | 0 | 0 | 0 | 0 |
 | bit 0 from EN low against bit 1 | bit0 | extracted | | 0.10% | | 0.3% at slow |
 | bit errors of a read reset in bit 3 and started again | restart | extracted | 0 | | | 0 at tt |
@@ -56,19 +56,19 @@ The figures below come from `.ci/run` on a clean clone of commit 1565142, which 
 | S2I residual, main pair less replica (no row) | sense_cell (haifuse_sense) | extracted | -0.000% | -0.002% | -0.000% | |
 | latch decision time | latch (haifuse_latch) | extracted | 5.27 ns | 8.42 ns | 3.74 ns | 12.5 ns |
 | column settling after the switch-over | column (haifuse_column) | extracted | 9.6 ns | 15.3 ns | 9.3 ns | 25 ns |
-| model against transistors on the nominal threshold error | model | model | 0.23% | 0.02% | 0.01% | 0.5% |
-| nominal threshold error, model (transistors) | model | model | -0.09% (-0.32%) | -0.16% (-0.19%) | -0.15% (-0.13%) | |
+| model against transistors on the nominal threshold error | model | model | 0.13% | 0.03% | 0.01% | 0.5% |
+| nominal threshold error, model (transistors) | model | model | -0.09% (-0.22%) | -0.16% (-0.19%) | -0.15% (-0.13%) | |
 | noise of X - XR referred to the latch input, sigma (estimate from .noise) | model | model | 0.226% | 0.179% | 0.279% | 0.28% (plan) |
-| bounce shift, worst before PHF opens plus worst from the fine sample through the latch's aperture | model | model | 0.156 + 0.441% | 0.182 + 0.241% | 0.176 + 0.435% | 0.4 + 0.4% (plan) |
-| the same with three sigma of its spread over seeded samples (0.007%) | model | model | 0.618% | 0.444% | 0.633% | |
-| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | -16.39 | -30.20 | -10.98 | -9 |
+| bounce shift, worst before PHF opens plus worst from the fine sample through the latch's aperture | model | model | 0.154 + 0.439% | 0.180 + 0.241% | 0.173 + 0.433% | 0.4 + 0.4% (plan) |
+| the same with three sigma of its spread over seeded samples (0.007%) | model | model | 0.614% | 0.442% | 0.627% | |
+| misread probability of 0.95 and 1.05 Rref fuses, threshold at ±2.5%, log10 | model | model | -16.46 | -30.26 | -11.05 | -9 |
 | latest decision after LAT under a single supply edge, and its margin to the capture | model | model | 6.75 ns, 15.91 ns | 9.99 ns, 12.70 ns | 4.52 ns, 18.14 ns | before the capture |
 | failures of the self-checking sequencer bench | logic | Icarus | 0 | | | 0 |
 | detailed-route violations; setup and hold slack at slow and fast, 5% derate | flow | routed | 0 | 13.74 ns, 0.430 ns | 14.32 ns, 0.181 ns | 0; no negative slack |
 
-Trip points found on DOUT are good to about one bracket of 0.1% of Rref either way, because the latch's decision near the trip point depends on the simulator's tolerances (`doc/threshold_split.rst`, "Accuracy of the DOUT search"). The recovery figure at tt, 0.25% against 0.3%, is a difference of two such trip points.
+Trip points found on DOUT at the sign-off tolerances are good to about one bracket either way (0.1% of Rref in the threshold search, 0.05% in the first-bit search), because the latch's decision near the trip point depends on the simulator's tolerances (`doc/threshold_split.rst`, "Accuracy of the DOUT search"). The recovery search runs at a relative tolerance of 2e-5 instead of 1e-4: there its four trip points agree at tt and fast and differ by one bracket of 0.05% at slow, and its figure is their largest distance plus one bracket.
 
-The threshold's mean is -0.17% at tt, -0.18% at slow and -0.13% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.4 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits, and its second read, under an aggressor of 225 ns half period, held the supply low across 11 of the 16 compares.
+The threshold's mean is -0.15% at tt, -0.18% at slow and -0.16% at fast; its split into terms is in `doc/threshold_split.rst`, and the model's terms in `doc/model.rst`. The bounce run measured 100.4 mV and 54.0 mV of bounce at the die at tt, with the closest aggressor edges 1.22 ns from PHF opening, 0.61 ns from the switch-over and 0.75 ns from LAT on the 0.95 and 1.05 Rref bits, and its second read, under an aggressor of 225 ns half period, held the supply low across 11 of the 16 compares.
 
 The read under a square aggressor with a 75 ns half period whose VDD-down edge begins 0.8 ns before LAT crosses half the supply, in every bit, fails at slow: 5 of the 8 one-bits read 0. With a 25 ns half period the word, with a 1.05 Rref fuse in bit 0, reads right. The edge leaves X and XR too close to VDD for the latch's pmos pair at -40 C; the 75 ns row is listed unmet, and `doc/failures.rst` has the cause and the attempts.
 
